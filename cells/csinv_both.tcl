@@ -1,0 +1,1 @@
+tdlib::emit csinv_both csinv {starve both guard both}

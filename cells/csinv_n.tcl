@@ -1,0 +1,1 @@
+tdlib::emit csinv_n csinv {starve n guard both}

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and saw only the
+requirements and the plan. Each fault below comes with a case worked through with numbers. R1 to R8
+are the first round. R9 and R10 come from a second reading of the plan and specification, in which
+nothing was simulated. No limit was eased for any of them.
+
+A fault whose part is not built yet names the step of the plan that builds it, and its case stays on
+signoff/pending until that step lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 6 30 16
+
+   * - id
+     - fault
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - enable time over 5 ns
+     - With 1 ns of wake-up and a latency of two periods, D is valid 5.0 ns after EN before any wait
+       for the next edge. EN just after an edge gives about 6.1 ns, or 7.0 ns while the bias is still
+       settling. An AND gate on CLK gives a runt edge when EN rises with CLK high.
+     - high
+     - The code is registered on the first CLK edge after its sampling edge and the whole chain fits
+       in one period at ss_hot. Wake-up gets 0.7 ns. CLK is gated by a latch. The enable row steps EN
+       over 8 CLK phases from the settled power-down state.
+     - enable bench at 3 corners and the slow, cold crossing (steps 5 and 6, not built yet)
+   * - R2
+     - delay line one cell too long, offset not trimmed
+     - A -7 td stage ahead of 15 unit cells puts the thresholds at -6 to +8 td. An ideal quantizer with
+       that shift reaches ENOB 3.52 to 3.71, and half an LSB more offset brings it to 3.07 to 3.20,
+       under the 3.3 row.
+     - high
+     - 15 cells in all, the offset cell first with its own tap, built from the same trimmed elements
+       with start and stop exchanged. 0.5 LSB of systematic offset is allotted and printed by a
+       stretch row.
+     - dnl bench offset_lsb and the enob bench (step 5, not built yet)
+   * - R3
+     - short DNL bench passes a false DNL and range
+     - At 8 conversions an LSB, a code 1.60 LSB wide reads 0.500 in 20 % of ramp phases, and a range
+       of 198.3 mVppd can read 200.
+     - high
+     - Every transition is located to 1/32 LSB or finer, by a coarse ramp and a bisection or by a
+       servo, in no more periods than the ramp.
+     - tcltest case of a 1.55 LSB code at every ramp phase and one comparison with a fine ramp (step
+       5, not built yet)
+   * - R4
+     - CI time over budget
+     - 32 adc4 runs with their trim searches came to about 98 minutes on 2 cores at the plan's unit
+       cost, because stretch rows are still simulated and the dnl fault runs 3 corners again.
+     - high
+     - Stretch rows run at tt only, the trim search is capped at 30 periods, the guard fault lives in
+       tdlib.toml and `make` never simulates. The plan's run table totals about 45 minutes.
+     - the CI time table in doc/ci_time.md, first lines measured on csinv; adc4 lines at step 5
+   * - R5
+     - a footer joins the virtual ground to the substrate and leaks while it floats
+     - Rings and taps of gated cells tie VSSV to the substrate, so LVS joins VSS and VSSV. A footer
+       design also reads 1.65 uA from 21 to 41 ns after EN falls at ff_hot.
+     - high
+     - A pfet header (L of 0.35 um or more) with an nfet clamp on the virtual supply. Every n-well on
+       the true supply. VPWR, VGND and VPB are separate ports of every generator.
+     - LVS of csinv_both and csinv_n with VPWR and VPB as separate ports (tdlib.toml); the powerdown
+       bench at 4 corners and LVS of adc4 (steps 4 to 6, not built yet)
+   * - R6
+     - the guard check can be fooled
+     - A patch that sets guard none removes a ring and its declaration together, so a check of
+       declared rings passes. DRC and LVS pass as well, since taps are wires. A ring with its strap cut
+       is still present and closed.
+     - high
+     - The check keeps its own table of required rings per cell kind and searches the GDS for a closed
+       tap ring of the right type around every device, with its li strap unbroken and tied to the
+       right supply label.
+     - tests/guardcheck.test (gap, cut strap, wrong label, wrong type, missing table entry, missing and
+       garbled GDS) and the guard_ring_removed fault of tdlib.toml
+   * - R7
+     - crossing corners missing
+     - The ss model carries 9.5 times less current at -40 C than at 85 C at 0.6 V of gate drive (nfet
+       1/0.5 um), so a VTC bias near threshold stretches span, line and wake-up at ss, -40 C, 1.71 V
+       beyond a trim sized at the locked corners.
+     - medium
+     - Trim range, wake-up and line timing are sized against ss, -40 C, 1.71 V from step 2. Each
+       block's shortest bench runs once at the crossings.
+     - the crossing runs, once, outside CI (brief:crossings on signoff/pending)
+   * - R8
+     - active power over 3 mW at ff_cold
+     - Line elements sized for mismatch (2/4 um, 59 fJ each) cost 1.9 pJ and 19 flip-flops about
+       0.9 pJ. CV² at 1.89 V adds 10 %, which gives about 3.2 mW before the clock tree.
+     - medium
+     - Energy is budgeted at 1.89 V with a line for the clock tree. td and the unit size are chosen
+       together in the mismatch study, re-clocking is one rank and the bias is cut between
+       conversions.
+     - enob bench p_active_mw at 4 corners and the energy column of the mismatch study (steps 3 and
+       5, not built yet)
+   * - R9
+     - the enable bench can step over the worst EN phase
+     - With 0.7 ns of wake-up, 0.3 ns is left for clock-to-output at ss_hot. At 0.45 ns, EN rising
+       0.69 ns before an edge just misses it and D is valid after 5.14 ns. Phases 250 ps apart can
+       fall at 0.50 ns (4.95 ns, a pass) and 0.75 ns (3.20 ns), so the row passes a circuit that
+       misses 5 ns.
+     - high
+     - The enable bench first bisects for the EN phase at which the first valid conversion slips by a
+       period, then places its eight phases 250 ps apart so that one lies within 10 ps after that
+       phase.
+     - the enable bench at 3 corners (step 5, not built yet)
+   * - R10
+     - a clock gate on the true supply draws over 1 uA in power-down while CLK runs
+     - At 500 MHz, 1 uA is 2 fC a cycle, about 1.1 fF switched at 1.89 V. An ordinary latch clock
+       gate toggles its own clock inverter with EN low, and a few fF on that node cost several uA
+       (5 fF gives 4.7 uA). Moving the gate to the virtual supply loses the latch state, and EN rising
+       with CLK high can then open it and send a runt edge.
+     - high
+     - Every CLK-driven gate, the latch included, is placed on the virtual supply. The latch is held
+       closed by a reset until that supply is up, so it can open only in a later CLK low phase.
+     - the powerdown bench with CLK running at 4 corners and the enable bench (steps 4 and 5, not
+       built yet)

@@ -1,0 +1,9 @@
+package provide tdlib 0.1
+
+namespace eval tdlib {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {util guard csinv} {
+    source [file join $tdlib::home $part.tcl]
+}

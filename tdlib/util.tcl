@@ -1,0 +1,272 @@
+namespace eval tdlib {
+    # KIT LIMITS
+    variable kits {
+        sky130A {
+            grid 0.005
+            nfet {wmin 0.42 lmin 0.15 model sky130_fd_pr__nfet_01v8}
+            pfet {wmin 0.42 lmin 0.15 model sky130_fd_pr__pfet_01v8}
+        }
+    }
+    variable build build
+    variable magdir build/mag
+    variable per_um 200
+}
+
+proc tdlib::fail {name reason} {
+    return -code error -errorcode [list TDLIB $name] "tdlib: $name: $reason"
+}
+
+proc tdlib::on_grid {value grid} {
+    set steps [expr {$value / $grid}]
+    expr {abs($steps - round($steps)) < 1e-6}
+}
+
+proc tdlib::kit_limits {kit} {
+    variable kits
+    dict get $kits $kit
+}
+
+# PARAMETER CHECK
+# Each generator gives a rule a parameter: width DEVICE, length DEVICE, dimension ?MIN?,
+# choice {VALUES}, count, pair or kit. A default without a rule is an error of ours.
+proc tdlib::check {name params} {
+    variable kits
+    if {[namespace which -command ${name}::defaults] eq ""} {
+        fail $name "no such generator"
+    }
+    if {[catch {dict size $params}]} {
+        fail $name "parameters are not a list of key value pairs"
+    }
+    set defaults [${name}::defaults]
+    set rules [${name}::rules]
+    dict for {key value} $params {
+        if {![dict exists $defaults $key]} {
+            fail $name "unknown parameter $key"
+        }
+    }
+    set merged [dict merge $defaults $params]
+
+    set kit [dict get $merged kit]
+    if {![dict exists $kits $kit]} {
+        fail $name "unknown kit $kit"
+    }
+    set limits [dict get $kits $kit]
+    set grid [dict get $limits grid]
+
+    dict for {key value} $merged {
+        if {![dict exists $rules $key]} {
+            fail $name "parameter $key has no rule"
+        }
+        lassign [dict get $rules $key] kind argument
+        switch -- $kind {
+            width - length - dimension {
+                if {![string is double -strict $value]} {
+                    fail $name "$key $value is not a number"
+                }
+                if {$kind eq "dimension"} {
+                    set minimum [expr {$argument eq "" ? 0 : $argument}]
+                    set what "the least of $minimum um"
+                } else {
+                    set minimum [dict get $limits $argument [expr {$kind eq "width" ? "wmin" : "lmin"}]]
+                    set what "the $argument minimum of $minimum um"
+                }
+                if {$value < $minimum - 1e-9} {
+                    fail $name "$key $value is under $what"
+                }
+                if {![on_grid $value $grid]} {
+                    fail $name "$key $value is off the $grid um grid"
+                }
+            }
+            choice {
+                if {$value ni $argument} {
+                    fail $name "$key must be one of [join $argument {, }], not $value"
+                }
+            }
+            count - pair {
+                if {![string is integer -strict $value] || $value < 1} {
+                    fail $name "$key $value is not a positive whole number"
+                }
+                if {$kind eq "pair" && $value % 2} {
+                    fail $name "$key $value is odd where a pair is needed"
+                }
+            }
+            kit {}
+            default {
+                fail $name "parameter $key has an unknown rule $kind"
+            }
+        }
+    }
+    return $merged
+}
+
+# SPICE HELPERS
+proc tdlib::mos {name drain gate source body type w l kit} {
+    set model [dict get [kit_limits $kit] $type model]
+    format "X%s %s %s %s %s %s w=%g l=%g" $name $drain $gate $source $body $model $w $l
+}
+
+proc tdlib::subckt {cell ports lines} {
+    join [list ".subckt $cell [join $ports]" {*}$lines ".ends $cell"] \n
+}
+
+# MAGIC HELPERS
+# Coordinates are um; Magic works in internal units of 5 nm after the kit's scalegrid.
+proc tdlib::internal {um} {
+    variable per_um
+    expr {int(round($um * $per_um))}
+}
+
+proc tdlib::box {x1 y1 x2 y2} {
+    magic::box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+}
+
+proc tdlib::rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    magic::paint $layer
+}
+
+proc tdlib::port {name index layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    magic::label $name c $layer
+    magic::port make $index
+}
+
+proc tdlib::grow {rectangle dx {dy {}}} {
+    if {$dy eq ""} {set dy $dx}
+    lassign $rectangle x1 y1 x2 y2
+    list [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+}
+
+proc tdlib::shift {rectangle dx dy} {
+    lassign $rectangle x1 y1 x2 y2
+    list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+}
+
+proc tdlib::bounds {rectangles} {
+    set x1 Inf; set y1 Inf; set x2 -Inf; set y2 -Inf
+    foreach r $rectangles {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    list $x1 $y1 $x2 $y2
+}
+
+proc tdlib::touches {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}
+}
+
+# Rectangles of a .mag file by layer, in um.
+proc tdlib::read_mag {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set unit 0.01
+    set layer ""
+    set shapes [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set unit [expr {0.01 * $numerator / $denominator}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $layer [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
+                [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
+        }
+    }
+    return $shapes
+}
+
+# KIT DEVICES
+# The kit's generator draws the device as a subcell about its own origin. Its
+# contacts are read back from the saved cell, so the wiring follows whatever
+# the generator drew: source is the left diffusion contact, drain the right one.
+proc tdlib::device {type w l args} {
+    variable magdir
+    set def [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+        w $w l $l nf 1 m 1 guard 0 {*}$args]
+    set folder $magdir
+    file mkdir $folder
+    magic::cellname filepath $def [file normalize $folder]
+    magic::writeall force $def
+    set shapes [read_mag [file join $folder $def.mag]]
+
+    set everything {}
+    dict for {layer rectangles} $shapes {
+        if {$layer ni {checkpaint properties labels end}} {
+            lappend everything {*}$rectangles
+        }
+    }
+    set metal [dict get $shapes metal1]
+    set diffc [lsort -real -index 0 [dict get $shapes [string index $type 0]diffc]]
+    set gates {}
+    foreach contact [dict get $shapes polycont] {
+        lappend gates [metal_over $contact $metal]
+    }
+    dict create def $def type $type w $w l $l bbox [bounds $everything] \
+        source [metal_over [lindex $diffc 0] $metal] \
+        drain [metal_over [lindex $diffc end] $metal] \
+        gates $gates
+}
+
+proc tdlib::metal_over {contact metal} {
+    set pieces [list $contact]
+    foreach r $metal {
+        if {[touches $r $contact]} {lappend pieces $r}
+    }
+    bounds $pieces
+}
+
+# Places a device made by tdlib::device with its origin at x y and returns its
+# geometry moved there.
+proc tdlib::place {instance device x y} {
+    box 0 0 0 0
+    magic::getcell [dict get $device def] child 0 0 parent [internal $x]i [internal $y]i
+    magic::identify $instance
+    magic::select clear
+    set placed $device
+    foreach key {bbox source drain} {
+        dict set placed $key [shift [dict get $device $key] $x $y]
+    }
+    set gates {}
+    foreach gate [dict get $device gates] {
+        lappend gates [shift $gate $x $y]
+    }
+    dict set placed gates $gates
+    return $placed
+}
+
+# EMIT
+proc tdlib::emit {cell generator params} {
+    variable build
+    variable magdir
+    set params [check $generator $params]
+    set kit [dict get $params kit]
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) $kit]]} {
+        fail $generator "kit $kit is not installed under PDK_ROOT"
+    }
+
+    file mkdir [file join $build spice]
+    set file [open [file join $build spice $cell.spice] w]
+    puts $file "* $cell, written by tdlib::${generator}::spice"
+    puts $file [${generator}::spice $cell $params]
+    close $file
+
+    if {[info commands ::magic::gencell_makecell] eq ""} {
+        return
+    }
+    # Each cell keeps its own copies of the kit's devices, so parallel builds
+    # never read a device file that another one is writing.
+    set magdir [file join $build mag $cell]
+    file mkdir $magdir [file join $build gds]
+    magic::cellname create $cell
+    magic::load $cell -silent
+    ${generator}::layout $cell $params
+    magic::select clear
+    magic::cellname filepath $cell [file normalize $magdir]
+    magic::writeall force
+    magic::gds write [file join $build gds $cell.gds]
+}

@@ -1,0 +1,49 @@
+# maatimecells
+
+tdlib is a Tcl library of Magic layout generators for time-domain cells on the sky130A 1.8 V devices
+(nfet_01v8, pfet_01v8). Each generator draws the layout with the kit's own device generators and writes
+a hand-written SPICE subcircuit from the same parameters. The first release proves the library on adc4,
+a 4-bit 500 MS/s time-based ADC built only from tdlib cells.
+
+| primitive | state |
+|---|---|
+| csinv, current-starved inverter (starved on both sides or one) | built, signed off |
+| guard, closed p+ or n+ tap ring with contacts and li strap | built, used by every primitive |
+| vtc_pair, vdcell, saff, mirror, logic | not built yet |
+| adc4 | not built yet, every row open |
+
+## Set-up
+
+The tools below must be on PATH and `PDK_ROOT` must hold sky130A. Then:
+
+    make          # every layout and netlist, into build/
+    make test     # tcltest suites, then signoff run on every configuration
+
+`make guardcheck` runs the guard-ring check on the built cells. `.ci/run` installs the Debian packages
+it needs, runs `make` and `make test` and prints the open items of signoff/pending.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | sign-off of every configuration (DRC, LVS, extraction, benches at the corners) |
+| magic | the generators, GDS output |
+| ngspice | the benches |
+| netgen, klayout | called by signoff |
+| tclsh with tcltest | the unit tests and our own checks |
+
+The project needs `signoff`, which is installed on the machine and not part of this repository. Only a
+run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the
+pending list, which is still work to do.
+
+## Layout
+
+| path | contents |
+|---|---|
+| tdlib/ | the Tcl package, one file a primitive, util.tcl for the parameter check, ports and `tdlib::emit` |
+| cells/ | one instance file a cell (`tdlib::emit CELL GENERATOR {params}`) |
+| benches/tdlib/, benches/adc4/ | ngspice decks |
+| tools/ | emit.tcl (the Magic driver of `make`) and the guard check |
+| signoff/ | configurations, the locked limits and the pending list |
+| tests/ | tcltest suites, tests/cases/ (our inputs), tests/faults/ (deliberate test bugs as patches) |
+| doc/ | design review, CI time table |
