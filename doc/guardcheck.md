@@ -1,0 +1,48 @@
+# Guard-ring check
+
+`make guardcheck` reads the built GDS of every cell in cells/ and checks that each device sits inside
+the ring that its cell kind requires. DRC and LVS cannot see a missing ring, because a tap is only a
+wire to them. The check therefore keeps its own table (tools/guard_rings.tcl) of the rings each kind
+needs, apart from the generators, so that a generator that stops drawing a ring cannot also remove the
+requirement.
+
+| kind | device | ring | strap label |
+|---|---|---|---|
+| csinv | nfet | p+ tap outside nwell | VGND |
+| csinv | pfet | n+ tap inside nwell | VPB |
+
+## Rules
+
+- A device is diff under poly. It is an nfet outside nwell and a pfet inside it. A gate across the nwell
+  edge fails.
+- A ring is tap under the right implant whose li1 strap lies on it and belongs to a net that reaches a
+  label of the right supply through li1, mcon, met1, via1 and met2.
+- A device passes when no path from outside the cell reaches it without crossing such a ring. A gap in
+  the tap, a cut in the strap, a wrong implant or a wrong label each open the ring.
+- The ring must carry licon on each of the four sides of the device.
+- A kind missing from the table, an instance file without an emit line, a missing, truncated or garbled
+  GDS, or a cell with no devices fails the run. The check passes only when every cell passed and at
+  least one was checked.
+
+The GDS reader (tools/gds.tcl) flattens SREF and AREF with reflection and 90 degree rotations. Other
+angles, magnification, absolute transforms and round-ended or diagonal paths fail with a message.
+
+## Tests
+
+tests/guardcheck.test builds its cases from text descriptions in tests/cases/guard_*.txt with a small GDS
+writer. It has a case just past each limit (a 5 nm gap in tap, strap and implant, a label 5 nm off its
+shape), the clean cell, the wrong type, wrong supply, missing table entry, missing and garbled GDS, and a
+flat block of about 52,000 shapes and 2,000 devices, which takes 8 s on this machine. The
+guard_ring_removed fault of tdlib.toml applies tests/faults/guard_ring_removed.patch, rebuilds, and
+expects the check to fail csinv_both.
+
+## Known misses and limits
+
+- guardcheck-7.1 (a listed miss, skipped by default with the constraint knownMiss): a strap net that
+  carries both a VGND and a VPWR label passes, although it shorts two supplies. A rule of one label per
+  ring net would refuse intended ties such as VPB to VPWR, so the fix waits for an allowed-tie list in
+  the table. LVS catches the short in the meantime, since the schematic has no such tie.
+- The check sets no minimum ring width and no contact density. A 5 nm strap still counts as closed, and
+  rings that abut and merge share their licons.
+- Labels are taken as points, and the text must match the supply name exactly.
+- Diagonal edges are cut into 20 nm steps. The error can only open a ring, never close one.
