@@ -1,0 +1,15 @@
+# CI time
+
+CI must end within 60 minutes on 2 cores, and we hold it to 45. Each line is a wall time measured on
+this machine (8 cores) and again with the run pinned to 2 of them (`taskset -c 0,1`), from a clean
+clone with an empty HOME. Lines are added as configurations grow.
+
+| run | wall time, 8 cores | wall time, 2 cores |
+|---|---|---|
+| `signoff run signoff/tdlib.toml` (csinv_both and csinv_n: DRC, LVS, extraction, 2 benches at 4 corners, the guard_ring_removed fault) | 4.7 s | 5.2 s |
+| `signoff run signoff/adc4.toml` (every row open, nothing simulated) | 0.8 s | 0.7 s |
+| tcltest suites (`tclsh tests/all.tcl`, 77 cases) | | 9.0 s |
+| whole `.ci/run`, apt-get included | 17.5 s | 17.5 s |
+
+The guard check's largest test, a flat block of about 52,000 shapes, takes most of the tcltest time.
+The adc4 lines of the plan's run table are measured once its benches exist.
