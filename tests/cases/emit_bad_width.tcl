@@ -1,0 +1,1 @@
+tdlib::emit csinv_narrow csinv {wn 0.2}

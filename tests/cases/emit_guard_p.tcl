@@ -1,0 +1,1 @@
+tdlib::emit guard_p guard {type p}

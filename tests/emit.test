@@ -1,0 +1,79 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools gds.tcl]
+
+testConstraint magic [expr {[auto_execok magic] ne "" && [info exists env(PDK_ROOT)]}]
+
+# Runs the Magic driver of make on one instance file of tests/cases in a
+# folder of its own, and returns the exit code, the log and the folder.
+proc emit_case {name} {
+    global root env
+    set folder [makeDirectory emit_$name]
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set here [pwd]
+    cd $folder
+    try {
+        set code [catch {
+            exec env TDLIB_INSTANCE=[file join $root tests cases $name.tcl] \
+                magic -dnull -noconsole -rcfile $rc [file join $root tools emit.tcl] \
+                << "" 2>@1
+        } log]
+    } finally {
+        cd $here
+    }
+    if {$code} {
+        set code [expr {[lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : -1}]
+    }
+    list $code $log $folder
+}
+
+proc labels {gds} {
+    set flat [gds::flatten [gds::parse $gds]]
+    lsort -unique [lmap text [dict get $flat texts] {lindex $text 3}]
+}
+
+proc layer_count {gds layer} {
+    set flat [gds::flatten [gds::parse $gds]]
+    llength [dict get [dict merge [dict create $layer {}] [dict get $flat shapes]] $layer]
+}
+
+# GUARD ALONE
+test emit-guard-1 {a p ring alone is drawn with tap and its VGND port} -constraints magic -body {
+    lassign [emit_case emit_guard_p] code log folder
+    set gds [file join $folder build gds guard_p.gds]
+    list $code [labels $gds] [expr {[layer_count $gds 65/44] > 0}] \
+        [string trim [lindex [split [viewFile [file join $folder build spice guard_p.spice]] \n] 1]]
+} -cleanup {
+    removeDirectory emit_guard_p
+} -result {0 VGND 1 {.subckt guard_p VGND}}
+
+test emit-guard-2 {an n ring alone is drawn inside nwell with its VPB port} -constraints magic -body {
+    lassign [emit_case emit_guard_n] code log folder
+    set gds [file join $folder build gds guard_n.gds]
+    list $code [labels $gds] [expr {[layer_count $gds 64/20] > 0}]
+} -cleanup {
+    removeDirectory emit_guard_n
+} -result {0 VPB 1}
+
+# PORTS IN BOTH VIEWS
+test emit-ports-1 {the layout labels are the ports of the SPICE view} -constraints magic -body {
+    lassign [emit_case emit_csinv_p] code log folder
+    set spice [viewFile [file join $folder build spice csinv_p.spice]]
+    regexp -line {^\.subckt csinv_p (.*)$} $spice -> ports
+    list $code [labels [file join $folder build gds csinv_p.gds]] [lsort $ports]
+} -cleanup {
+    removeDirectory emit_csinv_p
+} -result {0 {IN OUT VBP VGND VPB VPWR} {IN OUT VBP VGND VPB VPWR}}
+
+# BAD PARAMETER UNDER MAGIC
+test emit-bad-1 {a width under the minimum stops Magic with no view written} -constraints magic -body {
+    lassign [emit_case emit_bad_width] code log folder
+    list $code [regexp {tdlib: csinv: wn 0.2 is under the nfet minimum of 0.42 um} $log] \
+        [glob -nocomplain -directory $folder -tails build/gds/* build/spice/*]
+} -cleanup {
+    removeDirectory emit_bad_width
+} -result {1 1 {}}
+
+cleanupTests
