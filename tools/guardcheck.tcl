@@ -225,111 +225,8 @@ proc guardcheck::Mode {mode} {
     error "unknown join mode $mode"
 }
 
-proc guardcheck::Pairs {rectsA rectsB mode} {
-    lassign [Mode $mode] edge corner
-    if {[llength $rectsA] == 0 || [llength $rectsB] == 0} {
-        return {}
-    }
-    set size [BinSize $rectsA $rectsB]
-    set j 0
-    foreach box $rectsB {
-        lassign $box x1 y1 x2 y2
-        set bx2 [expr {int(floor($x2 / $size))}]
-        set by1 [expr {int(floor($y1 / $size))}]
-        set by2 [expr {int(floor($y2 / $size))}]
-        for {set bx [expr {int(floor($x1 / $size))}]} {$bx <= $bx2} {incr bx} {
-            for {set by $by1} {$by <= $by2} {incr by} {
-                lappend bins($bx,$by) $j
-            }
-        }
-        incr j
-    }
-    set pairs {}
-    set i 0
-    foreach box $rectsA {
-        lassign $box ax1 ay1 ax2 ay2
-        set bx2 [expr {int(floor($ax2 / $size))}]
-        set by1 [expr {int(floor($ay1 / $size))}]
-        set by2 [expr {int(floor($ay2 / $size))}]
-        for {set bx [expr {int(floor($ax1 / $size))}]} {$bx <= $bx2} {incr bx} {
-            for {set by $by1} {$by <= $by2} {incr by} {
-                if {![info exists bins($bx,$by)]} {
-                    continue
-                }
-                foreach j $bins($bx,$by) {
-                    lassign [lindex $rectsB $j] bx1 bY1 bX2 bY2
-                    set dx [expr {min($ax2, $bX2) - max($ax1, $bx1)}]
-                    set dy [expr {min($ay2, $bY2) - max($ay1, $bY1)}]
-                    if {$dx < 0 || $dy < 0 || (($dx == 0 || $dy == 0)
-                            && (!$edge || ($dx == 0 && $dy == 0 && !$corner)))} {
-                        continue
-                    }
-                    if {int(floor(max($ax1, $bx1) / $size)) != $bx
-                            || int(floor(max($ay1, $bY1) / $size)) != $by} {
-                        continue
-                    }
-                    lappend pairs $i $j
-                }
-            }
-        }
-        incr i
-    }
-    return $pairs
-}
-
-proc guardcheck::SelfPairs {rects mode} {
-    lassign [Mode $mode] edge corner
-    if {[llength $rects] < 2} {
-        return {}
-    }
-    set size [BinSize $rects]
-    set i 0
-    foreach box $rects {
-        lassign $box x1 y1 x2 y2
-        set bx2 [expr {int(floor($x2 / $size))}]
-        set by1 [expr {int(floor($y1 / $size))}]
-        set by2 [expr {int(floor($y2 / $size))}]
-        for {set bx [expr {int(floor($x1 / $size))}]} {$bx <= $bx2} {incr bx} {
-            for {set by $by1} {$by <= $by2} {incr by} {
-                lappend bins($bx,$by) $i
-            }
-        }
-        incr i
-    }
-    set pairs {}
-    foreach key [array names bins] {
-        set members $bins($key)
-        if {[llength $members] < 2} {
-            continue
-        }
-        lassign [split $key ,] bx by
-        set count [llength $members]
-        for {set m 0} {$m < $count - 1} {incr m} {
-            set i [lindex $members $m]
-            lassign [lindex $rects $i] ax1 ay1 ax2 ay2
-            for {set n [expr {$m + 1}]} {$n < $count} {incr n} {
-                set j [lindex $members $n]
-                lassign [lindex $rects $j] bx1 bY1 bX2 bY2
-                set dx [expr {min($ax2, $bX2) - max($ax1, $bx1)}]
-                set dy [expr {min($ay2, $bY2) - max($ay1, $bY1)}]
-                if {$dx < 0 || $dy < 0 || (($dx == 0 || $dy == 0)
-                        && (!$edge || ($dx == 0 && $dy == 0 && !$corner)))} {
-                    continue
-                }
-                if {int(floor(max($ax1, $bx1) / $size)) != $bx
-                        || int(floor(max($ay1, $bY1) / $size)) != $by} {
-                    continue
-                }
-                lappend pairs $i $j
-            }
-        }
-    }
-    return $pairs
-}
-
-# Bins of boxes for point look-ups, as {size bins}
-proc guardcheck::BoxIndex {boxes} {
-    set size [BinSize $boxes]
+# Index of each box under every square bin of the given size that it covers
+proc guardcheck::Bin {boxes size} {
     set bins [dict create]
     set index 0
     foreach box $boxes {
@@ -344,7 +241,81 @@ proc guardcheck::BoxIndex {boxes} {
         }
         incr index
     }
-    return [list $size $bins]
+    return $bins
+}
+
+# Two boxes meet under the join mode. A pair that shares several bins is
+# counted only in the bin holding the lower-left corner of their overlap.
+proc guardcheck::Meets {a b edge corner size bx by} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set dx [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+    set dy [expr {min($ay2, $by2) - max($ay1, $by1)}]
+    if {$dx < 0 || $dy < 0 || (($dx == 0 || $dy == 0)
+            && (!$edge || ($dx == 0 && $dy == 0 && !$corner)))} {
+        return 0
+    }
+    expr {int(floor(max($ax1, $bx1) / $size)) == $bx
+        && int(floor(max($ay1, $by1) / $size)) == $by}
+}
+
+proc guardcheck::Pairs {rectsA rectsB mode} {
+    lassign [Mode $mode] edge corner
+    if {[llength $rectsA] == 0 || [llength $rectsB] == 0} {
+        return {}
+    }
+    set size [BinSize $rectsA $rectsB]
+    set binsA [Bin $rectsA $size]
+    set binsB [Bin $rectsB $size]
+    set pairs {}
+    dict for {key members} $binsA {
+        if {![dict exists $binsB $key]} {
+            continue
+        }
+        lassign [split $key ,] bx by
+        foreach i $members {
+            set a [lindex $rectsA $i]
+            foreach j [dict get $binsB $key] {
+                if {[Meets $a [lindex $rectsB $j] $edge $corner $size $bx $by]} {
+                    lappend pairs $i $j
+                }
+            }
+        }
+    }
+    return $pairs
+}
+
+proc guardcheck::SelfPairs {rects mode} {
+    lassign [Mode $mode] edge corner
+    if {[llength $rects] < 2} {
+        return {}
+    }
+    set size [BinSize $rects]
+    set pairs {}
+    dict for {key members} [Bin $rects $size] {
+        set count [llength $members]
+        if {$count < 2} {
+            continue
+        }
+        lassign [split $key ,] bx by
+        for {set m 0} {$m < $count - 1} {incr m} {
+            set i [lindex $members $m]
+            set a [lindex $rects $i]
+            for {set n [expr {$m + 1}]} {$n < $count} {incr n} {
+                set j [lindex $members $n]
+                if {[Meets $a [lindex $rects $j] $edge $corner $size $bx $by]} {
+                    lappend pairs $i $j
+                }
+            }
+        }
+    }
+    return $pairs
+}
+
+# Bins of boxes for point look-ups, as {size bins}
+proc guardcheck::BoxIndex {boxes} {
+    set size [BinSize $boxes]
+    list $size [Bin $boxes $size]
 }
 
 proc guardcheck::BoxLookup {boxIndex x y} {
