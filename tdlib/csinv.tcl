@@ -12,7 +12,7 @@ proc tdlib::csinv::rules {} {
         wn {width nfet} ln {length nfet} wp {width pfet} lp {length pfet} \
         wn_starve {width nfet} ln_starve {length nfet} \
         wp_starve {width pfet} lp_starve {length pfet} \
-        starve {choice {both n p}} guard {choice {both p n none}} kit kit
+        starve {choice {both n p}} guard {choice {both none}} kit kit
 }
 
 proc tdlib::csinv::ports {{params {}}} {
@@ -56,7 +56,6 @@ proc tdlib::csinv::layout {cell params} {
     # DEVICES
     set nswitch [tdlib::device nfet $wn $ln topc 1 botc 0]
     set pswitch [tdlib::device pfet $wp $lp topc 0 botc 1]
-    set rows {n p}
     set left [dict create]
     if {$starve in {both n}} {
         dict set left n [tdlib::device nfet $wn_starve $ln_starve topc 1 botc 0]
@@ -65,7 +64,7 @@ proc tdlib::csinv::layout {cell params} {
         dict set left p [tdlib::device pfet $wp_starve $lp_starve topc 0 botc 1]
     }
     set pitch 0
-    foreach row $rows switch [list $nswitch $pswitch] {
+    foreach row {n p} switch [list $nswitch $pswitch] {
         if {[dict exists $left $row]} {
             set reach [expr {[lindex [dict get $left $row bbox] 2] - [lindex [dict get $switch bbox] 0] + 0.4}]
             set pitch [expr {max($pitch, $reach)}]
@@ -99,10 +98,8 @@ proc tdlib::csinv::layout {cell params} {
     set x2 [expr {max([lindex $nbox 2], [lindex $pbox 2]) + $clearance}]
     set pinner [list $x1 [expr {[lindex $nbox 1] - $clearance}] $x2 [expr {[lindex $nbox 3] + $clearance}]]
     set ninner [list $x1 [expr {[lindex $pbox 1] - $clearance}] $x2 [expr {[lindex $pbox 3] + $clearance}]]
-    if {$guard in {both p}} {
+    if {$guard eq "both"} {
         tdlib::guard::draw p $pinner $ring
-    }
-    if {$guard in {both n}} {
         tdlib::guard::draw n $ninner $ring
     } else {
         tdlib::rect nwell {*}[tdlib::grow [tdlib::grow $ninner $ring] 0.18]
@@ -141,16 +138,16 @@ proc tdlib::csinv::layout {cell params} {
     set ground_x [expr {([lindex $ground 0] + [lindex $ground 2]) / 2.0}]
     set ground_pad [list [lindex $ground 0] [expr {[lindex $pinner 1] - $ring - 0.06}] [lindex $ground 2] [lindex $pinner 1]]
     tdlib::rect metal1 [lindex $ground 0] [lindex $ground_pad 1] [lindex $ground 2] [lindex $ground 3]
-    if {$guard in {both p}} {
+    if {$guard eq "both"} {
         tdlib::guard::pad $pinner $ring bottom $ground_x
     }
     set top [expr {[lindex $ninner 3] + $ring + 0.18}]
     set supply_pad [list [lindex $supply 0] [expr {$top - 0.3}] [lindex $supply 2] $top]
     tdlib::rect metal1 [lindex $supply 0] [lindex $supply 1] [lindex $supply 2] $top
-    set well_pad [list [expr {$x2 - 0.5}] [lindex $ninner 3] [expr {$x2 - 0.2}] [expr {[lindex $ninner 3] + $ring}]]
-    if {$guard in {both n}} {
+    if {$guard eq "both"} {
         set well_pad [tdlib::guard::pad $ninner $ring top [expr {$x2 - 0.35}]]
     } else {
+        set well_pad [list [expr {$x2 - 0.495}] [lindex $ninner 3] [expr {$x2 - 0.205}] [expr {[lindex $ninner 3] + 0.29}]]
         tdlib::rect metal1 {*}$well_pad
     }
 

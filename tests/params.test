@@ -134,6 +134,6 @@ test params-spice-3 {sizes reach the netlist} -body {
 test params-spice-4 {a bad parameter stops the SPICE view too} -body {
     catch {tdlib::csinv::spice cell {guard maybe}} message
     set message
-} -result {tdlib: csinv: guard must be one of both, p, n, none, not maybe}
+} -result {tdlib: csinv: guard must be one of both, none, not maybe}
 
 cleanupTests

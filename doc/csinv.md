@@ -30,7 +30,7 @@ the switch column in metal1 across both rings' li straps.
 | wn_starve, ln_starve | 1.0, 0.5 um | starving nfet |
 | wp_starve, lp_starve | 2.0, 0.5 um | starving pfet |
 | starve | both | both, n or p |
-| guard | both | rings drawn: both, p, n or none |
+| guard | both | both rings, or none where the enclosing block draws them |
 
 The starving devices are 0.5 um long for their output resistance and because the off current of a
 0.5 um device is far below that of a 0.15 um one at ff_hot.
