@@ -8,7 +8,7 @@ a 4-bit 500 MS/s time-based ADC built only from tdlib cells.
 | primitive | state |
 |---|---|
 | csinv, current-starved inverter (starved on both sides or one) | built, signed off |
-| guard, closed p+ or n+ tap ring with contacts and li strap | built, used by every primitive |
+| guard, closed p+ or n+ tap ring with contacts and li strap | built, drawn inside csinv |
 | vtc_pair, vdcell, saff, mirror, logic | not built yet |
 | adc4 | not built yet, every row open |
 
