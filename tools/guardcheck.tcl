@@ -312,6 +312,28 @@ proc guardcheck::SelfPairs {rects mode} {
     return $pairs
 }
 
+# Steps a sweep line up to bottom over boxes sorted by their lower edge. Boxes
+# that start at or below it join the active set, boxes that end there leave
+# it, and the x spans of those still active are returned.
+proc guardcheck::Advance {sorted nextVar activeVar bottom} {
+    upvar 1 $nextVar next $activeVar active
+    set total [llength $sorted]
+    while {$next < $total && [lindex $sorted $next 1] <= $bottom} {
+        lappend active [lindex $sorted $next]
+        incr next
+    }
+    set kept {}
+    set spans {}
+    foreach box $active {
+        if {[lindex $box 3] > $bottom} {
+            lappend kept $box
+            lappend spans [list [lindex $box 0] [lindex $box 2]]
+        }
+    }
+    set active $kept
+    return $spans
+}
+
 # Bins of boxes for point look-ups, as {size bins}
 proc guardcheck::BoxIndex {boxes} {
     set size [BinSize $boxes]
@@ -404,7 +426,6 @@ proc guardcheck::Merge {rects} {
     }
     set ys [lsort -real -unique $ys]
     set sorted [lsort -real -index 1 $rects]
-    set total [llength $sorted]
     set next 0
     set active {}
     set out {}
@@ -412,19 +433,7 @@ proc guardcheck::Merge {rects} {
     for {set k 0} {$k < [llength $ys] - 1} {incr k} {
         set bottom [lindex $ys $k]
         set top [lindex $ys $k+1]
-        while {$next < $total && [lindex $sorted $next 1] <= $bottom} {
-            lappend active [lindex $sorted $next]
-            incr next
-        }
-        set kept {}
-        set spans {}
-        foreach box $active {
-            if {[lindex $box 3] > $bottom} {
-                lappend kept $box
-                lappend spans [list [lindex $box 0] [lindex $box 2]]
-            }
-        }
-        set active $kept
+        set spans [Advance $sorted next active $bottom]
         set merged {}
         foreach span [lsort -real -index 0 $spans] {
             lassign $span x1 x2
@@ -707,7 +716,6 @@ proc guardcheck::Sweep {rects} {
     }
     set ys [lsort -real -unique $ys]
     set sorted [lsort -real -index 1 $rects]
-    set total [llength $sorted]
     set bandCount [expr {[llength $ys] - 1}]
 
     set parent {0}
@@ -717,19 +725,7 @@ proc guardcheck::Sweep {rects} {
     set active {}
     for {set k 0} {$k < $bandCount} {incr k} {
         set bottom [lindex $ys $k]
-        while {$next < $total && [lindex $sorted $next 1] <= $bottom} {
-            lappend active [lindex $sorted $next]
-            incr next
-        }
-        set kept {}
-        set spans {}
-        foreach box $active {
-            if {[lindex $box 3] > $bottom} {
-                lappend kept $box
-                lappend spans [list [lindex $box 0] [lindex $box 2]]
-            }
-        }
-        set active $kept
+        set spans [Advance $sorted next active $bottom]
 
         # Free spans of this band
         set free {}
