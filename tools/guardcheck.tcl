@@ -129,22 +129,13 @@ proc guardcheck::Decompose {xy step} {
             foreach edge $spanning {
                 lappend xs [lindex $edge 2]
             }
-            set next [dict create]
+            set spans {}
             foreach {left right} [lsort -real $xs] {
-                if {$left >= $right} {
-                    continue
+                if {$left < $right} {
+                    lappend spans $left $right
                 }
-                # Stack onto the rectangle of the band below when the span repeats
-                if {[dict exists $open "$left $right"]} {
-                    set index [dict get $open "$left $right"]
-                    lset inner $index 3 $top
-                } else {
-                    set index [llength $inner]
-                    lappend inner [list $left $bottom $right $top]
-                }
-                dict set next "$left $right" $index
             }
-            set open $next
+            Stack $spans $bottom $top open inner
             continue
         }
 
@@ -312,6 +303,24 @@ proc guardcheck::SelfPairs {rects mode} {
     return $pairs
 }
 
+# Adds one band of x spans to a list of rectangles. A span that repeats one of
+# the band below grows that rectangle upward instead of starting a new one.
+proc guardcheck::Stack {spans bottom top openVar outVar} {
+    upvar 1 $openVar open $outVar out
+    set next [dict create]
+    foreach {x1 x2} $spans {
+        if {[dict exists $open "$x1 $x2"]} {
+            set index [dict get $open "$x1 $x2"]
+            lset out $index 3 $top
+        } else {
+            set index [llength $out]
+            lappend out [list $x1 $bottom $x2 $top]
+        }
+        dict set next "$x1 $x2" $index
+    }
+    set open $next
+}
+
 # Steps a sweep line up to bottom over boxes sorted by their lower edge. Boxes
 # that start at or below it join the active set, boxes that end there leave
 # it, and the x spans of those still active are returned.
@@ -443,18 +452,7 @@ proc guardcheck::Merge {rects} {
                 lappend merged $x1 $x2
             }
         }
-        set still [dict create]
-        foreach {x1 x2} $merged {
-            if {[dict exists $open "$x1 $x2"]} {
-                set index [dict get $open "$x1 $x2"]
-                lset out $index 3 $top
-            } else {
-                set index [llength $out]
-                lappend out [list $x1 $bottom $x2 $top]
-            }
-            dict set still "$x1 $x2" $index
-        }
-        set open $still
+        Stack $merged $bottom $top open out
     }
     return $out
 }
