@@ -5,8 +5,8 @@ proc tdlib::guard::defaults {} {
 }
 
 proc tdlib::guard::rules {} {
-    dict create type {choice {p n}} width {dimension 0.17} \
-        inner_width {dimension 0.6} inner_height {dimension 0.6} kit kit
+    dict create type {choice {p n}} width {dimension 0.17 1.0} \
+        inner_width {dimension 0.6 200} inner_height {dimension 0.6 200} kit kit
 }
 
 proc tdlib::guard::supply {type} {

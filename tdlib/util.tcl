@@ -1,10 +1,13 @@
 namespace eval tdlib {
     # KIT LIMITS
+    # The kit's generator draws W and L on 0.01 um, so device sizes keep that
+    # grid and every other dimension the 5 nm manufacturing grid.
     variable kits {
         sky130A {
             grid 0.005
-            nfet {wmin 0.42 lmin 0.15 model sky130_fd_pr__nfet_01v8}
-            pfet {wmin 0.42 lmin 0.15 model sky130_fd_pr__pfet_01v8}
+            device_grid 0.01
+            nfet {wmin 0.42 wmax 20 lmin 0.15 lmax 5 model sky130_fd_pr__nfet_01v8}
+            pfet {wmin 0.42 wmax 20 lmin 0.15 lmax 5 model sky130_fd_pr__pfet_01v8}
         }
     }
     variable build build
@@ -27,54 +30,70 @@ proc tdlib::kit_limits {kit} {
 }
 
 # PARAMETER CHECK
-# Each generator gives a rule a parameter: width DEVICE, length DEVICE, dimension ?MIN?,
-# choice {VALUES}, count, pair or kit. A default without a rule is an error of ours.
+# Each generator gives a rule a parameter: width DEVICE, length DEVICE,
+# dimension MIN MAX, choice {VALUES}, count MAX, pair MAX or kit. A default
+# without a rule is an error of ours.
 proc tdlib::check {name params} {
     variable kits
     if {[namespace which -command ${name}::defaults] eq ""} {
         fail $name "no such generator"
     }
-    if {[catch {dict size $params}]} {
+    if {[catch {llength $params} length] || $length % 2} {
         fail $name "parameters are not a list of key value pairs"
     }
     set defaults [${name}::defaults]
     set rules [${name}::rules]
-    dict for {key value} $params {
+    set given [dict create]
+    foreach {key value} $params {
         if {![dict exists $defaults $key]} {
             fail $name "unknown parameter $key"
         }
+        if {[dict exists $given $key]} {
+            fail $name "parameter $key is given twice"
+        }
+        dict set given $key $value
     }
-    set merged [dict merge $defaults $params]
+    set merged [dict merge $defaults $given]
 
     set kit [dict get $merged kit]
     if {![dict exists $kits $kit]} {
         fail $name "unknown kit $kit"
     }
     set limits [dict get $kits $kit]
-    set grid [dict get $limits grid]
 
     dict for {key value} $merged {
         if {![dict exists $rules $key]} {
             fail $name "parameter $key has no rule"
         }
-        lassign [dict get $rules $key] kind argument
+        lassign [dict get $rules $key] kind argument maximum
         switch -- $kind {
             width - length - dimension {
-                if {![string is double -strict $value]} {
-                    fail $name "$key $value is not a number"
+                if {![regexp {^(0|[1-9][0-9]*)(\.[0-9]+)?$} $value]} {
+                    fail $name "$key $value is not a plain decimal number of um"
                 }
                 if {$kind eq "dimension"} {
-                    set minimum [expr {$argument eq "" ? 0 : $argument}]
+                    set minimum $argument
                     set what "the least of $minimum um"
+                    set top "the most of $maximum um"
+                    set grid [dict get $limits grid]
+                    set which "the $grid um grid"
                 } else {
-                    set minimum [dict get $limits $argument [expr {$kind eq "width" ? "wmin" : "lmin"}]]
+                    set bound [expr {$kind eq "width" ? "w" : "l"}]
+                    set minimum [dict get $limits $argument ${bound}min]
+                    set maximum [dict get $limits $argument ${bound}max]
                     set what "the $argument minimum of $minimum um"
+                    set top "the $argument maximum of $maximum um"
+                    set grid [dict get $limits device_grid]
+                    set which "the $grid um grid of device sizes"
                 }
                 if {$value < $minimum - 1e-9} {
                     fail $name "$key $value is under $what"
                 }
+                if {$value > $maximum + 1e-9} {
+                    fail $name "$key $value is over $top"
+                }
                 if {![on_grid $value $grid]} {
-                    fail $name "$key $value is off the $grid um grid"
+                    fail $name "$key $value is off $which"
                 }
             }
             choice {
@@ -83,8 +102,11 @@ proc tdlib::check {name params} {
                 }
             }
             count - pair {
-                if {![string is integer -strict $value] || $value < 1} {
+                if {![regexp {^[1-9][0-9]*$} $value]} {
                     fail $name "$key $value is not a positive whole number"
+                }
+                if {$value > $argument} {
+                    fail $name "$key $value is over the most of $argument"
                 }
                 if {$kind eq "pair" && $value % 2} {
                     fail $name "$key $value is odd where a pair is needed"

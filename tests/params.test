@@ -10,7 +10,7 @@ package require tdlib
 # A generator of the test's own, for the pair rule that no primitive uses yet.
 namespace eval tdlib::pairtest {
     proc defaults {} {dict create fingers 2 kit sky130A}
-    proc rules {} {dict create fingers pair kit kit}
+    proc rules {} {dict create fingers {pair 8} kit kit}
 }
 
 proc reason {generator params} {
@@ -18,6 +18,19 @@ proc reason {generator params} {
         return $message
     }
     return accepted
+}
+
+# Error code and views of a refused set, emitted into a folder of its own.
+proc refusal {generator params} {
+    set saved $tdlib::build
+    set tdlib::build [tcltest::makeDirectory refused]
+    try {
+        set code [catch {tdlib::emit cell $generator $params} message options]
+        list $code [dict get $options -errorcode] [glob -nocomplain -directory $tdlib::build *]
+    } finally {
+        set tdlib::build $saved
+        tcltest::removeDirectory refused
+    }
 }
 
 # DEFAULTS
@@ -36,39 +49,117 @@ test params-unknown-2 {a list that is not key value pairs stops it} -body {
     reason csinv {wn}
 } -result {tdlib: csinv: parameters are not a list of key value pairs}
 
+test params-unknown-4 {a garbled list is refused with the TDLIB code} -body {
+    set code [catch {tdlib::check csinv "\{wn 1"} message options]
+    list $code $message [dict get $options -errorcode]
+} -result {1 {tdlib: csinv: parameters are not a list of key value pairs} {TDLIB csinv}}
+
 test params-unknown-3 {an unknown generator is named} -body {
     reason nosuch {}
 } -result {tdlib: nosuch: no such generator}
 
 # WIDTHS AND LENGTHS
-test params-width-1 {a width just under the kit minimum is refused} -body {
-    reason csinv {wn 0.415}
-} -result {tdlib: csinv: wn 0.415 is under the nfet minimum of 0.42 um}
+test params-width-1 {the last width under the kit minimum is refused} -body {
+    reason csinv {wn 0.41}
+} -result {tdlib: csinv: wn 0.41 is under the nfet minimum of 0.42 um}
 
 test params-width-2 {the minimum width itself is accepted} -body {
     reason csinv {wn 0.42 wp_starve 0.42}
 } -result accepted
 
 test params-width-3 {a pfet length under the minimum is refused} -body {
-    reason csinv {lp_starve 0.145}
-} -result {tdlib: csinv: lp_starve 0.145 is under the pfet minimum of 0.15 um}
+    reason csinv {lp_starve 0.14}
+} -result {tdlib: csinv: lp_starve 0.14 is under the pfet minimum of 0.15 um}
 
 test params-width-4 {a width that is not a number is refused} -body {
     reason csinv {wn wide}
-} -result {tdlib: csinv: wn wide is not a number}
+} -result {tdlib: csinv: wn wide is not a plain decimal number of um}
 
 test params-width-5 {a ring narrower than its li is refused} -body {
     reason guard {width 0.165}
 } -result {tdlib: guard: width 0.165 is under the least of 0.17 um}
 
-# GRID
-test params-grid-1 {a width one nanometre off the grid is refused} -body {
-    reason csinv {wn 1.001}
-} -result {tdlib: csinv: wn 1.001 is off the 0.005 um grid}
-
-test params-grid-2 {a width on the next grid step is accepted} -body {
-    reason csinv {wn 1.005}
+test params-width-6 {the minimum length is accepted} -body {
+    reason csinv {ln 0.15 lp 0.15 ln_starve 0.15 lp_starve 0.15}
 } -result accepted
+
+# MAXIMA
+test params-max-1 {the largest width is accepted} -body {
+    reason csinv {wn 20 wp 20.00 wn_starve 20 wp_starve 20}
+} -result accepted
+
+test params-max-2 {one grid step over the largest width is refused} -body {
+    reason csinv {wp 20.01}
+} -result {tdlib: csinv: wp 20.01 is over the pfet maximum of 20 um}
+
+test params-max-3 {the largest length is accepted} -body {
+    reason csinv {ln 5 lp 5 ln_starve 5 lp_starve 5}
+} -result accepted
+
+test params-max-4 {one grid step over the largest length is refused} -body {
+    reason csinv {ln_starve 5.01}
+} -result {tdlib: csinv: ln_starve 5.01 is over the nfet maximum of 5 um}
+
+test params-max-5 {the widest ring is accepted, one step wider is refused} -body {
+    list [reason guard {width 1.0}] [reason guard {width 1.005}]
+} -result {accepted {tdlib: guard: width 1.005 is over the most of 1.0 um}}
+
+test params-max-6 {the largest ring inside is accepted, one step larger is refused} -body {
+    list [reason guard {inner_width 200 inner_height 200}] [reason guard {inner_height 200.005}]
+} -result {accepted {tdlib: guard: inner_height 200.005 is over the most of 200 um}}
+
+test params-max-7 {a thousand micrometres is refused for every size rule} -body {
+    list [reason csinv {wn 1000}] [reason csinv {ln 1000}] [reason guard {width 1000}]
+} -result {{tdlib: csinv: wn 1000 is over the nfet maximum of 20 um} {tdlib: csinv: ln 1000 is over the nfet maximum of 5 um} {tdlib: guard: width 1000 is over the most of 1.0 um}}
+
+# NUMBER FORMS
+test params-form-1 {values that are not finite are refused} -body {
+    lmap value {NaN nan Inf -Inf inf} {reason csinv [list wn $value]}
+} -result {{tdlib: csinv: wn NaN is not a plain decimal number of um} {tdlib: csinv: wn nan is not a plain decimal number of um} {tdlib: csinv: wn Inf is not a plain decimal number of um} {tdlib: csinv: wn -Inf is not a plain decimal number of um} {tdlib: csinv: wn inf is not a plain decimal number of um}}
+
+test params-form-2 {whitespace around a number is refused} -body {
+    list [reason csinv [list wn "1.0 "]] [reason csinv [list wn " 1.0"]]
+} -result {{tdlib: csinv: wn 1.0  is not a plain decimal number of um} {tdlib: csinv: wn  1.0 is not a plain decimal number of um}}
+
+test params-form-3 {hexadecimal, signed, exponent and bare-point forms are refused} -body {
+    lmap value {0x1 +1 .5 1. 1e0 01 -1} {
+        expr {[string match {*is not a plain decimal number of um} [reason csinv [list wn $value]]]}
+    }
+} -result {1 1 1 1 1 1 1}
+
+test params-form-4 {a plain decimal with trailing zeros is accepted} -body {
+    reason csinv {wn 1.500 ln 0.150}
+} -result accepted
+
+test params-form-5 {counts take plain whole numbers only} -body {
+    lmap value {0x2 02 2.0 " 2" +2} {reason pairtest [list fingers $value]}
+} -result {{tdlib: pairtest: fingers 0x2 is not a positive whole number} {tdlib: pairtest: fingers 02 is not a positive whole number} {tdlib: pairtest: fingers 2.0 is not a positive whole number} {tdlib: pairtest: fingers  2 is not a positive whole number} {tdlib: pairtest: fingers +2 is not a positive whole number}}
+
+test params-form-6 {a count over its most is refused, the most itself accepted} -body {
+    list [reason pairtest {fingers 8}] [reason pairtest {fingers 10}]
+} -result {accepted {tdlib: pairtest: fingers 10 is over the most of 8}}
+
+# DUPLICATE KEYS
+test params-duplicate-1 {a key given twice is refused, whatever the values} -body {
+    list [reason csinv {wn 1 wn 2}] [reason csinv {wn 2 wn 1}] [reason csinv {wn 1 wn 1}]
+} -result {{tdlib: csinv: parameter wn is given twice} {tdlib: csinv: parameter wn is given twice} {tdlib: csinv: parameter wn is given twice}}
+
+# GRID
+test params-grid-1 {a device width one grid step of 5 nm off the 0.01 um grid is refused} -body {
+    reason csinv {wn 1.005}
+} -result {tdlib: csinv: wn 1.005 is off the 0.01 um grid of device sizes}
+
+test params-grid-2 {a device width on the next 0.01 um step is accepted} -body {
+    reason csinv {wn 1.01}
+} -result accepted
+
+test params-grid-3 {a device length between grid points is refused} -body {
+    list [reason csinv {lp 0.665}] [reason csinv {ln_starve 0.195}]
+} -result {{tdlib: csinv: lp 0.665 is off the 0.01 um grid of device sizes} {tdlib: csinv: ln_starve 0.195 is off the 0.01 um grid of device sizes}}
+
+test params-grid-4 {other dimensions keep the 5 nm grid} -body {
+    list [reason guard {width 0.175}] [reason guard {width 0.171}]
+} -result {accepted {tdlib: guard: width 0.171 is off the 0.005 um grid}}
 
 # KIT
 test params-kit-1 {a kit that is not known is refused} -body {
@@ -114,6 +205,17 @@ test params-emit-2 {emit refuses the made-up kit before writing} -setup {
     set tdlib::build $saved
     removeDirectory emit_out
 } -result {1 {tdlib: csinv: unknown kit nokit} {}}
+
+test params-emit-3 {every kind of refusal carries the TDLIB code and writes nothing} -body {
+    set results {}
+    foreach params {
+        {wn 0.41} {wn 20.01} {wn 1.005} {wn NaN} {wn Inf} {wn {1.0 }} {wn 0x1}
+        {wn 1 wn 2} {width 2} {kit nokit} {starve top} {wn}
+    } {
+        lappend results [refusal csinv $params]
+    }
+    lsort -unique $results
+} -result {{1 {TDLIB csinv} {}}}
 
 # SPICE VIEWS
 test params-spice-1 {csinv_both has four devices on its seven ports} -body {
