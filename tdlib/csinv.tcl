@@ -111,15 +111,28 @@ proc tdlib::csinv::layout {cell params} {
     set ngate [lindex [dict get $nswitch gates] 0]
     set pgate [lindex [dict get $pswitch gates] 0]
 
-    lassign $ngate gx1 gy1 gx2 gy2
-    set in [list $gx1 $gy1 $gx2 [lindex $pgate 3]]
+    # IN joins the gate pads at most 0.5 um wide, because a strip as wide as
+    # the pad of a long gate becomes wide metal with 0.28 um spacing. OUT runs
+    # up beside the wider pad at metal1 spacing and reaches each drain with a
+    # stub, so it holds for any pair of lengths.
+    set in_left [expr {max([lindex $ngate 0], [lindex $pgate 0])}]
+    set in_right [expr {min([lindex $ngate 2], [lindex $pgate 2])}]
+    set centre [expr {($in_left + $in_right) / 2.0}]
+    set in_left [expr {max($in_left, $centre - 0.25)}]
+    set in_right [expr {min($in_right, $centre + 0.25)}]
+    set in [list $in_left [lindex $ngate 1] $in_right [lindex $pgate 3]]
     tdlib::rect metal1 {*}$in
 
     set ndrain [dict get $nswitch drain]
     set pdrain [dict get $pswitch drain]
-    set out_left [expr {max([lindex $ndrain 2] - 0.04, $gx2 + 0.15)}]
-    set out [list $out_left [lindex $ndrain 1] [expr {$out_left + 0.2}] [lindex $pdrain 3]]
+    set out_left [expr {ceil((max([lindex $ngate 2], [lindex $pgate 2]) + 0.14) * 200 - 1e-6) / 200.0}]
+    set out_right [expr {$out_left + 0.2}]
+    set out [list $out_left [lindex $ndrain 1] $out_right [lindex $pdrain 3]]
     tdlib::rect metal1 {*}$out
+    foreach drain [list $ndrain $pdrain] {
+        lassign $drain dx1 dy1 dx2 dy2
+        tdlib::rect metal1 $dx1 $dy1 [expr {max($dx2, $out_right)}] $dy2
+    }
 
     # Tail nodes join drain to source between the columns.
     foreach placed [list $nplaced $pplaced] {
