@@ -1,0 +1,1 @@
+tdlib::emit csinv_p csinv {starve p guard both}
