@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and saw only the
 requirements and the plan. Each fault below comes with a case worked through with numbers. R1 to R8
 are the first round. R9 and R10 come from a second reading of the plan and specification, in which
-nothing was simulated. No limit was eased for any of them.
+nothing was simulated. R11 comes from working the chain latency through the plan with one ngspice run
+of a line element at four corners, and R12 from twelve csinv parameter sets drawn at random (seed
+20261221) and run through DRC and LVS. No limit was eased for any of them.
 
 A fault whose part is not built yet names the step of the plan that builds it, and its case stays on
 signoff/pending until that step lands.
@@ -117,3 +119,27 @@ signoff/pending until that step lands.
        closed by a reset until that supply is up, so it can open only in a later CLK low phase.
      - the powerdown bench with CLK running at 4 corners and the enable bench (steps 4 and 5, not
        built yet)
+   * - R11
+     - the conversion chain does not fit one period at ss_hot
+     - An offset cell that tracks the trim is seven exchanged element pairs, so STOP passes about 21
+       elements before the last tap. A two-inverter element of 2/4 um with FO1 and 3 fF takes 70 ps
+       at ss_hot and at ss, -40 C, 1.71 V, which gives 1.47 ns for the line and about 2.2 ns with
+       the VTC, the flip-flop and the encoder, more than the 2 ns period.
+     - high
+     - The line uses single-inverter elements with the edge polarity alternating and tap buffers
+       restoring it (2/4 um, 38 ps at ss_hot, 0.8 ns for 21). The chain from the CLK pin to D has a
+       latency budget of 2.3 ns at ss_hot and at the slow, cold crossing, with 0.95 ns for the line.
+     - line latency of the td study at ss_hot and the slow, cold crossing, and the adc4 enable bench
+       (steps 3 and 5, not built yet)
+   * - R12
+     - generators are clean only at their defaults
+     - 1 of 12 random csinv sets passed DRC and LVS. Sizes on 5 nm but not on 0.01 um are drawn
+       rounded by the kit's generator (W 3.555 drawn 3.56), so LVS fails on size. The OUT strip
+       touches the pfet gate pad when lp is above ln (IN shorted to OUT) and misses the pfet drain
+       when lp is below ln. NaN and Inf end in raw Tcl errors and a key given twice passes silently.
+     - high
+     - Device W and L sit on the 0.01 um grid. OUT is placed from the read-back gate pads and drains
+       of both rows. The parameter check refuses values that are not plain decimals, keys given
+       twice and sizes over a stated maximum. Every generator has a fixed sweep of instances that
+       DRC, LVS and extraction judge in CI.
+     - the csinv sweep in signoff/tdlib.toml, tests/params.test, and a new random draw at each review
