@@ -292,6 +292,35 @@ test guardcheck-2.13 {cell without devices fails} -body {
     caseResult guard_no_devices
 } -result {1 {FAIL guard_no_devices: no nfet or pfet found in the layout}}
 
+# LICON SIDES
+test guardcheck-2.14 {kit ring with contacts on every side passes} -body {
+    caseResult guard_kit_ring
+} -result {0 {pass guard_kit_ring}}
+
+test guardcheck-2.15 {kit ring without left contacts fails although its top and bottom cuts reach past the gate} -body {
+    caseResult guard_kit_ring_glc0
+} -result {1 {FAIL guard_kit_ring_glc0: nfet at (0.000, 0.000) um has no licon on its p ring on VGND at the left side}}
+
+test guardcheck-2.16 {kit ring without top and bottom contacts fails although its columns reach past the gate} -body {
+    caseResult guard_kit_ring_gtc0_gbc0
+} -result {1 {FAIL guard_kit_ring_gtc0_gbc0: nfet at (0.000, 0.000) um has no licon on its p ring on VGND at the bottom or top side}}
+
+test guardcheck-2.17 {narrow turned gate between the cuts of each side column passes} -body {
+    caseResult guard_licon_between
+} -result {0 {pass guard_licon_between}}
+
+test guardcheck-2.18 {licon on the diagonal of a corner counts for neither side} -body {
+    caseResult guard_licon_diagonal
+} -result {1 {FAIL guard_licon_diagonal: nfet at (2.925, 2.750) um has no licon on its p ring on VGND at the left side}}
+
+test guardcheck-2.19 {corner licon one grid unit nearer the left side counts for it} -body {
+    caseResult guard_licon_diagonal_left
+} -result {0 {pass guard_licon_diagonal_left}}
+
+test guardcheck-2.20 {corner licon one grid unit nearer the top side counts for the top} -body {
+    caseResult guard_licon_diagonal_top
+} -result {1 {FAIL guard_licon_diagonal_top: nfet at (2.925, 2.750) um has no licon on its p ring on VGND at the left side}}
+
 # SHAPES AND HIERARCHY
 test guardcheck-3.1 {octagonal and L-shaped keyhole rings pass} -body {
     caseResult guard_shapes

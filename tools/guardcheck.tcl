@@ -668,22 +668,19 @@ proc guardcheck::Barrier {rects netLabels ring supply} {
         lappend components [dict create rects $members box [BoundingBox $members] licons {}]
     }
 
-    # Extent of the licon centres on each component
+    # Licon centres of each component, once per licon
     set licons [dict get $rects licon inner]
+    set seen [dict create]
     foreach {i j} [Pairs $licons $barrier area] {
         set component [dict get $componentOf $j]
-        lassign [lindex $licons $i] x1 y1 x2 y2
-        set x [expr {($x1 + $x2) / 2.0}]
-        set y [expr {($y1 + $y2) / 2.0}]
-        set extent [dict get [lindex $components $component] licons]
-        if {[llength $extent] == 0} {
-            set extent [list $x $y $x $y]
-        } else {
-            lassign $extent xmin ymin xmax ymax
-            set extent [list [expr {min($xmin, $x)}] [expr {min($ymin, $y)}] \
-                [expr {max($xmax, $x)}] [expr {max($ymax, $y)}]]
+        if {[dict exists $seen $component,$i]} {
+            continue
         }
-        lset components $component [dict replace [lindex $components $component] licons $extent]
+        dict set seen $component,$i 1
+        lassign [lindex $licons $i] x1 y1 x2 y2
+        set centres [dict get [lindex $components $component] licons]
+        lappend centres [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+        lset components $component [dict replace [lindex $components $component] licons $centres]
     }
     return $components
 }
@@ -799,19 +796,38 @@ proc guardcheck::Enclosed {sweep box} {
     return $any
 }
 
-# Sides of the device with no licon of the component beyond them
+# Sides of the device that no licon of the component faces. A licon faces the side
+# whose distance to it is greatest, and a centre on the diagonal of a corner faces
+# neither side, so that the corner cuts of one side cannot stand in for the next.
 proc guardcheck::MissingSides {component box} {
     lassign $box gx1 gy1 gx2 gy2
-    set extent [dict get $component licons]
-    if {[llength $extent] == 0} {
-        return {left right bottom top}
+    set found [dict create]
+    foreach {x y} [dict get $component licons] {
+        set left [expr {$gx1 - $x}]
+        set right [expr {$x - $gx2}]
+        set below [expr {$gy1 - $y}]
+        set above [expr {$y - $gy2}]
+        if {$left > 0 && $left > max($below, $above)} {
+            dict set found left 1
+        } elseif {$right > 0 && $right > max($below, $above)} {
+            dict set found right 1
+        } elseif {$below > 0 && $below > max($left, $right)} {
+            dict set found bottom 1
+        } elseif {$above > 0 && $above > max($left, $right)} {
+            dict set found top 1
+        } else {
+            continue
+        }
+        if {[dict size $found] == 4} {
+            return {}
+        }
     }
-    lassign $extent xmin ymin xmax ymax
     set missing {}
-    if {!($xmin < $gx1)} {lappend missing left}
-    if {!($xmax > $gx2)} {lappend missing right}
-    if {!($ymin < $gy1)} {lappend missing bottom}
-    if {!($ymax > $gy2)} {lappend missing top}
+    foreach side {left right bottom top} {
+        if {![dict exists $found $side]} {
+            lappend missing $side
+        }
+    }
     return $missing
 }
 
