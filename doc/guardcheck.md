@@ -19,7 +19,10 @@ requirement.
   label of the right supply through li1, mcon, met1, via1 and met2.
 - A device passes when no path from outside the cell reaches it without crossing such a ring. A gap in
   the tap, a cut in the strap, a wrong implant or a wrong label each open the ring.
-- The ring must carry licon on each of the four sides of the device.
+- The ring must carry licon on each of the four sides of the device. A licon counts for the left side
+  when its centre lies left of the device box by more than it lies above or below the box, and likewise
+  for the other three sides. A centre on the diagonal through a corner counts for neither side. The
+  corner cuts of the top and bottom sides therefore do not make up for a bare left side.
 - A kind missing from the table, an instance file without an emit line, a missing, truncated or garbled
   GDS, or a cell with no devices fails the run. The check passes only when every cell passed and at
   least one was checked.
@@ -31,10 +34,11 @@ angles, magnification, absolute transforms and round-ended or diagonal paths fai
 
 tests/guardcheck.test builds its cases from text descriptions in tests/cases/guard_*.txt with a small GDS
 writer. It has a case just past each limit (a 5 nm gap in tap, strap and implant, a label 5 nm off its
-shape), the clean cell, the wrong type, wrong supply, missing table entry, missing and garbled GDS, and a
-flat block of about 52,000 shapes and 2,000 devices, which takes 8 s on this machine. The
-guard_ring_removed fault of tdlib.toml applies tests/faults/guard_ring_removed.patch, rebuilds, and
-expects the check to fail csinv_both.
+shape, a licon on a corner diagonal and 5 nm to either side of it), nfet rings drawn by the sky130A
+device generator with and without the contacts of some sides, the clean cell, the wrong type, wrong
+supply, missing table entry, missing and garbled GDS, and a flat block of about 52,000 shapes and 2,000
+devices, which takes 4 s on this machine. The guard_ring_removed fault of tdlib.toml applies
+tests/faults/guard_ring_removed.patch, rebuilds, and expects the check to fail csinv_both.
 
 ## Known misses and limits
 
