@@ -16,6 +16,7 @@ namespace eval guardcheckTest {
     source [file join $testDir lib gdswrite.tcl]
 
     # SCRATCH FOLDER
+    variable scratch
     close [file tempfile scratch guardcheck]
     file delete $scratch
     file mkdir $scratch
