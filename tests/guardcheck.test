@@ -1,10 +1,6 @@
 package require tcltest
 namespace import tcltest::*
-testConstraint knownMiss 0
 testConstraint largeBlock 1
-if {[llength $argv]} {
-    tcltest::configure {*}$argv
-}
 
 namespace eval guardcheckTest {
     namespace import ::tcltest::*
@@ -475,8 +471,8 @@ test guardcheck-5.12 {locations are in um with a 0.005 um database unit} -body {
 
 # KNOWN MISSES
 # A strap that also carries another supply label is a short, but the check only asks
-# for the right label on the ring net and passes it.
-test guardcheck-7.1 {strap labelled with a second supply fails} -constraints knownMiss -body {
+# for the right label on the ring net and passes it. The test is listed in tests/misses.
+test guardcheck-7.1 {strap labelled with a second supply fails} -body {
     caseResult guard_strap_shorted
 } -result {1 {FAIL guard_strap_shorted: p ring strap net also carries VPWR}}
 
