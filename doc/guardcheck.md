@@ -37,15 +37,34 @@ writer. It has a case just past each limit (a 5 nm gap in tap, strap and implant
 shape, a licon on a corner diagonal and 5 nm to either side of it), nfet rings drawn by the sky130A
 device generator with and without the contacts of some sides, the clean cell, the wrong type, wrong
 supply, missing table entry, missing and garbled GDS, and a flat block of about 52,000 shapes and 2,000
-devices, which takes 4 s on this machine. The guard_ring_removed fault of tdlib.toml applies
+devices. The block test prints its check time (4 s on this machine) for the CI time table, and its
+result does not depend on it. The guard_ring_removed fault of tdlib.toml applies
 tests/faults/guard_ring_removed.patch, rebuilds, and expects the check to fail csinv_both.
+
+tests/all.tcl runs every test file in one interpreter and then compares the results with tests/misses.
+That file lists the tests that fail for a known reason, one a line, each name followed by its reason.
+A listed test keeps its correct expected result and runs in every CI run, so a fix or a change in its
+result is seen at once. The run ends as follows:
+
+| outcome | printed | run |
+|---|---|---|
+| listed test fails | `listed miss: NAME: reason` | passes |
+| listed test passes | `listed miss now passes: NAME, remove it from tests/misses` | fails |
+| listed test does not run | `listed miss did not run: NAME` | fails |
+| other test fails | `failed: NAME` | fails |
+| test file stops with an error or calls exit | `test file did not finish: FILE` | fails |
+| pass and fail lines disagree with the tcltest tally | `tcltest output cannot be read: ...` | fails |
+| tests/misses missing or a row without a reason | `all.tcl: ...` | fails |
+
+A run limited with -match therefore fails when it leaves out a listed test.
 
 ## Known misses and limits
 
-- guardcheck-7.1 (a listed miss, skipped by default with the constraint knownMiss): a strap net that
-  carries both a VGND and a VPWR label passes, although it shorts two supplies. A rule of one label per
-  ring net would refuse intended ties such as VPB to VPWR, so the fix waits for an allowed-tie list in
-  the table. LVS catches the short in the meantime, since the schematic has no such tie.
+- guardcheck-7.1 (listed in tests/misses): a strap net that carries both a VGND and a VPWR label
+  passes, although it shorts two supplies. The test runs in every CI run and is printed as a listed
+  miss. A rule of one label per ring net would refuse intended ties such as VPB to VPWR, and the fix
+  waits for an allowed-tie list in the table. LVS catches the short in the meantime, since the
+  schematic has no such tie.
 - The check sets no minimum ring width and no contact density. A 5 nm strap still counts as closed, and
   rings that abut and merge share their licons.
 - Labels are taken as points, and the text must match the supply name exactly.
