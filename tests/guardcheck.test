@@ -318,6 +318,10 @@ test guardcheck-2.20 {corner licon one grid unit nearer the top side counts for 
     caseResult guard_licon_diagonal_top
 } -result {1 {FAIL guard_licon_diagonal_top: nfet at (2.925, 2.750) um has no licon on its p ring on VGND at the left side}}
 
+test guardcheck-2.21 {far top licon of a wide ring does not stand in for a bare left side} -body {
+    caseResult guard_licon_wide_ring
+} -result {1 {FAIL guard_licon_wide_ring: nfet at (16.925, 2.750) um has no licon on its p ring on VGND at the left side}}
+
 # SHAPES AND HIERARCHY
 test guardcheck-3.1 {octagonal and L-shaped keyhole rings pass} -body {
     caseResult guard_shapes

@@ -65,6 +65,10 @@ A run limited with -match therefore fails when it leaves out a listed test.
   miss. A rule of one label per ring net would refuse intended ties such as VPB to VPWR, and the fix
   waits for an allowed-tie list in the table. LVS catches the short in the meantime, since the
   schematic has no such tie.
+- guardcheck-2.21 (listed in tests/misses): in a wide ring, a top or bottom licon far to one side of
+  a device lies further beside it than above or below it, so it counts for a bare left or right side.
+  The side a licon counts for is taken from the device box, not from the ring side that holds the
+  licon.
 - The check sets no minimum ring width and no contact density. A 5 nm strap still counts as closed, and
   rings that abut and merge share their licons.
 - Labels are taken as points, and the text must match the supply name exactly.
