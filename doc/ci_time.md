@@ -6,10 +6,10 @@ clone with an empty HOME. Lines are added as configurations grow.
 
 | run | wall time, 8 cores | wall time, 2 cores |
 |---|---|---|
-| `signoff run signoff/tdlib.toml` (csinv_both and csinv_n: DRC, LVS, extraction, 2 benches at 4 corners, the guard_ring_removed fault) | 4.7 s | 5.2 s |
-| `signoff run signoff/adc4.toml` (every row open, nothing simulated) | 0.8 s | 0.7 s |
-| tcltest suites (`tclsh tests/all.tcl`, 81 cases, 4 of them running Magic) | | 9.6 s |
-| whole `.ci/run`, apt-get included | 17.5 s | 16.7 s |
+| `signoff run signoff/tdlib.toml` (csinv_both and csinv_n with 2 benches at 4 corners, 9 sweep cells, DRC, LVS and extraction of all 11, the guard_ring_removed fault) | 3.0 s | 4.2 s |
+| `signoff run signoff/adc4.toml` (every row open, nothing simulated) | 0.3 s | 0.3 s |
+| tcltest suites (`tclsh tests/all.tcl`, 108 cases with 2 listed misses, 4 of them running Magic) | 5.3 s | 5.6 s |
+| whole `.ci/run`, apt-get included | 10.4 s | 10.4 s |
 
 The guard check's largest test, a flat block of about 52,000 shapes, takes most of the tcltest time.
 The adc4 lines of the plan's run table are measured once its benches exist.
