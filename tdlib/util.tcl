@@ -19,9 +19,20 @@ proc tdlib::fail {name reason} {
     return -code error -errorcode [list TDLIB $name] "tdlib: $name: $reason"
 }
 
+# Exact for plain decimals, so a size a fraction of a nanometre off the grid
+# is refused rather than rounded by a tolerance.
 proc tdlib::on_grid {value grid} {
-    set steps [expr {$value / $grid}]
-    expr {abs($steps - round($steps)) < 1e-6}
+    set picometres {}
+    foreach number [list $value $grid] {
+        regexp {^([0-9]+)(?:\.([0-9]*))?$} $number -> whole fraction
+        set fraction [string trimright $fraction 0]
+        if {[string length $fraction] > 6} {
+            return 0
+        }
+        lappend picometres [expr {[scan $whole %d] * 1000000 + [scan [string range ${fraction}000000 0 5] %d]}]
+    }
+    lassign $picometres value grid
+    expr {$value % $grid == 0}
 }
 
 proc tdlib::kit_limits {kit} {

@@ -157,6 +157,10 @@ test params-grid-3 {a device length between grid points is refused} -body {
     list [reason csinv {lp 0.665}] [reason csinv {ln_starve 0.195}]
 } -result {{tdlib: csinv: lp 0.665 is off the 0.01 um grid of device sizes} {tdlib: csinv: ln_starve 0.195 is off the 0.01 um grid of device sizes}}
 
+test params-grid-5 {a width a picometre off the grid is refused, not rounded} -body {
+    list [reason csinv {wn 1.000000001}] [reason csinv {wn 1.000001}] [reason csinv {wn 1.0100000}]
+} -result {{tdlib: csinv: wn 1.000000001 is off the 0.01 um grid of device sizes} {tdlib: csinv: wn 1.000001 is off the 0.01 um grid of device sizes} accepted}
+
 test params-grid-4 {other dimensions keep the 5 nm grid} -body {
     list [reason guard {width 0.175}] [reason guard {width 0.171}]
 } -result {accepted {tdlib: guard: width 0.171 is off the 0.005 um grid}}
