@@ -8,7 +8,7 @@ clone with an empty HOME. Lines are added as configurations grow.
 |---|---|---|
 | `signoff run signoff/tdlib.toml` (csinv_both and csinv_n with 2 benches at 4 corners, 9 sweep cells, DRC, LVS and extraction of all 11, the guard_ring_removed fault) | 3.0 s | 4.2 s |
 | `signoff run signoff/adc4.toml` (every row open, nothing simulated) | 0.3 s | 0.3 s |
-| tcltest suites (`tclsh tests/all.tcl`, 108 cases with 2 listed misses, 4 of them running Magic) | 5.3 s | 5.6 s |
+| tcltest suites (`tclsh tests/all.tcl`, 109 cases with 2 listed misses, 4 of them running Magic) | 5.3 s | 5.6 s |
 | whole `.ci/run`, apt-get included | 10.4 s | 10.4 s |
 
 The guard check's largest test, a flat block of about 52,000 shapes, takes most of the tcltest time.
