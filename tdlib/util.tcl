@@ -217,6 +217,7 @@ proc tdlib::read_mag {path} {
 # The kit's generator draws the device as a subcell about its own origin. Its
 # contacts are read back from the saved cell, so the wiring follows whatever
 # the generator drew: source is the left diffusion contact, drain the right one.
+# The core box leaves out the device's own n-well, which pfets in one well share.
 proc tdlib::device {type w l args} {
     variable magdir
     set def [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
@@ -228,9 +229,13 @@ proc tdlib::device {type w l args} {
     set shapes [read_mag [file join $folder $def.mag]]
 
     set everything {}
+    set core {}
     dict for {layer rectangles} $shapes {
         if {$layer ni {checkpaint properties labels end}} {
             lappend everything {*}$rectangles
+            if {$layer ne "nwell"} {
+                lappend core {*}$rectangles
+            }
         }
     }
     set metal [dict get $shapes metal1]
@@ -239,7 +244,7 @@ proc tdlib::device {type w l args} {
     foreach contact [dict get $shapes polycont] {
         lappend gates [metal_over $contact $metal]
     }
-    dict create def $def type $type w $w l $l bbox [bounds $everything] \
+    dict create def $def type $type w $w l $l bbox [bounds $everything] core [bounds $core] \
         source [metal_over [lindex $diffc 0] $metal] \
         drain [metal_over [lindex $diffc end] $metal] \
         gates $gates
@@ -261,7 +266,7 @@ proc tdlib::place {instance device x y} {
     magic::identify $instance
     magic::select clear
     set placed $device
-    foreach key {bbox source drain} {
+    foreach key {bbox core source drain} {
         dict set placed $key [shift [dict get $device $key] $x $y]
     }
     set gates {}
