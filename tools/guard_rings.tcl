@@ -6,3 +6,8 @@ kind csinv {
     nfet p VGND
     pfet n VPB
 }
+
+kind vtc_pair {
+    nfet p VGND
+    pfet n VPB
+}

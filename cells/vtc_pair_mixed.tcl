@@ -1,0 +1,1 @@
+tdlib::emit vtc_pair_mixed vtc_pair {wp_clk 1.26 lp_clk 5 wn_clk 1.82 ln_clk 0.21 wn_in 0.55 ln_in 0.22 wn_bias 0.81 ln_bias 0.2 wn_en 3.15 ln_en 3.42 wn_sharp 2.74 ln_sharp 0.3 wp_sharp 9.74 lp_sharp 0.69 wn_buf 5.05 wp_buf 0.76 wn_out 13.1 wp_out 0.78}
