@@ -3,6 +3,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools gds.tcl]
+source [file join $root tools guardcheck.tcl]
 
 testConstraint magic [expr {[auto_execok magic] ne "" && [info exists env(PDK_ROOT)]}]
 
@@ -32,6 +33,25 @@ proc emit_case {name} {
 proc labels {gds} {
     set flat [gds::flatten [gds::parse $gds]]
     lsort -unique [lmap text [dict get $flat texts] {lindex $text 3}]
+}
+
+# Gates drawn in a GDS by type, found as the guard check finds them.
+proc device_count {gds} {
+    set flat [gds::flatten [gds::parse $gds]]
+    set step [expr {max(1.0, 0.02 / [dict get $flat umPerDbu])}]
+    set rects [dict create]
+    foreach {name layer} {diff 65/20 poly 66/20 nwell 64/20} {
+        set layerRects [guardcheck::LayerRects $flat $layer $step]
+        foreach part {inner outer} {
+            dict set layerRects $part [guardcheck::Merge [dict get $layerRects $part]]
+        }
+        dict set rects $name $layerRects
+    }
+    set counts [dict create nfet 0 pfet 0]
+    foreach device [guardcheck::Devices $rects] {
+        dict incr counts [lindex $device 0]
+    }
+    return $counts
 }
 
 proc layer_count {gds layer} {
@@ -66,6 +86,28 @@ test emit-ports-1 {the layout labels are the ports of the SPICE view} -constrain
 } -cleanup {
     removeDirectory emit_csinv_p
 } -result {0 {IN OUT VBP VGND VPB VPWR} {IN OUT VBP VGND VPB VPWR}}
+
+test emit-ports-2 {every vtc_pair port is labelled exactly once, as in the SPICE view} -constraints magic -body {
+    lassign [emit_case emit_vtc_pair] code log folder
+    set spice [viewFile [file join $folder build spice vtc_pair.spice]]
+    regexp -line {^\.subckt vtc_pair (.*)$} $spice -> ports
+    set flat [gds::flatten [gds::parse [file join $folder build gds vtc_pair.gds]]]
+    set texts [lsort [lmap text [dict get $flat texts] {lindex $text 3}]]
+    list $code [expr {$texts eq [lsort $ports]}] [llength $texts]
+} -cleanup {
+    removeDirectory emit_vtc_pair
+} -result {0 1 10}
+
+# LVS drops dummies whose terminals are all on one net, so it would not see
+# one missing from the layout. The gates are counted here instead.
+test emit-devices-1 {the vtc_pair layout draws every device of its SPICE view} -constraints magic -body {
+    lassign [emit_case emit_vtc_pair] code log folder
+    set spice [viewFile [file join $folder build spice vtc_pair.spice]]
+    list $code [device_count [file join $folder build gds vtc_pair.gds]] \
+        [regexp -all -line {^X.*nfet_01v8} $spice] [regexp -all -line {^X.*pfet_01v8} $spice]
+} -cleanup {
+    removeDirectory emit_vtc_pair
+} -result {0 {nfet 20 pfet 10} 20 10}
 
 # BAD PARAMETER UNDER MAGIC
 test emit-bad-1 {a width under the minimum stops Magic with no view written} -constraints magic -body {

@@ -35,10 +35,10 @@ proc refusal {generator params} {
 
 # DEFAULTS
 test params-defaults-1 {every primitive accepts its own defaults} -body {
-    lmap generator {csinv guard} {
+    lmap generator {csinv guard vtc_pair} {
         expr {[catch {tdlib::check $generator {}}] ? "$generator rejected" : "ok"}
     }
-} -result {ok ok}
+} -result {ok ok ok}
 
 # UNKNOWN KEY
 test params-unknown-1 {an unknown key stops the generator} -body {
@@ -241,5 +241,99 @@ test params-spice-4 {a bad parameter stops the SPICE view too} -body {
     catch {tdlib::csinv::spice cell {guard maybe}} message
     set message
 } -result {tdlib: csinv: guard must be one of both, none, not maybe}
+
+# VTC PAIR
+set vtc_widths {wp_clk wn_clk wn_in wn_bias wn_en wn_sharp wp_sharp wn_buf wp_buf wn_out wp_out}
+set vtc_lengths {lp_clk ln_clk ln_in ln_bias ln_en ln_sharp lp_sharp}
+
+test params-vtc-1 {every vtc_pair size is accepted at both kit limits} -body {
+    set smallest {}
+    set largest {}
+    foreach key $vtc_widths {lappend smallest $key 0.42; lappend largest $key 20}
+    foreach key $vtc_lengths {lappend smallest $key 0.15; lappend largest $key 5}
+    list [reason vtc_pair $smallest] [reason vtc_pair $largest]
+} -result {accepted accepted}
+
+test params-vtc-2 {a vtc_pair width one grid step under the minimum is refused} -body {
+    list [reason vtc_pair {wn_in 0.41}] [reason vtc_pair {wp_clk 0.41}]
+} -result {{tdlib: vtc_pair: wn_in 0.41 is under the nfet minimum of 0.42 um} {tdlib: vtc_pair: wp_clk 0.41 is under the pfet minimum of 0.42 um}}
+
+test params-vtc-3 {a vtc_pair size one grid step over its maximum is refused} -body {
+    list [reason vtc_pair {wp_sharp 20.01}] [reason vtc_pair {ln_bias 5.01}] [reason vtc_pair {lp_clk 5.01}]
+} -result {{tdlib: vtc_pair: wp_sharp 20.01 is over the pfet maximum of 20 um} {tdlib: vtc_pair: ln_bias 5.01 is over the nfet maximum of 5 um} {tdlib: vtc_pair: lp_clk 5.01 is over the pfet maximum of 5 um}}
+
+test params-vtc-4 {a vtc_pair length under the minimum is refused} -body {
+    reason vtc_pair {ln_clk 0.14}
+} -result {tdlib: vtc_pair: ln_clk 0.14 is under the nfet minimum of 0.15 um}
+
+test params-vtc-5 {vtc_pair sizes between the 0.01 um grid points are refused} -body {
+    list [reason vtc_pair {ln_in 1.005}] [reason vtc_pair {wp_out 2.345}] [reason vtc_pair {ln_in 1.01}]
+} -result {{tdlib: vtc_pair: ln_in 1.005 is off the 0.01 um grid of device sizes} {tdlib: vtc_pair: wp_out 2.345 is off the 0.01 um grid of device sizes} accepted}
+
+test params-vtc-6 {the fixed buffer length and a csinv key are unknown to vtc_pair} -body {
+    list [reason vtc_pair {ln_buf 0.2}] [reason vtc_pair {starve both}]
+} -result {{tdlib: vtc_pair: unknown parameter ln_buf} {tdlib: vtc_pair: unknown parameter starve}}
+
+test params-vtc-7 {a ring choice that does not exist is refused} -body {
+    list [reason vtc_pair {guard n}] [reason vtc_pair {guard none}]
+} -result {{tdlib: vtc_pair: guard must be one of both, none, not n} accepted}
+
+test params-vtc-8 {vtc_pair refuses the made-up kit and a key given twice} -body {
+    list [reason vtc_pair {kit nokit}] [reason vtc_pair {wn_en 1 wn_en 1}]
+} -result {{tdlib: vtc_pair: unknown kit nokit} {tdlib: vtc_pair: parameter wn_en is given twice}}
+
+test params-vtc-9 {every kind of vtc_pair refusal carries the TDLIB code and writes nothing} -body {
+    set results {}
+    foreach params {
+        {wn_in 0.41} {wp_sharp 20.01} {ln_in 1.005} {wn_clk NaN} {ln_bias {1 }}
+        {ln_buf 0.2} {guard n} {kit nokit} {wn_en 1 wn_en 2} {wp_out}
+    } {
+        lappend results [refusal vtc_pair $params]
+    }
+    lsort -unique $results
+} -result {{1 {TDLIB vtc_pair} {}}}
+
+test params-vtc-spice-1 {the vtc_pair view has its ten ports in order and 30 devices} -body {
+    set text [tdlib::vtc_pair::spice vtc_pair {}]
+    list [lindex [split $text \n] 0] [regexp -all -line {^X} $text] [regexp {\sm=} $text]
+} -result {{.subckt vtc_pair VINP VINN VBIAS CLK EN START STOP VPWR VGND VPB} 30 0}
+
+test params-vtc-spice-2 {every vtc_pair device has a name of its own} -body {
+    set names [regexp -all -inline -line {^X\S+} [tdlib::vtc_pair::spice vtc_pair {}]]
+    list [llength $names] [llength [lsort -unique $names]]
+} -result {30 30}
+
+test params-vtc-spice-3 {nfet bodies are VGND and pfet bodies VPB} -body {
+    set bodies {}
+    foreach line [split [tdlib::vtc_pair::spice vtc_pair {}] \n] {
+        if {[regexp {^X\S+ \S+ \S+ \S+ (\S+) sky130_fd_pr__(\w)fet_01v8} $line -> body type]} {
+            dict lappend bodies $type $body
+        }
+    }
+    list [lsort -unique [dict get $bodies n]] [lsort -unique [dict get $bodies p]]
+} -result {VGND VPB}
+
+test params-vtc-spice-4 {input fingers of both halves and their sizes reach the netlist} -body {
+    set text [tdlib::vtc_pair::spice cell {wn_in 3.3 ln_in 0.47}]
+    regexp -all -inline -line {^Xninput.*$} $text
+} -result {{Xninput1_p tail_p VINP VGND VGND sky130_fd_pr__nfet_01v8 w=3.3 l=0.47} {Xninput2_p tail_p VINP VGND VGND sky130_fd_pr__nfet_01v8 w=3.3 l=0.47} {Xninput1_n tail_n VINN VGND VGND sky130_fd_pr__nfet_01v8 w=3.3 l=0.47} {Xninput2_n tail_n VINN VGND VGND sky130_fd_pr__nfet_01v8 w=3.3 l=0.47}}
+
+test params-vtc-spice-5 {dummies tie every terminal to their row's rail} -body {
+    regexp -all -inline -line {^X\S*dummy.*$} [tdlib::vtc_pair::spice cell {}]
+} -result {{Xndummy_input_left VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=5 l=1} {Xndummy_enable_left VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15} {Xpdummy_clock_left VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15} {Xndummy_input_right VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=5 l=1} {Xndummy_enable_right VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15} {Xpdummy_clock_right VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15}}
+
+test params-vtc-spice-6 {a bad parameter stops the vtc_pair SPICE view too} -body {
+    catch {tdlib::vtc_pair::spice cell {lp_sharp 0.1}} message
+    set message
+} -result {tdlib: vtc_pair: lp_sharp 0.1 is under the pfet minimum of 0.15 um}
+
+# IMPLANT GAP
+test params-vtc-implant-1 {a diffusion 0.625 um from its neighbour moves out by 5 nm} -body {
+    lmap at {1.62 1.625 1.63} {format %.3f [tdlib::vtc_pair::implant $at {0.5} {0.5}]}
+} -result {1.620 1.630 1.630}
+
+test params-vtc-implant-2 {the step repeats while either row of a column is at 0.625 um} -body {
+    format %.3f [tdlib::vtc_pair::implant 2.0 {0.875 0.88} {0.5 0.5}]
+} -result 2.010
 
 cleanupTests

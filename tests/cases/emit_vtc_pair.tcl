@@ -1,0 +1,1 @@
+tdlib::emit vtc_pair vtc_pair {}
