@@ -8,8 +8,9 @@ a 4-bit 500 MS/s time-based ADC built only from tdlib cells.
 | primitive | state |
 |---|---|
 | csinv, current-starved inverter (starved on both sides or one) | built, signed off with a sweep of 9 more sizes |
-| guard, closed p+ or n+ tap ring with contacts and li strap | built, judged through the csinv rings |
-| vtc_pair, vdcell, saff, mirror, logic | not built yet |
+| guard, closed p+ or n+ tap ring with contacts and li strap | built, judged through the csinv and vtc_pair rings |
+| vtc_pair, matched voltage-to-time converter pair | layout and netlist built, signed off with a sweep of 7 more sizes; benches not built yet |
+| vdcell, saff, mirror, logic | not built yet |
 | adc4 | not built yet, every row open |
 
 ## Set-up
@@ -46,4 +47,4 @@ pending list, which is still work to do.
 | tools/ | emit.tcl (the Magic driver of `make`) and the guard check |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, tests/cases/ (our inputs), tests/faults/ (deliberate test bugs as patches) |
-| doc/ | datasheets (csinv, guard, guard check), design review, CI time table |
+| doc/ | datasheets (csinv, guard, vtc_pair, guard check), design review, CI time table |

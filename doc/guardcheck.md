@@ -4,12 +4,14 @@
 the ring that its cell kind requires. DRC and LVS cannot see a missing ring, because a tap is only a
 wire to them. The check therefore keeps its own table (tools/guard_rings.tcl) of the rings each kind
 needs, apart from the generators, so that a generator that stops drawing a ring cannot also remove the
-requirement.
+requirement. The kind of a cell is the generator that its instance file names.
 
 | kind | device | ring | strap label |
 |---|---|---|---|
 | csinv | nfet | p+ tap outside nwell | VGND |
 | csinv | pfet | n+ tap inside nwell | VPB |
+| vtc_pair | nfet | p+ tap outside nwell | VGND |
+| vtc_pair | pfet | n+ tap inside nwell | VPB |
 
 ## Rules
 

@@ -1,0 +1,142 @@
+# vtc_pair, the matched voltage-to-time converter pair
+
+vtc_pair holds two equal half cells that turn a differential input voltage into the time between two
+edges. Half P fires START from VINP and half N fires STOP from VINN. While CLK is low, the clock pfet
+of each half precharges its ramp node. When CLK rises, the clock nfet lets ramp discharge into the
+tail node, which the two input fingers and the bias branch pull towards VGND. The sharpening inverter
+turns the falling ramp into an edge, and a buffer and an output inverter restore it. EN low cuts the
+bias branch. Every nfet body is VGND and every pfet body is VPB.
+
+This note covers the layout and the hand-written netlist. Both views come from `tdlib::vtc_pair`.
+
+## Ports
+
+| port | function |
+|---|---|
+| VINP | gate of the two input fingers of half P |
+| VINN | gate of the two input fingers of half N |
+| VBIAS | gate of the bias nfets of both halves |
+| CLK | clock, low precharges both ramps and high starts the conversion |
+| EN | gate of the enable nfets, low cuts both bias branches |
+| START | output of half P |
+| STOP | output of half N |
+| VPWR | pfet sources and the pfet dummies |
+| VGND | nfet sources, the nfet dummies and both p rings |
+| VPB | n-well and the n ring |
+
+The ports stand in this order in the subcircuit line, and each is labelled once on metal in the
+layout (VBIAS, EN and CLK on metal2, the others on metal1).
+
+## Parameters
+
+| parameter | default | device |
+|---|---|---|
+| wp_clk, lp_clk | 1, 0.15 um | clock pfet |
+| wn_clk, ln_clk | 8, 0.15 um | clock nfet |
+| wn_in, ln_in | 5, 1 um | each of the two input fingers of a half |
+| wn_bias, ln_bias | 1, 1 um | bias nfet |
+| wn_en, ln_en | 1, 0.15 um | enable nfet |
+| wn_sharp, ln_sharp | 1, 1 um | sharpening inverter nfet |
+| wp_sharp, lp_sharp | 8, 0.5 um | sharpening inverter pfet |
+| wn_buf, wp_buf | 1, 2 um | buffer inverter, L 0.15 um |
+| wn_out, wp_out | 1, 2 um | output inverter, L 0.15 um |
+| guard | both | both rings, or none where the enclosing block draws them |
+
+Every width may range from 0.42 to 20 um and every length from 0.15 to 5 um, as plain decimals on the
+0.01 um grid. The buffer and output inverters have no length parameter. The parameter check refuses
+anything else with a `tdlib: vtc_pair:` message and the TDLIB error code before anything is drawn,
+as it does for csinv. The layout holds for the whole range, so no size has a smaller maximum.
+
+## Layout
+
+The cell has three rows. From the bottom, these are the input row in a p ring, the nfet row in a
+second p ring that shares its bottom bar with the first, and the pfet row in an n ring inside one
+n-well. Both p rings are tied to VGND and the n ring to VPB. The VPWR rail runs above the n ring and
+the CLK rail above that. The rings clear every device by 0.3 um, and the n-well is 0.5 um from the p
+ring below it.
+
+Half P is drawn left of a vertical centre line and half N is its mirror image, wiring included, in
+the nfet and pfet rows. From the centre outwards each half has four inverter columns (output, buffer,
+sharpening, clock), and the nfet row goes on with the bias and enable nfets. As in csinv, an inverter
+column has its nfet and pfet on one gate line, a gate strip joining their gate pads and an output
+strip on the side towards the centre. The clock column is built the same way, with ramp on its output
+strip. The signal moves inwards from column to column, each stage reaching the next across the band
+between the p ring and the n ring.
+
+- ramp is the clock column's output strip, one jumper and the sharpening column's gate strip. No
+  other wire crosses the band beside it.
+- CLK leaves the clock column outwards and climbs outside the rings in metal2, so it never crosses
+  ramp. In the clock column the CLK and ramp strips are 0.3 um apart rather than at metal1 spacing.
+- The two ramps are in the outermost inverter columns, and START and STOP are the innermost strips, at
+  least 1 um apart.
+- The clock nfet source is joined to the bias drain beside it and runs down past the end of the input
+  row to a metal2 tail track. The bias source is joined to the enable drain the same way.
+- VBIAS and EN are metal2 lines below every device of the nfet row, so they never run over ramp.
+- Every nfet source on VGND lands on a metal1 strap over the shared bar, with a li strip and mcons
+  under it.
+  The strap is cut where the two tail wires cross the bar, and the li joins the pieces.
+
+### Input row
+
+The four input fingers stand P N N P in one row at one pitch, with a dummy of the same size at each
+end, so both halves have their centroid on the centre line. Each finger has its drain on the side
+towards the centre, which gives each half one finger in each direction. Drains go up to the tail
+tracks and sources up to the ground strap. The gate pads are underneath, where VINN joins the two
+middle fingers and VINP runs below it to the outer ones.
+
+The two tail tracks run from their own tail wire to the far outer finger, so they have the same
+length. Two differences between the halves remain, because P N N P puts the P fingers outside. VINP
+is longer than VINN by about twice the finger pitch, and the tail wiring of half P is 0.46 um longer,
+since its two drain stubs reach the upper track. The middle of the upper rows widens until the tail wires clear the input row by
+0.3 um, so a long input row spreads the upper rows apart (vtc_pair_long_input).
+
+### Dummies
+
+Every row holds devices of both halves and ends in a dummy on each side, the size of the row's
+outermost device. That is the input finger size in the input row, the enable nfet size in the nfet
+row and the clock pfet size in the pfet row. A dummy has its gate tied to its source and drain, on
+VGND for nfets and on VPWR for pfets, with the body on VPB. The six dummies are in the netlist
+(ndummy_input, ndummy_enable and pdummy_clock, each left and right).
+
+### Implant spacing
+
+Magic closes a gap in n+ or p+ implant of up to 0.37 um, and the kit's deck asks for 0.38 um. Two
+diffusions 0.625 um apart therefore fail nsdm.1 or psdm.1. The column placement moves a device that
+would stand at that distance from its neighbour out by 5 nm. vtc_pair_mixed is a size set that hit
+this case in a random draw.
+
+### Without rings
+
+With guard none the n-well is still drawn, but the VPB pad is not joined to it, as in csinv. Such a
+cell fails nwell.4 and the latch-up rules on its own, and LVS finds its bodies untied, so no guard
+none instance stands in the library list.
+
+## Cells
+
+vtc_pair is the instance adc4 uses, at the defaults. The others are the size sweep of the generator.
+All are listed in signoff/tdlib.toml, so DRC, LVS and extraction judge them in every CI run, and the
+guard check (`make guardcheck`) takes them as kind vtc_pair.
+
+| cell | parameters (other sizes at their defaults) | size (um) | area (um²) |
+|---|---|---|---|
+| vtc_pair | defaults | 23.37 x 29.89 | 698.4 |
+| vtc_pair_min | every W 0.42 um, every L 0.15 um | 19.56 x 10.46 | 204.5 |
+| vtc_pair_max | every W 20 um, every L 5 um | 74.77 x 69.19 | 5173.7 |
+| vtc_pair_unequal | input 14.5/0.15, sharpening nfet 0.42/4.2 and pfet 0.5/3.65 | 29.18 x 33.39 | 974.2 |
+| vtc_pair_clock_bias | clock pfet 3.3/0.35, clock nfet 16/0.25, bias 6.5/2.8, enable 2.4/0.6 | 28.87 x 37.89 | 1093.7 |
+| vtc_pair_long_input | input 0.42/5, wn_clk 1.1, wp_sharp 1.3 | 47.37 x 12.62 | 597.6 |
+| vtc_pair_tall_bias | bias 20/0.15, enable 12.35/1.77, clock nfet 0.42/0.15, clock pfet 7.13/2.41, wn_out 3.07, wp_out 0.63, wn_buf 5.59 | 31.90 x 42.20 | 1346.0 |
+| vtc_pair_mixed | clock pfet 1.26/5, clock nfet 1.82/0.21, input 0.55/0.22, bias 0.81/0.2, enable 3.15/3.42, sharpening nfet 2.74/0.3 and pfet 9.74/0.69, wn_buf 5.05, wp_buf 0.76, wn_out 13.1, wp_out 0.78 | 43.17 x 32.27 | 1393.3 |
+
+Sizes are W/L in um. The size and area are the bounding box of the top cell in build/gds/CELL.gds
+after `make`, which is also the CELL.area_um2 figure that `signoff run` prints.
+
+Three random draws of 40 sets each were taken once, outside CI, through `make`, `signoff run
+--only drc,lvs,pex` and the guard check. Two drew every W and L log-uniformly within its range,
+rounded to 0.01 um (Tcl `srand 4711` and `srand 90210`), and one put every size at either end of its
+range (`srand 31337`). All 120 cells were clean. Before the implant step, 2 of the 40 cells of the
+first draw failed nsdm.1. A guard none cell built alongside failed the guard check, as it must.
+
+## Results
+
+The benches and the sizing study are in preparation.
