@@ -74,8 +74,8 @@ proc tdlib::vtc_pair::down {value} {
     expr {floor($value * 200 + 1e-6) / 200.0}
 }
 
-proc tdlib::vtc_pair::half {device {key core}} {
-    lassign [dict get $device $key] x1 y1 x2 y2
+proc tdlib::vtc_pair::half {device} {
+    lassign [dict get $device core] x1 y1 x2 y2
     expr {($x2 - $x1) / 2.0}
 }
 
