@@ -63,8 +63,9 @@ strip on the side towards the centre. The clock column is built the same way, wi
 strip. The signal moves inwards from column to column, each stage reaching the next across the band
 between the p ring and the n ring.
 
-- ramp is the clock column's output strip, one jumper and the sharpening column's gate strip. No
-  other wire crosses the band beside it.
+- ramp is the clock column's output strip, one jumper and the sharpening column's gate strip. The
+  later stage jumpers and CLK share the band at the same height, each on its own stretch, so none
+  runs alongside ramp.
 - CLK leaves the clock column outwards and climbs outside the rings in metal2, so it never crosses
   ramp. In the clock column the CLK and ramp strips are 0.3 um apart rather than at metal1 spacing.
 - The two ramps are in the outermost inverter columns, and START and STOP are the innermost strips, at
@@ -73,8 +74,7 @@ between the p ring and the n ring.
   row to a metal2 tail track. The bias source is joined to the enable drain the same way.
 - VBIAS and EN are metal2 lines below every device of the nfet row, so they never run over ramp.
 - Every nfet source on VGND lands on a metal1 strap over the shared bar, with a li strip and mcons
-  under it.
-  The strap is cut where the two tail wires cross the bar, and the li joins the pieces.
+  under it. The strap is cut where the two tail wires cross the bar, and the li joins the pieces.
 
 ### Input row
 
@@ -87,21 +87,23 @@ middle fingers and VINP runs below it to the outer ones.
 The two tail tracks run from their own tail wire to the far outer finger, so they have the same
 length. Two differences between the halves remain, because P N N P puts the P fingers outside. VINP
 is longer than VINN by about twice the finger pitch, and the tail wiring of half P is 0.46 um longer,
-since its two drain stubs reach the upper track. The middle of the upper rows widens until the tail wires clear the input row by
-0.3 um, so a long input row spreads the upper rows apart (vtc_pair_long_input).
+since its two drain stubs reach the upper track. The middle of the upper rows widens until the tail
+wires clear the input row by 0.3 um, so a long input row spreads the upper rows apart
+(vtc_pair_long_input).
 
 ### Dummies
 
 Every row holds devices of both halves and ends in a dummy on each side, the size of the row's
 outermost device. That is the input finger size in the input row, the enable nfet size in the nfet
-row and the clock pfet size in the pfet row. A dummy has its gate tied to its source and drain, on
-VGND for nfets and on VPWR for pfets, with the body on VPB. The six dummies are in the netlist
+row and the clock pfet size in the pfet row. A dummy has its gate tied to its source and drain. These
+are on VGND for the nfet dummies, and on VPWR with the body on VPB for the pfet dummies. The six dummies are in the netlist
 (ndummy_input, ndummy_enable and pdummy_clock, each left and right).
 
 ### Implant spacing
 
 Magic closes a gap in n+ or p+ implant of up to 0.37 um, and the kit's deck asks for 0.38 um. Two
-diffusions 0.625 um apart therefore fail nsdm.1 or psdm.1. The column placement moves a device that
+diffusions 0.625 um apart therefore fail the implant spacing rule (nsdm.1 in the first random draw
+below). The column placement moves a device that
 would stand at that distance from its neighbour out by 5 nm. vtc_pair_mixed is a size set that hit
 this case in a random draw.
 
@@ -131,11 +133,13 @@ guard check (`make guardcheck`) takes them as kind vtc_pair.
 Sizes are W/L in um. The size and area are the bounding box of the top cell in build/gds/CELL.gds
 after `make`, which is also the CELL.area_um2 figure that `signoff run` prints.
 
-Three random draws of 40 sets each were taken once, outside CI, through `make`, `signoff run
---only drc,lvs,pex` and the guard check. Two drew every W and L log-uniformly within its range,
-rounded to 0.01 um (Tcl `srand 4711` and `srand 90210`), and one put every size at either end of its
-range (`srand 31337`). All 120 cells were clean. Before the implant step, 2 of the 40 cells of the
-first draw failed nsdm.1. A guard none cell built alongside failed the guard check, as it must.
+Three random draws of 40 sets each were taken once, outside CI. `tclsh tools/draw_vtc_pair.tcl SEED
+40 FOLDER` wrote the instance files, which were built and judged in a scratch copy of the tree whose
+library list held only them, through `make`, `signoff run --only drc,lvs,pex` and the guard check.
+Two draws took every W and L log-uniformly within its range, rounded to 0.01 um (seeds 4711 and
+90210), and one put every size at either end of its range (seed 31337, option ends). All 120 cells
+were clean. Before the implant step, 2 of the 40 cells of the first draw failed nsdm.1, and its cell
+17 is vtc_pair_mixed. A guard none cell built alongside failed the guard check, as it must.
 
 ## Results
 
