@@ -2,10 +2,10 @@ namespace eval tdlib::vtc_pair {}
 
 proc tdlib::vtc_pair::defaults {} {
     dict create \
-        wp_clk 2 lp_clk 0.15 wn_clk 16 ln_clk 0.15 \
-        wn_in 7.6 ln_in 1.5 wn_bias 0.6 ln_bias 2 wn_en 1 ln_en 0.15 \
-        wn_sharp 0.5 ln_sharp 1 wp_sharp 10 lp_sharp 0.8 \
-        wn_buf 2 wp_buf 4 wn_out 1 wp_out 4 \
+        wp_clk 4 lp_clk 0.15 wn_clk 8 ln_clk 0.15 \
+        wn_in 5.5 ln_in 1.5 wn_bias 0.6 ln_bias 2 wn_en 1 ln_en 0.15 \
+        wn_sharp 1 ln_sharp 2 wp_sharp 8 lp_sharp 0.5 \
+        wn_buf 1 wp_buf 2 wn_out 1 wp_out 4 \
         guard both kit sky130A
 }
 

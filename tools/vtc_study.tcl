@@ -1,10 +1,12 @@
-# Runs the vtc_pair bench on schematic netlists of the generator for the cases of
-# one study table and prints the table in Markdown. Cases of a table run in
-# parallel, each in its own folder under build/study.
+# Runs the vtc_pair bench for the cases of one study table and prints the table
+# in Markdown. Each case runs in its own folder under build/study.
 #
-#     tclsh tools/vtc_study.tcl TABLE ?-jobs N?
+#     tclsh tools/vtc_study.tcl TABLE ?-jobs N? ?-extracted?
 #
-# TABLE is one of the names in the STUDY TABLES section below.
+# With -extracted every parameter set is drawn by the generator and extracted
+# by Magic with the commands of the sign-off extraction, otherwise the
+# generator's schematic netlist is simulated. Mismatch tables always use
+# extracted netlists. TABLE is one of the names under STUDY TABLES.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tdlib]
@@ -13,7 +15,6 @@ source [file join $root benches post vtc_transfer.tcl]
 
 namespace eval study {
     variable root $::root
-    variable kit_files /opt/pdk/sky130A/libs.tech/combined
     variable corners {
         tt         {process tt vdd 1.80 temp 27 rescap nom}
         ss_hot     {process ss vdd 1.71 temp 85 rescap high}
@@ -22,46 +23,89 @@ namespace eval study {
         ss_cold    {process ss vdd 1.71 temp -40 rescap high}
         ff_hot_low {process ff vdd 1.71 temp 85 rescap low}
     }
-    variable locked {tt ss_hot ff_cold ff_hot}
-    variable crossings {ss_cold ff_hot_low}
+    variable all_corners {tt ss_hot ff_cold ff_hot ss_cold ff_hot_low}
+    variable extracted 0
 }
 
 # KIT HEADER
-# The same model files as the sign-off runs, with mismatch off.
-proc study::header {corner} {
+# The model files of the sign-off runs. Mismatch is on when seed is given.
+proc study::header {corner {seed {}}} {
     variable corners
-    variable kit_files
-    if {[info exists ::env(PDK_ROOT)]} {
-        set kit_files [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    }
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     dict with corners $corner {}
     set rc [dict get {nom typical high high low low} $rescap]
-    set lines {}
-    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
-        lappend lines ".param $name=0"
-    }
+    set lines [list ".param MC_MM_SWITCH=[expr {$seed eq {} ? 0 : 1}]" ".param MC_PR_SWITCH=0"]
     foreach name {corner_factor process_mc_factor mismatch_factor} {
         lappend lines ".param $name=1"
     }
     foreach file [list parameters_fet_$process parameters_res_$rescap parameters_cap_$rescap \
             models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
-        lappend lines ".include $kit_files/continuous/$file.spice"
+        lappend lines ".include $kit/continuous/$file.spice"
     }
-    lappend lines ".include $kit_files/corners/$process.spice"
-    lappend lines ".include $kit_files/corners/$process/specialized_cells.spice"
-    lappend lines ".include $kit_files/rescap/res_${rc}__cap_$rc.spice"
-    lappend lines ".include $kit_files/rescap/res_${rc}__cap_${rc}__lin.spice"
+    lappend lines ".include $kit/corners/$process.spice"
+    lappend lines ".include $kit/corners/$process/specialized_cells.spice"
+    lappend lines ".include $kit/rescap/res_${rc}__cap_$rc.spice"
+    lappend lines ".include $kit/rescap/res_${rc}__cap_${rc}__lin.spice"
+    if {$seed ne ""} {
+        lappend lines ".option seed=$seed"
+    }
     lappend lines ".temp $temp" ".param vdd=$vdd"
     join $lines \n
 }
 
+proc study::slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc study::spit {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
+# NETLISTS
+# One netlist a parameter set, drawn and extracted once and shared by the
+# corners of that set.
+proc study::netlist {folder params} {
+    variable root
+    variable extracted
+    if {!$extracted} {
+        return [tdlib::vtc_pair::spice vtc_pair $params]
+    }
+    set path [file join $folder vtc_pair_extracted.spice]
+    if {[file exists $path]} {
+        return [slurp $path]
+    }
+    file mkdir $folder
+    spit [file join $folder cell.tcl] [list tdlib::emit vtc_pair vtc_pair $params]
+    spit [file join $folder extract.tcl] [join {
+        "crashbackups stop" "drc off" "gds read build/gds/vtc_pair.gds" "load vtc_pair"
+        "select top cell" "flatten flat" "load flat" "select top cell" "extract do local"
+        "ext2spice lvs" "ext2spice hierarchy off" "ext2spice subcircuit top on"
+        "ext2spice cthresh 0" "extract no resistance" "extract do aliases" "extract all"
+        "ext2spice -o flat.spice" "quit -noprompt"
+    } \n]
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set magic [list magic -dnull -noconsole -rcfile $rc]
+    exec sh -c "cd [list $folder] && TDLIB_INSTANCE=cell.tcl [join $magic] [list [file join $root tools emit.tcl]] > emit.log 2>&1"
+    exec sh -c "cd [list $folder] && [join $magic] extract.tcl > extract.log 2>&1"
+    set text [slurp [file join $folder flat.spice]]
+    if {![regsub -line {^\.subckt flat } $text {.subckt vtc_pair } text]} {
+        error "study: no extracted subcircuit in $folder"
+    }
+    regsub -line {^\.ends.*$} $text {.ends vtc_pair} text
+    spit $path $text
+    return $text
+}
+
 # ONE CASE
 # params are generator parameters, bench holds vcm, vbias, vmax and points.
-proc study::deck {corner params bench} {
+proc study::deck {corner netlist bench seed} {
     variable root
-    set handle [open [file join $root benches tdlib vtc_pair.sp]]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [slurp [file join $root benches tdlib vtc_pair.sp]] \n]
     set body {}
     foreach line [lrange $lines 1 end] {
         if {[dict exists $bench vcm] && [string match ".param vcm=*" $line]} {
@@ -77,31 +121,26 @@ proc study::deck {corner params bench} {
         }
         lappend body $line
     }
-    join [list [lindex $lines 0] [header $corner] \
-        [tdlib::vtc_pair::spice vtc_pair $params] \
-        [tdlib::csinv::spice csinv_both {starve both guard both}] \
-        {*}$body] \n
+    join [list [lindex $lines 0] [header $corner $seed] $netlist \
+        [tdlib::csinv::spice csinv_both {starve both guard both}] {*}$body] \n
 }
 
-proc study::start {name corner params bench} {
+proc study::start {name corner params bench seed} {
     variable root
     set folder [file join $root build study $name]
+    set shared [file join $root build study netlists [expr {[dict size $params] ? [join $params _] : "defaults"}]]
+    set netlist [netlist $shared $params]
     file delete -force $folder
     file mkdir $folder
-    set handle [open [file join $folder run.sp] w]
-    puts $handle [deck $corner $params $bench]
-    close $handle
-    set command [list sh -c "cd [list $folder] && ngspice -b run.sp > run.log 2>&1"]
-    open |$command r
+    spit [file join $folder run.sp] [deck $corner $netlist $bench $seed]
+    open |[list sh -c "cd [list $folder] && ngspice -b run.sp > run.log 2>&1"] r
 }
 
 proc study::finish {name} {
     variable root
     set folder [file join $root build study $name]
     set log [file join $folder run.log]
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
+    set text [slurp $log]
     set figures [vtc::figures [vtc::read_transfer [file join $folder vtc_transfer.txt]]]
     foreach name {e_conv_pj i_idle_na} {
         if {![regexp -line "^$name = (\\S+)" $text -> value]} {
@@ -112,7 +151,8 @@ proc study::finish {name} {
     return $figures
 }
 
-# Runs every case, jobs at a time. A case is a list: name corner params bench.
+# Runs every case, jobs at a time. A case is a list: name corner params bench
+# seed.
 proc study::run {cases jobs} {
     set results [dict create]
     set waiting $cases
@@ -120,10 +160,10 @@ proc study::run {cases jobs} {
     while {[llength $waiting] || [llength $running]} {
         while {[llength $running] < $jobs && [llength $waiting]} {
             set waiting [lassign $waiting case]
-            lassign $case name corner params bench
-            lappend running [list [start $name $corner $params $bench] $name]
+            lassign $case name corner params bench seed
+            lappend running [list [start $name $corner $params $bench $seed] $name]
         }
-        set pipes [lassign $running first]
+        set running [lassign $running first]
         lassign $first pipe name
         fconfigure $pipe -blocking 1
         read $pipe
@@ -131,7 +171,6 @@ proc study::run {cases jobs} {
             error "study: ngspice failed in case $name: $message"
         }
         dict set results $name [finish $name]
-        set running $pipes
     }
     return $results
 }
@@ -148,86 +187,136 @@ proc study::number {value digits} {
     format %.${digits}f $value
 }
 
-# STUDY TABLES
-# Each returns the table text.
-proc study::cases_by_corner {prefix list params bench} {
-    lmap corner $list {list ${prefix}_$corner $corner $params $bench}
-}
-
-proc study::corner_table {title sets jobs} {
-    variable locked
-    variable crossings
+# TABLE KINDS
+proc study::corner_table {sets jobs} {
+    variable all_corners
     set cases {}
     foreach {label params bench} $sets {
-        lappend cases {*}[cases_by_corner $label [concat $locked $crossings] $params $bench]
+        foreach corner $all_corners {
+            lappend cases [list ${label}_$corner $corner $params $bench {}]
+        }
     }
     set results [run $cases $jobs]
     set rows {}
     foreach {label params bench} $sets {
-        foreach corner [concat $locked $crossings] {
+        foreach corner $all_corners {
             set figures [dict get $results ${label}_$corner]
             lappend rows [list $label $corner \
                 [number [dict get $figures span_ps] 1] [number [dict get $figures inl_lsb] 3] \
-                [number [dict get $figures t_late_ps] 0] [number [dict get $figures e_conv_pj] 3]]
+                [number [dict get $figures skew_lsb] 3] [number [dict get $figures t_late_ps] 0] \
+                [number [dict get $figures e_conv_pj] 3] [number [dict get $figures i_idle_na] 1]]
         }
     }
-    return "$title\n\n[table {case corner {span (ps)} {INL (LSB)} {latest edge (ps)} {energy (pJ)}} $rows]"
+    table {case corner {span (ps)} {INL (LSB)} {skew (LSB)} {latest edge (ps)} {energy (pJ)} {idle (nA)}} $rows
 }
 
-proc study::main {argv} {
-    set jobs 2
-    if {[llength $argv] == 3 && [lindex $argv 1] eq "-jobs"} {
-        set jobs [lindex $argv 2]
-    } elseif {[llength $argv] != 1} {
-        error "usage: tclsh tools/vtc_study.tcl TABLE ?-jobs N?"
+# Zero-input skew over seeds 1 to samples at tt, from three conversions a seed.
+proc study::mismatch_table {sets jobs samples} {
+    set cases {}
+    foreach {label params bench} $sets {
+        dict set bench vmax 0.1
+        dict set bench points 3
+        for {set seed 1} {$seed <= $samples} {incr seed} {
+            lappend cases [list ${label}_seed$seed tt $params $bench $seed]
+        }
     }
-    set chosen [lindex $argv 0]
-    set tables {
-        design {
+    set results [run $cases $jobs]
+    set rows {}
+    foreach {label params bench} $sets {
+        set skews {}
+        set spans {}
+        for {set seed 1} {$seed <= $samples} {incr seed} {
+            lappend skews [dict get $results ${label}_seed$seed skew_lsb]
+            lappend spans [dict get $results ${label}_seed$seed span_ps]
+        }
+        set mean [expr {[tcl::mathop::+ {*}$skews] / $samples}]
+        set sum 0
+        foreach skew $skews {
+            set sum [expr {$sum + ($skew - $mean) ** 2}]
+        }
+        set sigma [expr {sqrt($sum / ($samples - 1))}]
+        set span [expr {[tcl::mathop::+ {*}$spans] / $samples}]
+        lappend rows [list $label [number $span 1] [number $mean 3] [number $sigma 3] \
+            [number [expr {3 * $sigma}] 3] [number [expr {$sigma * $span / 16}] 2]]
+    }
+    table [list case {mean span (ps)} {mean skew (LSB)} {sigma (LSB)} {3 sigma (LSB)} {sigma (ps)}] $rows
+}
+
+# STUDY TABLES
+# name: kind and cases, a case being a label, generator parameters and bench
+# settings.
+# Parameters not given are the generator's defaults.
+namespace eval study {
+    variable tables {
+        design {corner {
             design {} {}
-        }
-        size {
-            in_5x1 {wn_in 5 ln_in 1} {}
-            in_7x1 {} {}
-            in_9x1 {wn_in 9 ln_in 1} {}
-            in_4x2 {wn_in 4 ln_in 2} {}
-            in_10x2 {wn_in 10 ln_in 2} {}
-        }
-        bias {
+        }}
+        size {corner {
+            in_4.5x1.5 {wn_in 4.5} {}
+            in_5.5x1.5 {} {}
+            in_6.5x1.5 {wn_in 6.5} {}
+            in_3.7x1 {wn_in 3.7 ln_in 1} {}
+            in_7.3x2 {wn_in 7.3 ln_in 2} {}
+        }}
+        bias {corner {
             bias_off {} {vbias 0}
-            bias_0.42x2 {} {}
+            bias_0.6x2 {} {}
+            bias_1x2 {wn_bias 1} {}
             bias_1x1 {wn_bias 1 ln_bias 1} {}
-            bias_2x1 {wn_bias 2 ln_bias 1} {}
-        }
-        joint {
-            in_5_bias_1x1 {wn_in 5 wn_bias 1 ln_bias 1} {}
-            in_4_bias_1x1 {wn_in 4 wn_bias 1 ln_bias 1} {}
-            in_5_bias_0.7x1 {wn_in 5 wn_bias 0.7 ln_bias 1} {}
-            in_4_bias_2x1 {wn_in 4 wn_bias 2 ln_bias 1} {}
-            in_7_bias_0.6x2 {wn_in 7 wn_bias 0.6 ln_bias 2} {}
-            in_6.5_bias_0.6x2 {wn_in 6.5 wn_bias 0.6 ln_bias 2} {}
-            in_6_bias_0.8x2 {wn_in 6 wn_bias 0.8 ln_bias 2} {}
-        }
-        candidate {
-            k4 {wn_in 9 ln_in 1.5 wn_bias 0.6 ln_bias 2 wn_buf 2 wp_buf 4 wn_out 1 wp_out 4} {}
-            k7 {wn_in 8 ln_in 1.5 wn_bias 0.6 ln_bias 2 wn_buf 2 wp_buf 4 wn_out 1 wp_out 4 wp_clk 2} {}
-            k8 {wn_in 8 ln_in 1.5 wn_bias 0.6 ln_bias 2 wn_buf 2 wp_buf 4 wn_out 1 wp_out 4 wp_clk 2 wn_clk 12} {}
-        }
-        cm {
+        }}
+        cm {corner {
             cm_0.90 {} {vcm 0.90}
             cm_0.95 {} {vcm 0.95}
             cm_1.00 {} {vcm 1.00}
-        }
-        range {
+        }}
+        range {corner {
             range_100 {} {vmax 0.1 points 11}
             range_150 {} {vmax 0.15 points 15}
             range_200 {} {vmax 0.2 points 21}
+        }}
+        mismatch {mismatch {
+            first {wp_clk 2 wn_clk 16 wn_in 7.6 wn_sharp 0.5 ln_sharp 1 wp_sharp 10 lp_sharp 0.8 wn_buf 2 wp_buf 4} {}
+            large_sharpening {wp_clk 4 wn_clk 16 wn_in 7.6 wp_sharp 10 lp_sharp 0.8 wn_buf 2 wp_buf 4} {}
+            design {} {}
+            vcm_0.90 {wn_in 8 wp_sharp 6} {vcm 0.90}
+        }}
+    }
+}
+
+proc study::main {argv} {
+    variable tables
+    variable extracted
+    set jobs 2
+    set chosen ""
+    while {[llength $argv]} {
+        set argv [lassign $argv word]
+        switch -- $word {
+            -jobs {set argv [lassign $argv jobs]}
+            -extracted {set extracted 1}
+            default {
+                if {$chosen ne ""} {
+                    error "usage: tclsh tools/vtc_study.tcl TABLE ?-jobs N? ?-extracted?"
+                }
+                set chosen $word
+            }
         }
     }
     if {![dict exists $tables $chosen]} {
-        error "unknown table $chosen (one of [dict keys $tables])"
+        error "unknown table \"$chosen\" (one of [dict keys $tables])"
     }
-    puts [corner_table "Table $chosen, schematic netlists, tools/vtc_study.tcl $chosen" [dict get $tables $chosen] $jobs]
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    lassign [dict get $tables $chosen] kind sets
+    if {$kind eq "mismatch"} {
+        set extracted 1
+        set body [mismatch_table $sets $jobs 30]
+        set what "30 mismatch seeds at tt, extracted netlists"
+    } else {
+        set body [corner_table $sets $jobs]
+        set what [expr {$extracted ? "extracted netlists" : "schematic netlists"}]
+    }
+    puts "Table $chosen, $what, tools/vtc_study.tcl [join [lrange $::argv 0 end]]\n\n$body"
 }
 
 if {[catch {study::main $argv} message]} {
