@@ -31,15 +31,15 @@ layout (VBIAS, EN and CLK on metal2, the others on metal1).
 
 | parameter | default | device |
 |---|---|---|
-| wp_clk, lp_clk | 1, 0.15 um | clock pfet |
-| wn_clk, ln_clk | 8, 0.15 um | clock nfet |
-| wn_in, ln_in | 5, 1 um | each of the two input fingers of a half |
-| wn_bias, ln_bias | 1, 1 um | bias nfet |
+| wp_clk, lp_clk | 2, 0.15 um | clock pfet |
+| wn_clk, ln_clk | 16, 0.15 um | clock nfet |
+| wn_in, ln_in | 7.6, 1.5 um | each of the two input fingers of a half |
+| wn_bias, ln_bias | 0.6, 2 um | bias nfet |
 | wn_en, ln_en | 1, 0.15 um | enable nfet |
-| wn_sharp, ln_sharp | 1, 1 um | sharpening inverter nfet |
-| wp_sharp, lp_sharp | 8, 0.5 um | sharpening inverter pfet |
-| wn_buf, wp_buf | 1, 2 um | buffer inverter, L 0.15 um |
-| wn_out, wp_out | 1, 2 um | output inverter, L 0.15 um |
+| wn_sharp, ln_sharp | 0.5, 1 um | sharpening inverter nfet |
+| wp_sharp, lp_sharp | 10, 0.8 um | sharpening inverter pfet |
+| wn_buf, wp_buf | 2, 4 um | buffer inverter, L 0.15 um |
+| wn_out, wp_out | 1, 4 um | output inverter, L 0.15 um |
 | guard | both | both rings, or none where the enclosing block draws them |
 
 Every width may range from 0.42 to 20 um and every length from 0.15 to 5 um, as plain decimals on the
