@@ -138,6 +138,45 @@ proc tdlib::vtc_pair::via {x y} {
     tdlib::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# Via2 with its landings, the metal2 one reaching 0.085 um past the cut at
+# the two ends of a track.
+proc tdlib::vtc_pair::via2 {x y} {
+    tdlib::rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    tdlib::rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    tdlib::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Two metal2 tracks that swap levels at the centre line. The first net runs
+# on the upper track left of the line and on the lower one right of it, and
+# the second net the other way round, so each net has half its length on
+# either level. The upper track reaches upper_reach from the line and the
+# lower one lower_reach. Returns the via2 centres.
+#
+# The first net steps down in metal2 on the line and the second passes over
+# it in metal3. The step is 0.32 um wide rather than minimum width, because
+# its extra edge about matches what the metal3 adds to the second net
+# against VGND.
+proc tdlib::vtc_pair::twist {levels upper_reach {lower_reach {}}} {
+    if {$lower_reach eq ""} {
+        set lower_reach $upper_reach
+    }
+    lassign $levels upper lower
+    set middle [snap [expr {($upper + $lower) / 2.0}]]
+
+    # FIRST NET
+    tdlib::rect metal2 [expr {-$upper_reach - 0.13}] [expr {$upper - 0.13}] 0.16 [expr {$upper + 0.13}]
+    tdlib::rect metal2 -0.16 [expr {$lower - 0.13}] 0.16 [expr {$upper + 0.13}]
+    tdlib::rect metal2 -0.16 [expr {$lower - 0.13}] [expr {$lower_reach + 0.13}] [expr {$lower + 0.13}]
+
+    # SECOND NET
+    tdlib::rect metal2 [expr {-$lower_reach - 0.13}] [expr {$lower - 0.13}] -0.3 [expr {$lower + 0.13}]
+    tdlib::rect metal2 0.3 [expr {$upper - 0.13}] [expr {$upper_reach + 0.13}] [expr {$upper + 0.13}]
+    tdlib::rect metal3 -0.65 [expr {$lower - 0.165}] -0.32 [expr {$middle + 0.15}]
+    tdlib::rect metal3 -0.65 [expr {$middle - 0.15}] 0.65 [expr {$middle + 0.15}]
+    tdlib::rect metal3 0.32 [expr {$middle - 0.15}] 0.65 [expr {$upper + 0.165}]
+    list -0.485 $lower 0.485 $upper
+}
+
 # mcons along a metal1 strap on li, 0.5 um apart and 0.2 um in from its ends.
 proc tdlib::vtc_pair::mcons {x1 x2 y} {
     set count [expr {int(floor(($x2 - $x1 - 0.57) / 0.5)) + 1}]
@@ -257,8 +296,10 @@ proc tdlib::vtc_pair::layout {cell params} {
     set enable_y [expr {$bias_y - $track}]
     set bar_top [down [expr {$enable_y - 0.4}]]
     set bar_bottom [expr {$bar_top - $ring}]
-    set tail_y [dict create p [expr {$bar_bottom - 0.36}] n [expr {$bar_bottom - 0.36 - $track}]]
-    set input_y [expr {[dict get $tail_y n] - 0.16 - $clearance - [lindex [dict get $input bbox] 3]}]
+    # The tail tracks keep 0.5 um from the ground strap and from each other,
+    # which takes about 0.6 fF off each tail against tracks at metal2 spacing.
+    set tail_y [list [expr {$bar_bottom - 0.66}] [expr {$bar_bottom - 0.66 - 0.78}]]
+    set input_y [expr {[lindex $tail_y 1] - 0.16 - $clearance - [lindex [dict get $input bbox] 3]}]
 
     set upper_top [up [expr {$top + $clearance}]]
     set well_bottom [expr {$upper_top + $ring + $well_gap}]
@@ -320,9 +361,9 @@ proc tdlib::vtc_pair::layout {cell params} {
     set outer_x [expr {$inner_x + $ring}]
 
     set gate_bottom [lindex [dict get $placed ninput1_n gates] 0 1]
-    set vinp [list [expr {$gate_bottom - 0.14 - 0.23}] [expr {$gate_bottom - 0.14}]]
+    set gate_y [list [expr {$gate_bottom - 0.3}] [expr {$gate_bottom - 0.3 - $track}]]
     set input_bottom [lindex [dict get $placed ninput1_n bbox] 1]
-    set lower_bottom [down [expr {min([lindex $vinp 0], $input_bottom) - $clearance}]]
+    set lower_bottom [down [expr {min([lindex $gate_y 1] - 0.165, $input_bottom) - $clearance}]]
     set lower [list -$inner_x $lower_bottom $inner_x $bar_bottom]
     set upper [list -$inner_x $bar_top $inner_x $upper_top]
     set well [list -$inner_x $pfet_bottom $inner_x $pfet_top]
@@ -335,6 +376,7 @@ proc tdlib::vtc_pair::layout {cell params} {
     }
 
     set vias {}
+    set crossings {}
     set pins [dict create]
     foreach {half side} $halves {
         # INVERTER COLUMNS
@@ -401,7 +443,7 @@ proc tdlib::vtc_pair::layout {cell params} {
         bridge [contact $bias $side outer] [contact $enable $side inner]
         bridge [contact $enable $side outer] [contact $dummy $side inner]
         lassign [contact $clock $side outer] tx1 ty1 tx2 ty2
-        set y [dict get $tail_y $half]
+        set y [lindex $tail_y 0]
         tdlib::rect metal1 $tx1 [expr {$y - 0.16}] $tx2 [expr {$ty1 + 0.1}]
         lappend vias [expr {$side * $tail_u}] $y
 
@@ -432,9 +474,10 @@ proc tdlib::vtc_pair::layout {cell params} {
     }
 
     # INPUT ROW
-    # Drains go up to the tail tracks and sources up to the ground strap.
-    # Gates sit underneath, VINN joining the middle fingers and VINP running
-    # below it to the outer ones.
+    # Every finger has its drain on its outer side, where it faces a dummy or
+    # a source across the gap, so all four drains see VGND alike. Drains go up
+    # to the tail tracks and gates down to the input tracks, on the upper
+    # track for half P left of the centre line and for half N right of it.
     foreach device $fingers side {-1 -1 -1 1 1 1} role {dummy p n n p dummy} {
         if {$role eq "dummy"} {
             tie $device
@@ -444,36 +487,32 @@ proc tdlib::vtc_pair::layout {cell params} {
             }
             continue
         }
-        lassign [contact $device $side outer] sx1 sy1 sx2 sy2
+        lassign [contact $device $side inner] sx1 sy1 sx2 sy2
         tdlib::rect metal1 $sx1 $sy1 $sx2 $bar_bottom
-        lassign [contact $device $side inner] dx1 dy1 dx2 dy2
-        set y [dict get $tail_y $role]
+
+        set level [expr {($role eq "p") == ($side < 0) ? 0 : 1}]
+        lassign [contact $device $side outer] dx1 dy1 dx2 dy2
         set x [centre [list $dx1 0 $dx2 0]]
+        set y [lindex $tail_y $level]
         tdlib::rect metal1 $dx1 $dy1 $dx2 $y
         lappend vias $x $y
-        dict lappend drains $role $x
-    }
 
-    # Both tail tracks run from their own tail wire to the far outer finger,
-    # so they are equally long.
-    set far [lindex [dict get $drains p] end]
-    foreach {half x1 x2} [list p -$tail_u $far n -$far $tail_u] {
-        set y [dict get $tail_y $half]
-        tdlib::rect metal2 [expr {$x1 - 0.16}] [expr {$y - 0.16}] [expr {$x2 + 0.16}] [expr {$y + 0.16}]
-    }
-
-    set left [lindex [dict get $placed ninput1_n gates] 0]
-    set right [lindex [dict get $placed ninput2_n gates] 0]
-    dict set pins VINN [list [lindex $left 0] [lindex $left 1] [lindex $right 2] [lindex $right 3]]
-    set legs {}
-    foreach name {ninput1_p ninput2_p} {
-        set pad [lindex [dict get $placed $name gates] 0]
+        set pad [lindex [dict get $device gates] 0]
         set x [centre $pad]
-        set leg [expr {min(0.25, [gate_half [dict get $placed $name]])}]
-        tdlib::rect metal1 [expr {$x - $leg}] [lindex $vinp 0] [expr {$x + $leg}] [lindex $pad 3]
-        lappend legs [expr {$x - $leg}] [expr {$x + $leg}]
+        set y [lindex $gate_y $level]
+        tdlib::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [lindex $pad 3]
+        lappend vias $x $y
+        if {$side < 0} {
+            dict set pins [expr {$role eq "p" ? "VINP" : "VINN"}] $pad
+        }
     }
-    dict set pins VINP [list [lindex $legs 0] [lindex $vinp 0] [lindex $legs end] [lindex $vinp 1]]
+
+    # Half N passes over in metal3 at both crossings. The P gates stand next
+    # to the dummies, which gives VINP about 0.07 fF more to VGND than VINN at
+    # the default sizes, and the metal3 of the input crossing makes up for it.
+    set far [centre [contact [dict get $placed ninput2_p] 1 outer]]
+    lappend crossings {*}[twist $tail_y $tail_u $far]
+    lappend crossings {*}[twist $gate_y [centre [lindex [dict get $placed ninput2_p gates] 0]]]
 
     # GROUND STRAP
     # Metal1 on the shared bar, cut where each tail wire crosses it. A li
@@ -503,6 +542,9 @@ proc tdlib::vtc_pair::layout {cell params} {
     # Vias go in last, so no later paint can cover them.
     foreach {x y} $vias {
         via $x $y
+    }
+    foreach {x y} $crossings {
+        via2 $x $y
     }
 
     # PORTS

@@ -71,7 +71,7 @@ between the p ring and the n ring.
 - The two ramps are in the outermost inverter columns, and START and STOP are the innermost strips, at
   least 1 um apart.
 - The clock nfet source is joined to the bias drain beside it and runs down past the end of the input
-  row to a metal2 tail track. The bias source is joined to the enable drain the same way.
+  row to the upper tail track. The bias source is joined to the enable drain the same way.
 - VBIAS and EN are metal2 lines below every device of the nfet row, so they never run over ramp.
 - Every nfet source on VGND lands on a metal1 strap over the shared bar, with a li strip and mcons
   under it. The strap is cut where the two tail wires cross the bar, and the li joins the pieces.
@@ -79,17 +79,32 @@ between the p ring and the n ring.
 ### Input row
 
 The four input fingers stand P N N P in one row at one pitch, with a dummy of the same size at each
-end, so both halves have their centroid on the centre line. Each finger has its drain on the side
-towards the centre, which gives each half one finger in each direction. Drains go up to the tail
-tracks and sources up to the ground strap. The gate pads are underneath, where VINN joins the two
-middle fingers and VINP runs below it to the outer ones.
+end, so both halves have their centroid on the centre line. Each finger has its drain on its outer
+side, which gives each half one finger in each direction. Every drain then faces a VGND contact
+across the gap, a dummy's beside a P finger and a P source beside an N finger, so the four drains
+have the same surroundings. Sources go up to the ground strap and drains up to the tail tracks. The
+gate pads are underneath and go down to the input tracks.
 
-The two tail tracks run from their own tail wire to the far outer finger, so they have the same
-length. Two differences between the halves remain, because P N N P puts the P fingers outside. VINP
-is longer than VINN by about twice the finger pitch, and the tail wiring of half P is 0.46 um longer,
-since its two drain stubs reach the upper track. The middle of the upper rows widens until the tail
-wires clear the input row by 0.3 um, so a long input row spreads the upper rows apart
-(vtc_pair_long_input).
+The tails run on two metal2 tracks between the input row and the ground strap, and the inputs on two
+more under the gate pads. Each pair of tracks swaps levels at the centre line. Half P is on the upper
+track left of the line and on the lower one right of it, and half N the other way round, so the two
+halves are drawn alike apart from the crossing itself:
+
+- Each net has the same length on each level. The upper tail track reaches the tail wire and the
+  lower one the outer drain, on both sides.
+- Each net has one short riser, to the level next to its finger, and one long riser, which crosses
+  the other net's track.
+- Both tail wires land on the upper track.
+
+At each crossing half P steps between the levels in metal2 and half N passes over it in metal3. The
+step is 0.32 um wide, which about matches what the metal3 adds to half N against VGND. The P gates
+stand next to the dummies, which gives VINP about 0.07 fF more to VGND than VINN, and the metal3 of
+the input crossing makes up for it.
+
+The tail tracks are 0.52 um apart and about 0.5 um below the ground strap, which cuts their coupling
+to EN, to VGND and to each other. The coupling between the two tails is one capacitor and therefore
+the same seen from either half. The middle of the upper rows widens until the tail wires clear the
+input row by 0.3 um, so a long input row spreads the upper rows apart (vtc_pair_long_input).
 
 ### Dummies
 
@@ -121,25 +136,26 @@ guard check (`make guardcheck`) takes them as kind vtc_pair.
 
 | cell | parameters (other sizes at their defaults) | size (um) | area (um²) |
 |---|---|---|---|
-| vtc_pair | defaults | 23.37 x 29.89 | 698.4 |
-| vtc_pair_min | every W 0.42 um, every L 0.15 um | 19.56 x 10.46 | 204.5 |
-| vtc_pair_max | every W 20 um, every L 5 um | 74.77 x 69.19 | 5173.7 |
-| vtc_pair_unequal | input 14.5/0.15, sharpening nfet 0.42/4.2 and pfet 0.5/3.65 | 29.18 x 33.39 | 974.2 |
-| vtc_pair_clock_bias | clock pfet 3.3/0.35, clock nfet 16/0.25, bias 6.5/2.8, enable 2.4/0.6 | 28.87 x 37.89 | 1093.7 |
-| vtc_pair_long_input | input 0.42/5, wn_clk 1.1, wp_sharp 1.3 | 47.37 x 12.62 | 597.6 |
-| vtc_pair_tall_bias | bias 20/0.15, enable 12.35/1.77, clock nfet 0.42/0.15, clock pfet 7.13/2.41, wn_out 3.07, wp_out 0.63, wn_buf 5.59 | 31.90 x 42.20 | 1346.0 |
-| vtc_pair_mixed | clock pfet 1.26/5, clock nfet 1.82/0.21, input 0.55/0.22, bias 0.81/0.2, enable 3.15/3.42, sharpening nfet 2.74/0.3 and pfet 9.74/0.69, wn_buf 5.05, wp_buf 0.76, wn_out 13.1, wp_out 0.78 | 43.17 x 32.27 | 1393.3 |
+| vtc_pair | defaults | 28.37 x 43.66 | 1238.6 |
+| vtc_pair_min | every W 0.42 um, every L 0.15 um | 19.56 x 11.63 | 227.5 |
+| vtc_pair_max | every W 20 um, every L 5 um | 74.77 x 70.37 | 5261.6 |
+| vtc_pair_unequal | input 14.5/0.15, sharpening nfet 0.42/4.2 and pfet 0.5/3.65 | 31.18 x 44.56 | 1389.4 |
+| vtc_pair_clock_bias | clock pfet 3.3/0.35, clock nfet 16/0.25, bias 6.5/2.8, enable 2.4/0.6 | 31.87 x 43.66 | 1391.4 |
+| vtc_pair_long_input | input 0.42/5, wn_clk 1.1, wp_sharp 1.3 | 49.37 x 16.48 | 813.6 |
+| vtc_pair_tall_bias | bias 20/0.15, enable 12.35/1.77, clock nfet 0.42/0.15, clock pfet 7.13/2.41, wn_out 3.07, wp_out 0.63, wn_buf 5.59 | 33.41 x 47.97 | 1602.7 |
+| vtc_pair_mixed | clock pfet 1.26/5, clock nfet 1.82/0.21, input 0.55/0.22, bias 0.81/0.2, enable 3.15/3.42, sharpening nfet 2.74/0.3 and pfet 9.74/0.69, wn_buf 5.05, wp_buf 0.76, wn_out 13.1, wp_out 0.78 | 43.17 x 33.45 | 1444.0 |
 
 Sizes are W/L in um. The size and area are the bounding box of the top cell in build/gds/CELL.gds
 after `make`, which is also the CELL.area_um2 figure that `signoff run` prints.
 
-Three random draws of 40 sets each were taken once, outside CI. `tclsh tools/draw_vtc_pair.tcl SEED
-40 FOLDER` wrote the instance files, which were built and judged in a scratch copy of the tree whose
+Three random draws of 40 sets each were taken outside CI. `tclsh tools/draw_vtc_pair.tcl SEED 40
+FOLDER` wrote the instance files, which were built and judged in a scratch copy of the tree whose
 library list held only them, through `make`, `signoff run --only drc,lvs,pex` and the guard check.
 Two draws took every W and L log-uniformly within its range, rounded to 0.01 um (seeds 4711 and
 90210), and one put every size at either end of its range (seed 31337, option ends). All 120 cells
 were clean. Before the implant step, 2 of the 40 cells of the first draw failed nsdm.1, and its cell
-17 is vtc_pair_mixed. A guard none cell built alongside failed the guard check, as it must.
+17 is vtc_pair_mixed. A guard none cell built alongside failed the guard check, as it must. The
+draws were taken again with the crossed tracks of the input row, and all 120 cells were clean.
 
 ## Results
 
