@@ -44,7 +44,7 @@ pending list, which is still work to do.
 | tdlib/ | the Tcl package, one file a primitive, util.tcl for the parameter check, ports and `tdlib::emit` |
 | cells/ | one instance file a cell (`tdlib::emit CELL GENERATOR {params}`) |
 | benches/tdlib/, benches/adc4/ | ngspice decks |
-| tools/ | emit.tcl (the Magic driver of `make`), the guard check and the random vtc_pair size draw |
+| tools/ | emit.tcl (the Magic driver of `make`), the guard check, the random vtc_pair size draw and the vtc_pair symmetry check |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, tests/cases/ (our inputs), tests/faults/ (deliberate test bugs as patches) |
 | doc/ | datasheets (csinv, guard, vtc_pair, guard check), design review, CI time table |

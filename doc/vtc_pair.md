@@ -155,7 +155,50 @@ Two draws took every W and L log-uniformly within its range, rounded to 0.01 um 
 90210), and one put every size at either end of its range (seed 31337, option ends). All 120 cells
 were clean. Before the implant step, 2 of the 40 cells of the first draw failed nsdm.1, and its cell
 17 is vtc_pair_mixed. A guard none cell built alongside failed the guard check, as it must. The
-draws were taken again with the crossed tracks of the input row, and all 120 cells were clean.
+draws were taken again with the crossed tracks of the input row, and all 120 cells were clean and
+passed the symmetry check below.
+
+## Symmetry check
+
+The two halves must load their nets alike, because any difference in the tail or ramp capacitance
+shows up as skew at zero input. tools/pair_symmetry.tcl reads an extracted netlist with named nets
+and compares the halves. For every pair of corresponding nets (tail, ramp, foot, sharp and mid with
+_p and _n, START and STOP, VINP and VINN) it sums the capacitance of each net to every other net, and
+compares it with the partner's capacitance to the same net. A net of the other half stands for its
+own partner, so tail_p to ramp_n is compared with tail_n to ramp_p. The totals of the two nets are
+compared too.
+
+Two values match when they differ by no more than 2 % of the larger one or 0.05 fF, whichever is
+larger. The check exits with 1 on a mismatch or a missing net, and with 2 on a netlist it cannot
+read. It is not part of `make test` or CI yet, and is run by hand:
+
+```
+make
+signoff extract signoff/tdlib.toml vtc_pair --to build/pex
+tclsh tools/pair_symmetry.tcl build/pex/vtc_pair.spice
+```
+
+`-table` prints every comparison and `-cell NAME` picks one subcircuit of a netlist that holds
+several. The cases of the check itself are in tests/pair_symmetry.test and run with the other unit
+tests.
+
+Every vtc_pair cell of the library passes. The closest comparison is tail_p to VINP against tail_n
+to VINN, 0.04 fF apart in the cells with narrow input fingers. The default cell has these wiring
+capacitances:
+
+| capacitance (fF) | half P | half N |
+|---|---|---|
+| tail to VGND | 4.75 | 4.78 |
+| tail to ramp | 2.64 | 2.64 |
+| tail to its input | 1.04 | 1.07 |
+| tail to VBIAS | 0.52 | 0.52 |
+| tail to EN | 0.39 | 0.37 |
+| tail to CLK | 0.24 | 0.24 |
+| tail, total | 10.45 | 10.51 |
+| ramp, total | 7.93 | 7.93 |
+| input to VGND | 2.43 | 2.44 |
+
+tail_p to tail_n is 0.81 fF and VINP to VINN 1.16 fF.
 
 ## Results
 
