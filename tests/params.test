@@ -319,7 +319,7 @@ test params-vtc-spice-4 {input fingers of both halves and their sizes reach the 
 } -result {{Xninput1_p tail_p VINP VGND VGND sky130_fd_pr__nfet_01v8 w=3.3 l=0.47} {Xninput2_p tail_p VINP VGND VGND sky130_fd_pr__nfet_01v8 w=3.3 l=0.47} {Xninput1_n tail_n VINN VGND VGND sky130_fd_pr__nfet_01v8 w=3.3 l=0.47} {Xninput2_n tail_n VINN VGND VGND sky130_fd_pr__nfet_01v8 w=3.3 l=0.47}}
 
 test params-vtc-spice-5 {dummies tie every terminal to their row's rail} -body {
-    regexp -all -inline -line {^X\S*dummy.*$} [tdlib::vtc_pair::spice cell {}]
+    regexp -all -inline -line {^X\S*dummy.*$} [tdlib::vtc_pair::spice cell {wn_in 5 ln_in 1 wp_clk 1 lp_clk 0.15 wn_en 1 ln_en 0.15}]
 } -result {{Xndummy_input_left VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=5 l=1} {Xndummy_enable_left VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15} {Xpdummy_clock_left VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15} {Xndummy_input_right VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=5 l=1} {Xndummy_enable_right VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15} {Xpdummy_clock_right VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15}}
 
 test params-vtc-spice-6 {a bad parameter stops the vtc_pair SPICE view too} -body {
