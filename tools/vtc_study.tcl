@@ -5,8 +5,9 @@
 #
 # With -extracted every parameter set is drawn by the generator and extracted
 # by Magic with the commands of the sign-off extraction, otherwise the
-# generator's schematic netlist is simulated. Mismatch tables always use
-# extracted netlists. TABLE is one of the names under STUDY TABLES.
+# generator's schematic netlist is simulated. The mismatch table always uses
+# extracted netlists and the ramp table, which probes inner nodes by their
+# schematic names, never does. TABLE is one of the names under STUDY TABLES.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tdlib]
@@ -120,6 +121,15 @@ proc study::deck {corner netlist bench seed} {
             }
         }
         lappend body $line
+
+        # The ramp probe needs the schematic's node names.
+        if {[dict exists $bench ramp] && [string match "*meas tran t_stop *" $line]} {
+            set level [dict get $bench ramp]
+            foreach half {p n} {
+                lappend body "  meas tran ramp_$half trig v(clk) val=\$&half rise=2 targ v(xdut.ramp_$half) val=$level fall=2"
+            }
+            lappend body {  echo "$&vdiff $&ramp_p $&ramp_n" >> vtc_ramp.txt}
+        }
     }
     join [list [lindex $lines 0] [header $corner $seed] $netlist \
         [tdlib::csinv::spice csinv_both {starve both guard both}] {*}$body] \n
@@ -147,6 +157,13 @@ proc study::finish {name} {
             error "study: $name is missing from $log"
         }
         dict set figures $name $value
+    }
+    set ramp [file join $folder vtc_ramp.txt]
+    if {[file exists $ramp]} {
+        set rows [lsort -real -index 0 [split [string trim [slurp $ramp]] \n]]
+        lassign [lindex $rows 0] -> low_p low_n
+        lassign [lindex $rows end] -> high_p high_n
+        dict set figures ramp_span_ps [expr {1e12 * (($high_n - $high_p) - ($low_n - $low_p))}]
     }
     return $figures
 }
@@ -208,6 +225,22 @@ proc study::corner_table {sets jobs} {
         }
     }
     table {case corner {span (ps)} {INL (LSB)} {skew (LSB)} {latest edge (ps)} {energy (pJ)} {idle (nA)}} $rows
+}
+
+# Output span against the span of the ramps alone, crossing the level given.
+proc study::ramp_table {sets jobs} {
+    set cases {}
+    foreach {label params bench} $sets {
+        lappend cases [list ${label}_tt tt $params $bench {}]
+    }
+    set results [run $cases $jobs]
+    set rows {}
+    foreach {label params bench} $sets {
+        set figures [dict get $results ${label}_tt]
+        lappend rows [list $label [dict get $bench ramp] [number [dict get $figures span_ps] 1] \
+            [number [dict get $figures ramp_span_ps] 1]]
+    }
+    table {case {ramp level (V)} {output span (ps)} {ramp span (ps)}} $rows
 }
 
 # Zero-input skew over seeds 1 to samples at tt, from three conversions a seed.
@@ -274,6 +307,9 @@ namespace eval study {
             range_150 {} {vmax 0.15 points 15}
             range_200 {} {vmax 0.2 points 21}
         }}
+        ramp {ramp {
+            design {} {ramp 0.796}
+        }}
         mismatch {mismatch {
             first {wp_clk 2 wn_clk 16 wn_in 7.6 wn_sharp 0.5 ln_sharp 1 wp_sharp 10 lp_sharp 0.8 wn_buf 2 wp_buf 4} {}
             large_sharpening {wp_clk 4 wn_clk 16 wn_in 7.6 wp_sharp 10 lp_sharp 0.8 wn_buf 2 wp_buf 4} {}
@@ -308,7 +344,11 @@ proc study::main {argv} {
         error "PDK_ROOT is not set"
     }
     lassign [dict get $tables $chosen] kind sets
-    if {$kind eq "mismatch"} {
+    if {$kind eq "ramp"} {
+        set extracted 0
+        set body [ramp_table $sets $jobs]
+        set what "tt, schematic netlist"
+    } elseif {$kind eq "mismatch"} {
         set extracted 1
         set body [mismatch_table $sets $jobs 30]
         set what "30 mismatch seeds at tt, extracted netlists"
