@@ -6,7 +6,9 @@ requirements and the plan. Each fault below comes with a case worked through wit
 are the first round. R9 and R10 come from a second reading of the plan and specification, in which
 nothing was simulated. R11 comes from working the chain latency through the plan with one ngspice run
 of a line element at four corners, and R12 from twelve csinv parameter sets drawn at random (seed
-20261221) and run through DRC and LVS. No limit was eased for any of them.
+20261221) and run through DRC and LVS. R13 to R19, the review of the changed plan and its
+reference runs, are added here with the vdcell work. R20 to R22 come from the VTC study, with the
+runs it names. No limit was eased for any of them.
 
 A fault whose part is not built yet names the step of the plan that builds it, and its case stays on
 signoff/pending until that step lands.
@@ -143,3 +145,34 @@ signoff/pending until that step lands.
        twice and sizes over a stated maximum. Every generator has a fixed sweep of instances that
        DRC, LVS and extraction judge in CI.
      - the csinv sweep in signoff/tdlib.toml, tests/params.test, and a new random draw at each review
+   * - R20
+     - the VTC takes more than its 0.45 ns of the chain latency
+     - The latest VTC edge comes 601 ps after CLK at ss_hot and 705 ps at ss, -40 C, 1.71 V
+       (vtc_pair datasheet, Results and Crossings). A span of 160 to 240 ps at every corner needs
+       about 0.45 ns of ramp before the edge, and no size, bias or common mode of the study keeps
+       the span window and stays under 0.45 ns at ss_hot.
+     - medium
+     - None in the VTC. The chain takes about 2.45 ns instead of 2.3 ns, and the enable time about
+       0.4 + 2.0 + 2.45 = 4.85 ns of its 5 ns, so the other chain budgets must hold and the
+       slow, cold crossing of the enable bench is the case to watch.
+     - the adc4 enable bench at 3 corners and its slow, cold crossing (step 5, not built yet)
+   * - R21
+     - the VTC's random skew has no budget and is large
+     - With the kit's mismatch model the zero-input skew spreads by about 3.4 ps (0.24 to 0.34 LSB)
+       whatever the span, 57 % of it from the sharpening pfets (VTC study, Mismatch). Three sigma
+       is 0.7 to 1.0 LSB, so a die can lose a whole LSB of offset before any systematic part.
+     - medium
+     - The row holds three sigma to 0.5 LSB and is open in signoff/pending. Larger sharpening and
+       ramp devices reach 0.53 LSB at 1.05 pJ and spans up to 314 ps, over their own rows.
+     - vtc_pair_skew_mismatch in signoff/tdlib.toml, the adc4 dnl bench offset under mismatch
+       (step 5)
+   * - R22
+     - the common-centroid input row skewed the pair
+     - The first layout put the P and N tail tracks on two metal2 levels with different
+       neighbours, 2 fF more on tail_p, which gave 0.26 LSB of skew at tt and 0.43 LSB at ff_hot
+       after extraction against the 0.1 LSB row.
+     - high
+     - The tail and input tracks swap levels at the centre line, so both halves see the same
+       wiring (vtc_pair datasheet, Input row). The skew is now within 0.013 LSB at every corner.
+     - vtc_pair_skew in signoff/tdlib.toml at 4 corners, and tools/pair_symmetry.tcl run on the
+       extracted sweep

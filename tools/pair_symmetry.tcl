@@ -64,6 +64,8 @@ proc pairsym::read_netlist {path {cell ""}} {
                     error "pair_symmetry: $where: cannot read \"$line\""
                 }
                 lassign $line name a b value
+                set a [canonical $a]
+                set b [canonical $b]
                 set farad [value $value]
                 if {$farad eq ""} {
                     error "pair_symmetry: $where: \"$value\" is not a capacitance"
@@ -106,6 +108,16 @@ proc pairsym::read_netlist {path {cell ""}} {
         error "pair_symmetry: $path holds capacitors in [dict size $holding] subcircuits, name one with -cell"
     }
     lindex [dict values $holding] 0
+}
+
+# SPICE ignores case, so a port name is compared in capitals and every other
+# net in small letters, as the generator writes them.
+proc pairsym::canonical {net} {
+    set upper [string toupper $net]
+    if {$upper in {VINP VINN VBIAS CLK EN START STOP VPWR VGND VPB}} {
+        return $upper
+    }
+    string tolower $net
 }
 
 # SPICE numbers with an optional scale and unit (1.2e-15, 1.2f, 1.2fF)

@@ -1,14 +1,3 @@
-# Runs the vtc_pair bench for the cases of one study table and prints the table
-# in Markdown. Each case runs in its own folder under build/study.
-#
-#     tclsh tools/vtc_study.tcl TABLE ?-jobs N? ?-extracted?
-#
-# With -extracted every parameter set is drawn by the generator and extracted
-# by Magic with the commands of the sign-off extraction, otherwise the
-# generator's schematic netlist is simulated. The mismatch table always uses
-# extracted netlists and the ramp table, which probes inner nodes by their
-# schematic names, never does. TABLE is one of the names under STUDY TABLES.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tdlib]
 package require tdlib
@@ -68,8 +57,10 @@ proc study::spit {path text} {
 }
 
 # NETLISTS
-# One netlist a parameter set, drawn and extracted once and shared by the
-# corners of that set.
+# With -extracted a parameter set is drawn by the generator and extracted with
+# the commands of the sign-off extraction, once for all its corners. The
+# mismatch table always extracts, and the ramp table never does, because it
+# probes inner nodes by their schematic names.
 proc study::netlist {folder params} {
     variable root
     variable extracted
@@ -102,10 +93,49 @@ proc study::netlist {folder params} {
     return $text
 }
 
+# Multiplies every extracted capacitor, which the RC setting of a corner leaves
+# alone.
+proc study::scale_wiring {netlist factor} {
+    set lines {}
+    foreach line [split $netlist \n] {
+        if {[regexp {^(C\S*\s+\S+\s+\S+\s+)([0-9.eE+-]+)([a-zA-Z]*)(.*)$} $line -> head value unit tail]} {
+            set line "$head[expr {$value * $factor}]$unit$tail"
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
+# Puts a 2 mV source in series with the gate of one device.
+proc study::offset_gate {netlist device} {
+    set lines {}
+    set done 0
+    foreach line [split $netlist \n] {
+        if {[regexp "^$device\\s" $line]} {
+            set fields [split [regsub -all {\s+} $line " "] " "]
+            set gate [lindex $fields 2]
+            lset fields 2 offset_$device
+            set line "[join $fields]\nVoffset_$device offset_$device $gate 0.002"
+            set done 1
+        }
+        lappend lines $line
+    }
+    if {!$done} {
+        error "study: no device $device to offset"
+    }
+    join $lines \n
+}
+
 # ONE CASE
 # params are generator parameters, bench holds vcm, vbias, vmax and points.
 proc study::deck {corner netlist bench seed} {
     variable root
+    if {[dict exists $bench wiring]} {
+        set netlist [scale_wiring $netlist [dict get $bench wiring]]
+    }
+    if {[dict exists $bench offset]} {
+        set netlist [offset_gate $netlist [dict get $bench offset]]
+    }
     set lines [split [slurp [file join $root benches tdlib vtc_pair.sp]] \n]
     set body {}
     foreach line [lrange $lines 1 end] {
@@ -187,7 +217,11 @@ proc study::run {cases jobs} {
         if {[catch {close $pipe} message]} {
             error "study: ngspice failed in case $name: $message"
         }
-        dict set results $name [finish $name]
+        # A case without both edges is a result of the study, not an error of it.
+        if {[catch {finish $name} figures]} {
+            set figures [dict create failed $figures]
+        }
+        dict set results $name $figures
     }
     return $results
 }
@@ -218,6 +252,10 @@ proc study::corner_table {sets jobs} {
     foreach {label params bench} $sets {
         foreach corner $all_corners {
             set figures [dict get $results ${label}_$corner]
+            if {[dict exists $figures failed]} {
+                lappend rows [list $label $corner "no edge" - - - - -]
+                continue
+            }
             lappend rows [list $label $corner \
                 [number [dict get $figures span_ps] 1] [number [dict get $figures inl_lsb] 3] \
                 [number [dict get $figures skew_lsb] 3] [number [dict get $figures t_late_ps] 0] \
@@ -241,6 +279,113 @@ proc study::ramp_table {sets jobs} {
             [number [dict get $figures ramp_span_ps] 1]]
     }
     table {case {ramp level (V)} {output span (ps)} {ramp span (ps)}} $rows
+}
+
+# SENSITIVITY
+# Names the role of each device of an extracted netlist from its connections:
+# the clock devices take CLK, the sharpening inverter the clock pfet's drain,
+# the buffer the sharpening output and the output inverter the buffer output.
+proc study::roles {netlist} {
+    set devices {}
+    foreach line [split $netlist \n] {
+        if {![regexp {^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+).*\sw=([0-9.]+)\s+l=([0-9.]+)} $line -> name drain gate source body model w l]} {
+            continue
+        }
+        set type [expr {[string match *pfet* $model] ? "pfet" : "nfet"}]
+        dict set devices $name [dict create drain $drain gate $gate source $source type $type w $w l $l]
+    }
+    set rails {VGND VPWR VPB}
+    set roles {}
+    set next {}
+    dict for {name device} $devices {
+        dict with device {}
+        if {$drain in $rails && $gate in $rails && $source in $rails} {
+            continue
+        }
+        set role [dict get {
+            CLK clock VINP input VINN input VBIAS bias EN enable
+        } [expr {$gate in {CLK VINP VINN VBIAS EN} ? $gate : "CLK"}]]
+        if {$gate ni {CLK VINP VINN VBIAS EN}} {
+            set role ""
+        }
+        if {$role eq "clock" && $type eq "pfet"} {
+            lappend next [expr {$drain eq "VPWR" ? $source : $drain}] sharpening
+        }
+        dict set roles $name $role
+    }
+    foreach stage {sharpening buffer output} following {buffer output {}} {
+        set found {}
+        foreach {net role} $next {
+            if {$role ne $stage} {
+                continue
+            }
+            dict for {name device} $devices {
+                if {[dict get $device gate] eq $net} {
+                    dict set roles $name $stage
+                    set out [dict get $device drain]
+                    if {$out in $rails} {
+                        set out [dict get $device source]
+                    }
+                    if {$following ne ""} {
+                        lappend found $out $following
+                    }
+                }
+            }
+        }
+        set next $found
+    }
+    dict for {name role} $roles {
+        if {$role eq ""} {
+            error "study: device $name has no role"
+        }
+    }
+    list $devices $roles
+}
+
+# The kit's per-device threshold mismatch coefficient, in V um.
+proc study::avt {type} {
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice]
+    if {![regexp "sw_mm_vth0_sky130_fd_pr__${type}_01v8 = (\\S+)" [slurp $path] -> value]} {
+        error "study: no threshold mismatch of $type in $path"
+    }
+    return $value
+}
+
+# Skew against a 2 mV gate offset on each device in turn, times the device's
+# threshold sigma. The kit also varies voff and the oxide, which this leaves
+# out, so the sum is a guide to the shares and falls short of the Monte Carlo.
+proc study::sensitivity_table {sets jobs} {
+    variable extracted
+    set rows {}
+    foreach {label params bench} $sets {
+        set shared [file join $::study::root build study netlists [expr {[dict size $params] ? [join $params _] : "defaults"}]]
+        set netlist [netlist $shared $params]
+        lassign [roles $netlist] devices roles
+        dict set bench vmax 0.1
+        dict set bench points 3
+        set cases [list [list ${label}_base tt $params $bench {}]]
+        dict for {name role} $roles {
+            lappend cases [list ${label}_$name tt $params [dict merge $bench [dict create offset $name]] {}]
+        }
+        set results [run $cases $jobs]
+        set base [dict get $results ${label}_base skew_lsb]
+        set shares {}
+        set total 0
+        dict for {name role} $roles {
+            set device [dict get $devices $name]
+            set type [dict get $device type]
+            set sigma [expr {[avt $type] / sqrt([dict get $device w] * [dict get $device l])}]
+            set slope [expr {([dict get $results ${label}_$name skew_lsb] - $base) / 0.002}]
+            set part [expr {$slope * $sigma}]
+            dict set shares "$role $type" [expr {([dict exists $shares "$role $type"] ? [dict get $shares "$role $type"] : 0) + $part ** 2}]
+            set total [expr {$total + $part ** 2}]
+        }
+        foreach {key variance} [lsort -stride 2 -index 1 -real -decreasing $shares] {
+            lappend rows [list $label $key [number [expr {sqrt($variance)}] 3] [number [expr {100 * $variance / $total}] 0]]
+        }
+        lappend rows [list $label "all devices" [number [expr {sqrt($total)}] 3] 100]
+    }
+    table {case {devices (both halves)} {sigma of skew (LSB)} {share of variance (%)}} $rows
 }
 
 # Zero-input skew over seeds 1 to samples at tt, from three conversions a seed.
@@ -307,8 +452,21 @@ namespace eval study {
             range_150 {} {vmax 0.15 points 15}
             range_200 {} {vmax 0.2 points 21}
         }}
+        attempts {corner {
+            first {wp_clk 2 wn_clk 16 wn_in 7.6 wn_sharp 0.5 ln_sharp 1 wp_sharp 10 lp_sharp 0.8 wn_buf 2 wp_buf 4} {}
+            large_sharpening {wp_clk 4 wn_clk 16 wn_in 7.6 wp_sharp 10 lp_sharp 0.8 wn_buf 2 wp_buf 4} {}
+            vcm_0.90 {wn_in 8 wp_sharp 6} {vcm 0.90}
+        }}
+        wiring {corner {
+            wiring_0.8 {} {wiring 0.8}
+            wiring_1.0 {} {}
+            wiring_1.2 {} {wiring 1.2}
+        }}
         ramp {ramp {
             design {} {ramp 0.796}
+        }}
+        sensitivity {sensitivity {
+            design {} {}
         }}
         mismatch {mismatch {
             first {wp_clk 2 wn_clk 16 wn_in 7.6 wn_sharp 0.5 ln_sharp 1 wp_sharp 10 lp_sharp 0.8 wn_buf 2 wp_buf 4} {}
@@ -344,7 +502,11 @@ proc study::main {argv} {
         error "PDK_ROOT is not set"
     }
     lassign [dict get $tables $chosen] kind sets
-    if {$kind eq "ramp"} {
+    if {$kind eq "sensitivity"} {
+        set extracted 1
+        set body [sensitivity_table $sets $jobs]
+        set what "2 mV gate offsets at tt, extracted netlist"
+    } elseif {$kind eq "ramp"} {
         set extracted 0
         set body [ramp_table $sets $jobs]
         set what "tt, schematic netlist"

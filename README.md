@@ -9,7 +9,7 @@ a 4-bit 500 MS/s time-based ADC built only from tdlib cells.
 |---|---|
 | csinv, current-starved inverter (starved on both sides or one) | built, signed off with a sweep of 9 more sizes |
 | guard, closed p+ or n+ tap ring with contacts and li strap | built, judged through the csinv and vtc_pair rings |
-| vtc_pair, matched voltage-to-time converter pair | layout and netlist built, signed off with a sweep of 7 more sizes; benches not built yet |
+| vtc_pair, matched voltage-to-time converter pair | built and signed off with a sweep of 7 more sizes and its bench at 4 corners; the skew under mismatch is open (three sigma 1.0 LSB against 0.5) |
 | vdcell, saff, mirror, logic | not built yet |
 | adc4 | not built yet, every row open |
 
@@ -43,8 +43,9 @@ pending list, which is still work to do.
 |---|---|
 | tdlib/ | the Tcl package, one file a primitive, util.tcl for the parameter check, ports and `tdlib::emit` |
 | cells/ | one instance file a cell (`tdlib::emit CELL GENERATOR {params}`) |
-| benches/tdlib/, benches/adc4/ | ngspice decks |
-| tools/ | emit.tcl (the Magic driver of `make`), the guard check, the random vtc_pair size draw and the vtc_pair symmetry check |
+| benches/tdlib/, benches/adc4/ | ngspice decks, benches/tdlib/study/ for decks of the studies only |
+| benches/post/ | Tcl post-processing of what the decks write |
+| tools/ | emit.tcl (the Magic driver of `make`), the guard check, the random vtc_pair size draw, the vtc_pair symmetry check and the VTC study runner |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, tests/cases/ (our inputs), tests/faults/ (deliberate test bugs as patches) |
-| doc/ | datasheets (csinv, guard, vtc_pair, guard check), design review, CI time table |
+| doc/ | datasheets (csinv, guard, vtc_pair, guard check), the VTC study, design review, CI time table |

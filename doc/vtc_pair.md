@@ -7,7 +7,8 @@ tail node, which the two input fingers and the bias branch pull towards VGND. Th
 turns the falling ramp into an edge, and a buffer and an output inverter restore it. EN low cuts the
 bias branch. Every nfet body is VGND and every pfet body is VPB.
 
-This note covers the layout and the hand-written netlist. Both views come from `tdlib::vtc_pair`.
+Both views come from `tdlib::vtc_pair`. The sizes and the bias were chosen in the VTC study, which also
+holds the sweeps behind them.
 
 ## Ports
 
@@ -31,14 +32,14 @@ layout (VBIAS, EN and CLK on metal2, the others on metal1).
 
 | parameter | default | device |
 |---|---|---|
-| wp_clk, lp_clk | 2, 0.15 um | clock pfet |
-| wn_clk, ln_clk | 16, 0.15 um | clock nfet |
-| wn_in, ln_in | 7.6, 1.5 um | each of the two input fingers of a half |
+| wp_clk, lp_clk | 4, 0.15 um | clock pfet |
+| wn_clk, ln_clk | 8, 0.15 um | clock nfet |
+| wn_in, ln_in | 5.5, 1.5 um | each of the two input fingers of a half |
 | wn_bias, ln_bias | 0.6, 2 um | bias nfet |
 | wn_en, ln_en | 1, 0.15 um | enable nfet |
-| wn_sharp, ln_sharp | 0.5, 1 um | sharpening inverter nfet |
-| wp_sharp, lp_sharp | 10, 0.8 um | sharpening inverter pfet |
-| wn_buf, wp_buf | 2, 4 um | buffer inverter, L 0.15 um |
+| wn_sharp, ln_sharp | 1, 2 um | sharpening inverter nfet |
+| wp_sharp, lp_sharp | 8, 0.5 um | sharpening inverter pfet |
+| wn_buf, wp_buf | 1, 2 um | buffer inverter, L 0.15 um |
 | wn_out, wp_out | 1, 4 um | output inverter, L 0.15 um |
 | guard | both | both rings, or none where the enclosing block draws them |
 
@@ -136,13 +137,13 @@ guard check (`make guardcheck`) takes them as kind vtc_pair.
 
 | cell | parameters (other sizes at their defaults) | size (um) | area (um²) |
 |---|---|---|---|
-| vtc_pair | defaults | 28.37 x 43.66 | 1238.6 |
+| vtc_pair | defaults | 28.37 x 31.56 | 895.4 |
 | vtc_pair_min | every W 0.42 um, every L 0.15 um | 19.56 x 11.63 | 227.5 |
 | vtc_pair_max | every W 20 um, every L 5 um | 74.77 x 70.37 | 5261.6 |
-| vtc_pair_unequal | input 14.5/0.15, sharpening nfet 0.42/4.2 and pfet 0.5/3.65 | 31.18 x 44.56 | 1389.4 |
-| vtc_pair_clock_bias | clock pfet 3.3/0.35, clock nfet 16/0.25, bias 6.5/2.8, enable 2.4/0.6 | 31.87 x 43.66 | 1391.4 |
-| vtc_pair_long_input | input 0.42/5, wn_clk 1.1, wp_sharp 1.3 | 49.37 x 16.48 | 813.6 |
-| vtc_pair_tall_bias | bias 20/0.15, enable 12.35/1.77, clock nfet 0.42/0.15, clock pfet 7.13/2.41, wn_out 3.07, wp_out 0.63, wn_buf 5.59 | 33.41 x 47.97 | 1602.7 |
+| vtc_pair_unequal | input 14.5/0.15, sharpening nfet 0.42/4.2 and pfet 0.5/3.65 | 31.18 x 36.56 | 1139.9 |
+| vtc_pair_clock_bias | clock pfet 3.3/0.35, clock nfet 16/0.25, bias 6.5/2.8, enable 2.4/0.6 | 31.87 x 39.56 | 1260.8 |
+| vtc_pair_long_input | input 0.42/5, wn_clk 1.1, wp_sharp 1.3 | 49.37 x 15.79 | 779.6 |
+| vtc_pair_tall_bias | bias 20/0.15, enable 12.35/1.77, clock nfet 0.42/0.15, clock pfet 7.13/2.41, wn_out 3.07, wp_out 0.63, wn_buf 5.59 | 33.90 x 43.87 | 1487.2 |
 | vtc_pair_mixed | clock pfet 1.26/5, clock nfet 1.82/0.21, input 0.55/0.22, bias 0.81/0.2, enable 3.15/3.42, sharpening nfet 2.74/0.3 and pfet 9.74/0.69, wn_buf 5.05, wp_buf 0.76, wn_out 13.1, wp_out 0.78 | 43.17 x 33.45 | 1444.0 |
 
 Sizes are W/L in um. The size and area are the bounding box of the top cell in build/gds/CELL.gds
@@ -182,24 +183,74 @@ tclsh tools/pair_symmetry.tcl build/pex/vtc_pair.spice
 several. The cases of the check itself are in tests/pair_symmetry.test and run with the other unit
 tests.
 
-Every vtc_pair cell of the library passes. The closest comparison is tail_p to VINP against tail_n
-to VINN, 0.04 fF apart in the cells with narrow input fingers. The default cell has these wiring
-capacitances:
+Every vtc_pair cell of the library passes, checked on the netlists of `signoff extract
+signoff/tdlib.toml` for the eight cells at the sizes in the table above. The default cell has these
+wiring capacitances:
 
 | capacitance (fF) | half P | half N |
 |---|---|---|
-| tail to VGND | 4.75 | 4.78 |
-| tail to ramp | 2.64 | 2.64 |
-| tail to its input | 1.04 | 1.07 |
-| tail to VBIAS | 0.52 | 0.52 |
+| tail to VGND | 3.64 | 3.65 |
+| tail to ramp | 1.32 | 1.32 |
+| tail to its input | 0.77 | 0.80 |
+| tail to VBIAS | 0.32 | 0.32 |
 | tail to EN | 0.39 | 0.37 |
-| tail to CLK | 0.24 | 0.24 |
-| tail, total | 10.45 | 10.51 |
-| ramp, total | 7.93 | 7.93 |
-| input to VGND | 2.43 | 2.44 |
+| tail to CLK | 0.14 | 0.14 |
+| tail, total | 7.47 | 7.52 |
+| ramp, total | 5.95 | 5.95 |
+| input to VGND | 2.13 | 2.13 |
 
 tail_p to tail_n is 0.81 fF and VINP to VINN 1.16 fF.
 
 ## Results
 
-The benches and the sizing study are in preparation.
+The testbench is benches/tdlib/vtc_pair.sp. It drives CLK at 500 MHz through two inverters,
+ties VBIAS and EN to the supply, loads START and STOP with two csinv_both inputs each (2/4 um, as the
+first Vernier element will be) and converts eleven inputs from -100 mV to +100 mV differential at a
+0.95 V common mode. benches/post/vtc_transfer.tcl turns the edge times into the figures below. The
+energy is drawn from VPWR and VPB in one period at zero input, and the idle current is taken with EN
+and CLK low.
+
+| figure | tt | ss_hot | ff_cold | ff_hot | row |
+|---|---|---|---|---|---|
+| span at 200 mVppd (ps) | 229.8 | 220.6 | 223.9 | 164.8 | 160 to 240 |
+| gain (ps/mV) | 1.15 | 1.10 | 1.12 | 0.82 | |
+| deviation from the end-point line (LSB) | 0.061 | 0.077 | 0.050 | 0.049 | at most 0.25 |
+| skew at zero input (LSB) | -0.007 | -0.009 | -0.006 | -0.013 | within 0.1 |
+| latest output edge after CLK (ps) | 558 | 601 | 484 | 461 | |
+| energy a conversion (pJ) | 0.635 | 0.564 | 0.689 | 0.738 | at most 0.8 |
+| idle current (nA) | 0.93 | 2.20 | 0.21 | 244.5 | at most 500 |
+
+Under mismatch (30 seeds at tt) the zero-input skew has a mean of 0.06 LSB and a spread of 0.34 LSB,
+so its three sigma is 1.02 LSB against the 0.5 LSB of its row. This row is open in signoff/pending,
+and the VTC study, Mismatch, says where the spread comes from.
+
+All figures are from `signoff run signoff/tdlib.toml` on the extracted netlist, run at commit 5e6bf1c
+with the defaults above. The LSB is the span over 16.
+
+The CLK pin takes its charge from the clock buffer, which is not in the energy. The idle current at
+ff_hot is leakage of the two clock nfets, which see the full supply while CLK is low. In adc4 the
+pair sits on the virtual supply behind the header, so this current does not reach the power-down
+row.
+
+### Crossings
+
+The bench was run once, outside CI, at the crossings of the specification's ranges, with
+`signoff sim` on a configuration of its own that holds those corners:
+
+| figure | ss, -40 C, 1.71 V | ff, 85 C, 1.71 V | ss, 85 C, 1.71 V, RC low | ff, -40 C, 1.89 V, RC high |
+|---|---|---|---|---|
+| span (ps) | 341.4 | 171.1 | 220.6 | 223.9 |
+| deviation from the line (LSB) | 0.081 | 0.069 | 0.077 | 0.050 |
+| skew at zero input (LSB) | -0.003 | -0.010 | -0.009 | -0.006 |
+| latest output edge (ps) | 705 | 499 | 601 | 484 |
+| energy (pJ) | 0.554 | 0.586 | 0.564 | 0.689 |
+
+The pair works at every crossing. At ss, -40 C and 1.71 V the span is 341 ps, over the 240 ps of
+its row. The input fingers sit about 0.4 V above threshold at 0.95 V, and in the ss model at -40 C
+they carry much less current, which lengthens the ramp and raises the gain. The trim of the Vernier
+line must then reach td = 21 ps there. This is left to the td study and stands in signoff/pending.
+
+The two RC crossings give exactly the figures of ss_hot and ff_cold. The extracted wiring
+capacitances are fixed values, and the cell holds no kit resistor or capacitor, so the RC setting of
+a corner changes nothing in this netlist. The crossing of wiring against transistors is therefore not
+covered by these runs.
