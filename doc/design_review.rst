@@ -158,9 +158,9 @@ signoff/pending until that step lands.
      - the adc4 enable bench at 3 corners and its slow, cold crossing (step 5, not built yet)
    * - R21
      - the VTC's random skew has no budget and is large
-     - With the kit's mismatch model the zero-input skew spreads by about 3.4 ps (0.24 to 0.34 LSB)
-       whatever the span, 57 % of it from the sharpening pfets (VTC study, Mismatch). Three sigma
-       is 0.7 to 1.0 LSB, so a die can lose a whole LSB of offset before any systematic part.
+     - With the kit's mismatch model the zero-input skew spreads by 3.4 to 4.6 ps (0.24 to 0.34
+       LSB), and 57 % of its variance comes from the sharpening pfets (VTC study, Mismatch). Three
+       sigma is 0.7 to 1.0 LSB, so a die can lose a whole LSB of offset before any systematic part.
      - medium
      - The row holds three sigma to 0.5 LSB and is open in signoff/pending. Larger sharpening and
        ramp devices reach 0.53 LSB at 1.05 pJ and spans up to 314 ps, over their own rows.

@@ -392,10 +392,12 @@ proc study::sensitivity_table {sets jobs} {
 proc study::mismatch_table {sets jobs samples} {
     set cases {}
     foreach {label params bench} $sets {
+        set first [expr {[dict exists $bench first_seed] ? [dict get $bench first_seed] : 1}]
+        set bench [dict remove $bench first_seed]
         dict set bench vmax 0.1
         dict set bench points 3
-        for {set seed 1} {$seed <= $samples} {incr seed} {
-            lappend cases [list ${label}_seed$seed tt $params $bench $seed]
+        for {set seed $first} {$seed < $first + $samples} {incr seed} {
+            lappend cases [list ${label}_seed[expr {$seed - $first + 1}] tt $params $bench $seed]
         }
     }
     set results [run $cases $jobs]
@@ -467,6 +469,11 @@ namespace eval study {
         }}
         sensitivity {sensitivity {
             design {} {}
+        }}
+        seeds {mismatch {
+            seeds_1_to_30 {} {first_seed 1}
+            seeds_31_to_60 {} {first_seed 31}
+            seeds_61_to_90 {} {first_seed 61}
         }}
         mismatch {mismatch {
             first {wp_clk 2 wn_clk 16 wn_in 7.6 wn_sharp 0.5 ln_sharp 1 wp_sharp 10 lp_sharp 0.8 wn_buf 2 wp_buf 4} {}

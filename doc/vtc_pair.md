@@ -224,7 +224,7 @@ Under mismatch (30 seeds at tt) the zero-input skew has a mean of 0.06 LSB and a
 so its three sigma is 1.02 LSB against the 0.5 LSB of its row. This row is open in signoff/pending,
 and the VTC study, Mismatch, says where the spread comes from.
 
-All figures are from `signoff run signoff/tdlib.toml` on the extracted netlist, run at commit 5e6bf1c
+All figures are from `signoff run signoff/tdlib.toml` on the extracted netlist, run at commit 018edc7
 with the defaults above. The LSB is the span over 16.
 
 The CLK pin takes its charge from the clock buffer, which is not in the energy. The idle current at

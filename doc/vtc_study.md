@@ -5,8 +5,8 @@ node while CLK is low. At the rising CLK edge the ramp discharges through the cl
 tail, where two input fingers and a bias device beside them sink the current. The sharpening
 inverter makes an edge of the ramp, and a buffer and an output inverter drive the first Vernier
 element. A higher input discharges its ramp faster, so START leads STOP by a delay that grows with
-VINP - VINN. This note records how the sizes, the bias and the input common mode were chosen at
-500 MS/s, as the reference report does in its section 3.2, and what the pair gives at every corner.
+VINP - VINN. The sizes, the bias and the input common mode were chosen at 500 MS/s as the
+reference report does in its section 3.2.
 
 The targets come from the architecture's budgets. 16 td of the Vernier line must span 200 to 210
 mVppd with td between 10 and 15 ps, so the span at 200 mVppd must lie between 160 and 240 ps at each
@@ -18,10 +18,11 @@ latency budget gives the VTC 0.45 ns from CLK to STOP at full scale at ss_hot.
 
 Every table below is printed by `tclsh tools/vtc_study.tcl TABLE -extracted`, which draws each
 parameter set with the generator, extracts it with Magic as the sign-off does and simulates
-benches/tdlib/vtc_pair.sp on it. The LSB is the span over 16, the energy is drawn from VPWR and VPB
+benches/tdlib/vtc_pair.sp on it. The ramp table alone runs the schematic netlist. The LSB is the span over 16, the energy is drawn from VPWR and VPB
 in one period at zero input, and parameters not named are the generator's defaults. The sign-off
-figures of the chosen design are in the vtc_pair datasheet, Results; they differ from the study's
-by less than 1 ps, because the sign-off also extracts the csinv_both loads.
+figures of the chosen design are in the vtc_pair datasheet, Results. They differ slightly from the
+study's (span within 1 ps, latest edge within 5 ps, energy within 0.02 pJ), because the sign-off
+also extracts the csinv_both loads.
 
 ## Input common mode
 
@@ -92,7 +93,7 @@ the full scale of adc4, and up to +-150 mV at the crossings.
 
 ## Mismatch
 
-Under device mismatch the zero-input skew has a spread of about 3.4 ps whatever the span, and most
+Under device mismatch the zero-input skew of the chosen design spreads by 3.4 to 4.6 ps, and most
 of it comes from the sharpening inverter, not from the input pair. Its pfet turns on once the ramp
 has fallen by its threshold, and the sharpened node then charges while the ramp keeps falling, so a
 shift of its threshold moves the edge by a good part of what the same shift at an input finger
@@ -119,29 +120,33 @@ oxide thickness, but it shows where the spread comes from.
 | chosen design | 229.9 | 0.236 | 0.708 | 3.39 |
 | common mode 0.90 V, input 8/1.5, sharpening pfet 6/0.5 | 204.5 | 0.268 | 0.803 | 3.42 |
 
-(table mismatch, 30 seeds at tt). Since the spread in ps hardly moves, the spread in LSB falls only as
-the span grows. The second design comes closest, but its span is 236 to 314 ps at the four corners
-and its energy 1.05 pJ at ff_hot (table attempts), so it breaks the span and energy rows to miss the
-mismatch row by less. The first design also lost its second STOP edge at ss_hot, because its 2 um
-clock pfet did not finish the precharge in 1 ns, which is why the chosen design has a 4 um one.
+(table mismatch, seeds 1 to 30 at tt for every design). The spread in ps hardly moves between the
+designs, so the spread in LSB falls only as the span grows. The second design comes closest, but its
+span is 236 to 314 ps at the four corners and its energy 1.05 pJ at ff_hot (table attempts), so it
+breaks the span and energy rows to miss the mismatch row by less. The first design gave no second
+STOP edge at ss_hot (table attempts). In an earlier run of the same sizes both outputs were still
+high at the end of the 1 ns CLK low phase there, because its 2 um clock pfet did not finish the
+precharge, so the chosen design has a 4 um one.
 
-The sign-off run of the chosen design gives 1.02 LSB at three sigma with its own 30 seeds, and 0.24,
-0.28 and 0.32 LSB of spread came out of three blocks of 30 seeds on the same netlist, so 30 samples
-fix the spread only to about 15 %. Either way the row (three sigma within 0.5 LSB) is not met. Cutting
+The sign-off run of the chosen design gives 1.02 LSB at three sigma with its 30 seeds. Three blocks
+of 30 seeds on the study's netlist give 0.236, 0.282 and 0.321 LSB of spread (table seeds), so 30
+samples fix the spread only to about 15 %, and the spread of the design is near 0.28 LSB. Either way the row (three sigma within 0.5 LSB) is not met. Cutting
 the spread needs a larger ramp capacitance or a larger sharpening inverter, and both cost energy at
 the rate of the second design, so the row stays open in signoff/pending.
 
 ## Energy
 
-The chosen design takes 0.57 to 0.74 pJ a conversion over the four corners, the most at ff_hot,
-against the 0.8 pJ row. Most of it recharges the ramp, whose capacitance is the sharpening pfet's
-gate, the clock devices' drains and the tail that shares its charge at the CLK edge. The energy
-grows about in proportion with the span at a given current, which is the trade against mismatch
-above.
+The chosen design takes 0.56 to 0.74 pJ a conversion over the four corners in the sign-off run, the
+most at ff_hot, against the 0.8 pJ row. The ramp swings from rail to rail every conversion, and its
+capacitance is mostly the sharpening pfet's gate, the clock devices' drains and the tail that shares
+its charge at the CLK edge. The energy follows those devices: the first sizing, with a 16 um clock
+nfet and a 10/0.8 um sharpening pfet, takes 0.95 pJ at ff_hot, and the design with the larger
+sharpening nfet 1.05 pJ (table attempts).
 
 ## Latency
 
-The latest output edge comes 596 ps after CLK at ss_hot and 701 ps at ss, -40 C, 1.71 V, against
+The latest output edge comes 601 ps after CLK at ss_hot and 705 ps at ss, -40 C, 1.71 V in the
+sign-off and crossing runs, against
 the 0.45 ns that the chain latency budget gives the VTC. No sizing of this structure that keeps the
 span window met stays under 0.45 ns at ss_hot (tables cm, size and bias). The chain then needs
 about 2.45 ns instead of 2.3 ns, and the enable time about 4.85 ns of its 5 ns. This is R20 in the
