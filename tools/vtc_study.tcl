@@ -127,7 +127,8 @@ proc study::offset_gate {netlist device} {
 }
 
 # ONE CASE
-# params are generator parameters, bench holds vcm, vbias, vmax and points.
+# params are generator parameters, bench holds vcm, vbias, en, vmax, points,
+# wiring, offset and ramp.
 proc study::deck {corner netlist bench seed} {
     variable root
     if {[dict exists $bench wiring]} {
@@ -144,6 +145,9 @@ proc study::deck {corner netlist bench seed} {
         }
         if {[dict exists $bench vbias] && [string match "vbias bias 0 *" $line]} {
             set line "vbias bias 0 [dict get $bench vbias]"
+        }
+        if {[dict exists $bench en] && [string match "ven en 0 *" $line]} {
+            set line "ven en 0 [dict get $bench en]"
         }
         foreach name {vmax points} {
             if {[dict exists $bench $name] && [string match "let $name = *" $line]} {
@@ -388,6 +392,20 @@ proc study::sensitivity_table {sets jobs} {
     table {case {devices (both halves)} {sigma of skew (LSB)} {share of variance (%)}} $rows
 }
 
+# Mean and sample standard deviation.
+proc study::spread {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "study: a spread needs two values or more (got $count)"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    list $mean [expr {sqrt($sum / ($count - 1))}]
+}
+
 # Zero-input skew over seeds 1 to samples at tt, from three conversions a seed.
 proc study::mismatch_table {sets jobs samples} {
     set cases {}
@@ -409,12 +427,7 @@ proc study::mismatch_table {sets jobs samples} {
             lappend skews [dict get $results ${label}_seed$seed skew_lsb]
             lappend spans [dict get $results ${label}_seed$seed span_ps]
         }
-        set mean [expr {[tcl::mathop::+ {*}$skews] / $samples}]
-        set sum 0
-        foreach skew $skews {
-            set sum [expr {$sum + ($skew - $mean) ** 2}]
-        }
-        set sigma [expr {sqrt($sum / ($samples - 1))}]
+        lassign [spread $skews] mean sigma
         set span [expr {[tcl::mathop::+ {*}$spans] / $samples}]
         lappend rows [list $label [number $span 1] [number $mean 3] [number $sigma 3] \
             [number [expr {3 * $sigma}] 3] [number [expr {$sigma * $span / 16}] 2]]
@@ -440,6 +453,7 @@ namespace eval study {
         }}
         bias {corner {
             bias_off {} {vbias 0}
+            enable_low {} {en 0}
             bias_0.6x2 {} {}
             bias_1x2 {wn_bias 1} {}
             bias_1x1 {wn_bias 1 ln_bias 1} {}
@@ -528,7 +542,9 @@ proc study::main {argv} {
     puts "Table $chosen, $what, tools/vtc_study.tcl [join [lrange $::argv 0 end]]\n\n$body"
 }
 
-if {[catch {study::main $argv} message]} {
-    puts stderr $message
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {study::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

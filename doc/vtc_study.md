@@ -71,13 +71,16 @@ the cold rise of the span.
 | bias device (W/L, um) | span tt | ss_hot | ff_cold | ff_hot | ss, -40 C | worst INL (LSB) |
 |---|---|---|---|---|---|---|
 | off (VBIAS at 0 V) | 353.0 | 306.2 | 401.7 | 253.0 | 537.0 | 0.117 |
+| 0.6/2 with EN at 0 V | 295.4 | 252.2 | 344.5 | 198.7 | 481.7 | 0.111 |
 | 0.6/2 | 229.8 | 220.0 | 224.2 | 165.2 | 340.5 | 0.074 |
 | 1/2 | 181.8 | 177.9 | 169.8 | 131.9 | 263.7 | 0.071 |
 | 1/1 | 135.8 | 142.5 | 119.9 | 101.4 | 194.2 | 0.065 |
 
 (table bias). Without the bias the ratio of the largest to the smallest span at the four corners is
 1.59, with 0.6/2 um it is 1.39, and the worst INL falls from 0.117 to 0.074 LSB. Larger bias devices lower the span further,
-which the input fingers would have to make up with more delay. We chose 0.6/2 um.
+which the input fingers would have to make up with more delay. We chose 0.6/2 um. With EN low the
+bias branch carries no DC current and the span rises towards the VBIAS at 0 V case. The remaining
+difference is the charge that the foot node takes through the bias device at each conversion.
 
 ## Input range
 
