@@ -37,8 +37,9 @@ test vtc-1.1 {a straight transfer of 1 ps/mV has a 200 ps span and no deviation}
 # -3.84 ps, and the span is 220 ps, so 3.84 / (220 / 16) = 0.279273 LSB.
 test vtc-1.2 {a cubic transfer gives the deviation worked by hand} -body {
     set figures [vtc::figures [transfer {v {expr {1000.0 * $v + 1e4 * $v ** 3}}}]]
-    list [near [dict get $figures span_ps] 220] [near [dict get $figures inl_lsb] 0.279273]
-} -result {1 1}
+    list [near [dict get $figures span_ps] 220] [near [dict get $figures inl_lsb] 0.279273] \
+        [near [dict get $figures deviation_pct] [expr {100 * 3.84 / 220}]]
+} -result {1 1 1}
 
 # 0.25 LSB of a 200 ps span is 3.125 ps. One point 3.2 ps off the line reads
 # just over that.
@@ -123,6 +124,6 @@ test vtc-2.9 {the script prints every figure from a good file} -setup {
     set path [write_case good_run.txt $text]
 } -body {
     lmap line [split [exec tclsh [file join $root benches post vtc_transfer.tcl] $path] \n] {lindex $line 0}
-} -result {span_ps inl_lsb skew_lsb gain_ps_per_mv t_late_ps}
+} -result {span_ps inl_lsb deviation_pct skew_lsb gain_ps_per_mv t_late_ps}
 
 cleanupTests

@@ -28,8 +28,9 @@ proc vtc::read_transfer {path} {
 }
 
 # Differential delay T = t_stop - t_start against the input, its span over the
-# sweep, the largest distance from the end-point line and the skew at zero
-# input, both in LSB of span / 16, and the later edge of the slowest conversion.
+# sweep, the largest distance from the end-point line (in LSB of span / 16 and
+# as a share of the span), the skew at zero input in LSB, and the later edge of
+# the slowest conversion.
 proc vtc::figures {rows} {
     set count [llength $rows]
     if {$count < 3 || $count % 2 == 0} {
@@ -69,6 +70,7 @@ proc vtc::figures {rows} {
     dict create \
         span_ps $span \
         inl_lsb [expr {$worst / $lsb}] \
+        deviation_pct [expr {100.0 * $worst / $span}] \
         skew_lsb [expr {[lindex $delays $middle] / $lsb}] \
         gain_ps_per_mv [expr {$span / (1000.0 * $width)}] \
         t_late_ps $late

@@ -84,15 +84,17 @@ difference is the charge that the foot node takes through the bias device at eac
 
 ## Input range
 
-| differential input | worst INL at the four corners (LSB) | at ss, -40 C | at ff, 85 C, 1.71 V |
-|---|---|---|---|
-| +-100 mV | 0.074 | 0.080 | 0.062 |
-| +-150 mV | 0.129 | 0.169 | 0.109 |
-| +-200 mV | 0.219 | 0.284 | 0.180 |
+| differential input | tt | ss_hot | ff_cold | ff_hot | ss, -40 C, 1.71 V | ff, 85 C, 1.71 V |
+|---|---|---|---|---|---|---|
+| +-100 mV | 229.8 / 0.059 | 220.0 / 0.074 | 224.2 / 0.045 | 165.2 / 0.047 | 340.5 / 0.080 | 171.5 / 0.062 |
+| +-150 mV | 351.5 / 0.106 | 337.7 / 0.129 | 342.0 / 0.094 | 251.3 / 0.078 | 526.8 / 0.169 | 262.4 / 0.109 |
+| +-200 mV | 481.3 / 0.184 | 464.7 / 0.219 | 466.3 / 0.156 | 341.4 / 0.129 | 732.0 / 0.284 | 359.0 / 0.180 |
 
-(table range, INL against the end-point line of each range, in LSB of that range's span over 16).
-At 0.95 V common mode the pair stays within 0.25 LSB over +-200 mV at every specified corner, twice
-the full scale of adc4, and up to +-150 mV at the crossings.
+Each entry is the span in ps over that range and the INL against its own end-point line, in LSB of
+that span over 16 (table range). At 0.95 V common mode the pair stays within 0.25 LSB over +-200
+mV at each of the four specified corners, twice the full scale of adc4, and over +-150 mV at the
+crossings. The span grows by 1.5 times from +-100 to +-150 mV, so the transfer is close to linear
+well beyond the full scale.
 
 ## Mismatch
 
