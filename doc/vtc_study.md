@@ -16,13 +16,14 @@ latency budget gives the VTC 0.45 ns from CLK to STOP at full scale at ss_hot.
 
 ## Runs
 
-Every table below is printed by `tclsh tools/vtc_study.tcl TABLE -extracted`, which draws each
-parameter set with the generator, extracts it with Magic as the sign-off does and simulates
-benches/tdlib/vtc_pair.sp on it. The ramp table alone runs the schematic netlist. The LSB is the span over 16, the energy is drawn from VPWR and VPB
-in one period at zero input, and parameters not named are the generator's defaults. The sign-off
-figures of the chosen design are in the vtc_pair datasheet, Results. They differ slightly from the
-study's (span within 1 ps, latest edge within 5 ps, energy within 0.02 pJ), because the sign-off
-also extracts the csinv_both loads.
+Every table below is printed by `tclsh tools/vtc_study.tcl TABLE`, with `-extracted` for the tables
+over the corners. Each parameter set is drawn by the generator and extracted with Magic as the
+sign-off does, and benches/tdlib/vtc_pair.sp is simulated on it. The ramp table alone runs the
+schematic netlist. The LSB is the span over 16, the energy is drawn from VPWR and VPB in one period
+at zero input, and parameters not named are the generator's defaults. The sign-off figures of the
+chosen design are in the vtc_pair datasheet, Results. They differ slightly from the study's (span
+within 1 ps, latest edge within 5 ps, energy within 0.02 pJ), because the sign-off also extracts the
+csinv_both loads.
 
 ## Input common mode
 
@@ -151,9 +152,9 @@ sharpening nfet 1.05 pJ (table attempts).
 ## Latency
 
 The latest output edge comes 601 ps after CLK at ss_hot and 705 ps at ss, -40 C, 1.71 V in the
-sign-off and crossing runs, against
-the 0.45 ns that the chain latency budget gives the VTC. No sizing of this structure that keeps the
-span window met stays under 0.45 ns at ss_hot (tables cm, size and bias). The chain then needs
+sign-off and crossing runs, against the 0.45 ns that the chain latency budget gives the VTC. No
+sizing of this structure that keeps the span window met stays under 0.45 ns at ss_hot (tables cm,
+size and bias). The chain then needs
 about 2.45 ns instead of 2.3 ns, and the enable time about 4.85 ns of its 5 ns. This is R20 in the
 design review.
 
@@ -172,12 +173,13 @@ and the threshold:
 One half then moves by 22.1 fF x 1.004 V x (1 / 138.7 uA - 1 / 202.4 uA) = 50.4 ps between the ends
 of the range, and the ramps alone span 2 x 50.4 = 100.7 ps. The schematic netlist at tt gives 106.8
 ps for the ramps crossing 0.796 V (`tclsh tools/vtc_study.tcl ramp`), 6 % more. The full span of
-the same run is 198.2 ps, so the sharpening inverter and the buffers add about as much again. A slower
-ramp also turns the sharpening pfet on more slowly, which delays the sharpened edge further.
+the same run is 198.2 ps, so the sharpening inverter and the buffers add about as much again. A
+slower ramp also turns the sharpening pfet on more slowly, which delays the sharpened edge further.
 
 ## Time step
 
-The bench runs with a 5 ps maximum time step. The sign-off deck of tt, run again with 1 ps, gave a
+The bench runs with a 5 ps maximum time step. The sign-off deck of tt
+(build/signoff/tdlib/spec/vtc_pair/tt/run.sp), run again by ngspice with `tran 0.2p 4.5n 0 1p`, gave a
 span of 229.816 ps against 229.815 ps, an INL of 0.0607 against 0.0612 LSB, a skew of -0.0071
 against -0.0073 LSB and a latest edge of 558.3 against 558.5 ps, all well under 1 ps, in about four
 times the run time.
