@@ -35,7 +35,7 @@ test vtc-1.1 {a straight transfer of 1 ps/mV has a 200 ps span and no deviation}
 # T = 1000 v + 1e4 v^3 (ps, v in V): the end-point line is 1010 v, the largest
 # distance lies at the grid point v = 60 mV, 1e4 * (0.06^3 - 0.01 * 0.06) =
 # -3.84 ps, and the span is 220 ps, so 3.84 / (220 / 16) = 0.279273 LSB.
-test vtc-1.2 {a cubic transfer gives the deviation worked by hand} -body {
+test vtc-1.2 {a cubic transfer gives the deviation of its closed form} -body {
     set figures [vtc::figures [transfer {v {expr {1000.0 * $v + 1e4 * $v ** 3}}}]]
     list [near [dict get $figures span_ps] 220] [near [dict get $figures inl_lsb] 0.279273] \
         [near [dict get $figures deviation_pct] [expr {100 * 3.84 / 220}]]

@@ -171,7 +171,7 @@ compared too.
 
 Two values match when they differ by no more than 2 % of the larger one or 0.05 fF, whichever is
 larger. The check exits with 1 on a mismatch or a missing net, and with 2 on a netlist it cannot
-read. It is not part of `make test` or CI yet, and is run by hand:
+read. It is not part of `make test` or CI yet. These commands run it on the default cell:
 
 ```
 make
