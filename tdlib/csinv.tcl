@@ -49,9 +49,7 @@ proc tdlib::csinv::spice {cell params} {
 proc tdlib::csinv::layout {cell params} {
     set params [tdlib::check csinv $params]
     dict with params {}
-    set clearance 0.3
-    set ring 0.17
-    set well_gap 0.5
+    dict with tdlib::rings {}
 
     # DEVICES
     set nswitch [tdlib::device nfet $wn $ln topc 1 botc 0]

@@ -10,6 +10,9 @@ namespace eval tdlib {
             pfet {wmin 0.42 wmax 20 lmin 0.15 lmax 5 model sky130_fd_pr__pfet_01v8}
         }
     }
+    # RING CLEARANCES
+    # Device to ring inner edge, ring width, and n-well to the p ring below it.
+    variable rings {clearance 0.3 ring 0.17 well_gap 0.5}
     variable build build
     variable magdir build/mag
     variable per_um 200

@@ -246,9 +246,7 @@ proc tdlib::vtc_pair::implant {at edges widths} {
 proc tdlib::vtc_pair::layout {cell params} {
     set params [tdlib::check vtc_pair $params]
     dict with params {}
-    set clearance 0.3
-    set ring 0.17
-    set well_gap 0.5
+    dict with tdlib::rings {}
     set gap 0.4
     set track 0.46
     set halves {p -1 n 1}
