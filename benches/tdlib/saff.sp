@@ -1,0 +1,196 @@
+* saff time offset, decision time, input capacitance, energy and idle current
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vpwr pwr 0 {vdd}
+vpb pb 0 {vdd}
+
+* EDGES
+* Two conversions a run, 2 ns apart. The first sets Q to a known value, the
+* second is measured. tfirst and tdelta are the delays of the CLK edge after
+* the D edge at the sources in the two conversions.
+.param tfirst=-100p tdelta=0
+vd d_src 0 pwl(0 0 0.3n 0 0.34n {vdd} 1.3n {vdd} 1.34n 0 2.3n 0 2.34n {vdd} 3.3n {vdd} 3.34n 0)
+vc clk_src 0 pwl(0 0 {0.3n+tfirst} 0 {0.34n+tfirst} {vdd} 1.3n {vdd} 1.34n 0
++ {2.3n+tdelta} 0 {2.34n+tdelta} {vdd} 3.3n {vdd} 3.34n 0)
+
+* TAP BUFFERS
+* Each input comes through two inverters of the size expected for the tap
+* buffers of the Vernier line (1/2 um), so the edges at the pins have the
+* slope the line will give them. The zero-volt sources measure the pin charge.
+xd1n d_b d_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xd1p d_b d_src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xd2n d_buf d_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xd2p d_buf d_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+vd_pin d_buf d 0
+xc1n clk_b clk_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xc1p clk_b clk_src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xc2n clk_buf clk_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xc2p clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+vc_pin clk_buf clk 0
+
+* DEVICE UNDER TEST
+* Q and QB each drive an inverter, which stands for the re-clocking flip-flop.
+xdut d clk q qb pwr 0 pb saff
+xqn q_load q 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+xqp q_load q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xqbn qb_load qb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+xqbp qb_load qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+
+* IDLE AND POWER-DOWN
+* Precharged with D and CLK low, once on the supply and once with VPWR held at
+* VGND as the clamp of adc4 holds it. The latch state is set by nodeset.
+vpwr_idle pwr_idle 0 {vdd}
+vpb_idle pb_idle 0 {vdd}
+xidle 0 0 q_idle qb_idle pwr_idle 0 pb_idle saff
+vpwr_pd pwr_pd 0 0
+vpb_pd pb_pd 0 {vdd}
+xpd 0 0 q_pd qb_pd pwr_pd 0 pb_pd saff
+.nodeset v(q_idle)=0 v(qb_idle)=1.8
+
+.control
+op
+let i_idle = 1e9 * (abs(i(vpwr_idle)) + abs(i(vpb_idle)))
+let i_pd = 1e9 * (abs(i(vpwr_pd)) + abs(i(vpb_pd)))
+
+* Vectors that outlive a run are kept in the const plot.
+setplot const
+let i_idle_na = op1.i_idle
+let i_pd_na = op1.i_pd
+let steps = 10
+let reach = 12.8e-12
+let undecided = 0
+let offsets = vector(2)
+let thresholds = vector(2)
+
+* TIME OFFSET
+* Bisection on the source delay, once after Q = 0 and once after Q = 1. The
+* offset is read at the pins: the CLK pin's crossing after the D pin's at
+* the two ends of the last bracket. The ends of the first bracket must
+* decide apart, and every run must end with Q at a rail.
+let k = 0
+while const.k < 2
+  if const.k eq 0
+    alterparam tfirst = -100e-12
+  else
+    alterparam tfirst = 100e-12
+  end
+  let lo = -const.reach
+  let hi = const.reach
+  let pin_lo = 0
+  let pin_hi = 0
+  let n = -2
+  while const.n < const.steps
+    if const.n eq -2
+      let at = const.lo
+    else
+      if const.n eq -1
+        let at = const.hi
+      else
+        let at = (const.lo + const.hi) / 2
+      end
+    end
+    alterparam tdelta = $&const.at
+    reset
+    tran 1p 3.25n 0 2p
+    let half = v(vdd)[0] / 2
+    let q_end = v(q)[length(v(q)) - 1] / v(vdd)[0]
+    let qb_end = v(qb)[length(v(qb)) - 1] / v(vdd)[0]
+    if (q_end > 0.1 and q_end < 0.9) or (abs(q_end + qb_end - 1) > 0.2)
+      let const.undecided = const.undecided + 1
+    end
+    meas tran t_d when v(d)=$&half rise=1 td=2.2n
+    meas tran t_clk when v(clk)=$&half rise=1 td=2.2n
+    let pin = t_clk - t_d
+    if const.n eq -2
+      let const.pin_lo = pin
+      if q_end > 0.5
+        let const.undecided = const.undecided + 1
+      end
+    else
+      if const.n eq -1
+        let const.pin_hi = pin
+        if q_end < 0.5
+          let const.undecided = const.undecided + 1
+        end
+      else
+        if q_end > 0.5
+          let const.hi = const.at
+          let const.pin_hi = pin
+        else
+          let const.lo = const.at
+          let const.pin_lo = pin
+        end
+      end
+    end
+    let const.n = const.n + 1
+  end
+  let const.offsets[const.k] = (const.pin_lo + const.pin_hi) / 2
+  let const.thresholds[const.k] = (const.lo + const.hi) / 2
+  let const.k = const.k + 1
+end
+setplot const
+let offset_ps = 1e12 * mean(const.offsets)
+let hysteresis_ps = 1e12 * (const.offsets[1] - const.offsets[0]) / 2
+let threshold = mean(const.thresholds)
+
+* DECISION TIME AND ENERGY
+* Each run flips Q, at 1 ps and 10 ps on either side of the threshold just
+* found: D first after Q = 0, CLK first after Q = 1. Two more runs repeat the
+* first decision to give the energy of a decision that holds Q. The energy is
+* drawn from VPWR and VPB over one period of the second conversion.
+let cases = vector(6)
+let cases[0] = 1e-12
+let cases[1] = -1e-12
+let cases[2] = 10e-12
+let cases[3] = -10e-12
+let cases[4] = 10e-12
+let cases[5] = -10e-12
+let times = vector(4)
+let energies = vector(6)
+let cin_d = 0
+let cin_clk = 0
+let k = 0
+while const.k < 6
+  let at = const.threshold + const.cases[const.k]
+  alterparam tdelta = $&const.at
+  if (const.cases[const.k] > 0) eq (const.k < 4)
+    alterparam tfirst = -100e-12
+  else
+    alterparam tfirst = 100e-12
+  end
+  reset
+  tran 1p 4.4n 0 2p
+  let half = v(vdd)[0] / 2
+  meas tran t_clk when v(clk)=$&half rise=1 td=2.2n
+  meas tran charge integ i(vpwr) from=2.2n to=4.2n
+  meas tran charge_pb integ i(vpb) from=2.2n to=4.2n
+  let const.energies[const.k] = -(charge + charge_pb) * v(vdd)[0]
+  if const.k < 4
+    meas tran t_q when v(q)=$&half cross=1 td=2.2n
+    let const.times[const.k] = t_q - t_clk
+  end
+  if const.k > 1 and const.k < 4
+    meas tran charge_d integ i(vd_pin) from=2.2n to=3.2n
+    meas tran charge_clk integ i(vc_pin) from=2.2n to=3.2n
+    let const.cin_d = const.cin_d + charge_d / v(vdd)[0] / 2
+    let const.cin_clk = const.cin_clk + charge_clk / v(vdd)[0] / 2
+  end
+  let const.k = const.k + 1
+end
+setplot const
+let t_decide_1ps_ps = 1e12 * vecmax(const.times[0,1])
+let t_decide_10ps_ps = 1e12 * vecmax(const.times[2,3])
+let tau_ps = 1e12 * ((const.times[0] - const.times[2]) + (const.times[1] - const.times[3])) / 2 / ln(10)
+let e_flip_fj = 1e15 * vecmax(const.energies[2,3])
+let e_hold_fj = 1e15 * vecmax(const.energies[4,5])
+let cin_d_ff = 1e15 * const.cin_d
+let cin_clk_ff = 1e15 * const.cin_clk
+
+* An undecided run leaves the offset unprinted, so its rows fail.
+if const.undecided eq 0
+  print offset_ps hysteresis_ps
+end
+print undecided t_decide_1ps_ps t_decide_10ps_ps tau_ps e_flip_fj e_hold_fj cin_d_ff cin_clk_ff i_idle_na i_pd_na
+.endc
+.end
