@@ -311,3 +311,114 @@ proc tdlib::emit {cell generator params} {
     magic::writeall force
     magic::gds write [file join $build gds $cell.gds]
 }
+
+# LAYOUT HELPERS
+proc tdlib::snap {value} {
+    expr {round($value * 200) / 200.0}
+}
+
+proc tdlib::up {value} {
+    expr {ceil($value * 200 - 1e-6) / 200.0}
+}
+
+proc tdlib::down {value} {
+    expr {floor($value * 200 + 1e-6) / 200.0}
+}
+
+proc tdlib::half {device} {
+    lassign [dict get $device core] x1 y1 x2 y2
+    expr {($x2 - $x1) / 2.0}
+}
+
+proc tdlib::gate_half {device} {
+    lassign [lindex [dict get $device gates] 0] x1 y1 x2 y2
+    expr {($x2 - $x1) / 2.0}
+}
+
+proc tdlib::centre {rectangle} {
+    lassign $rectangle x1 y1 x2 y2
+    snap [expr {($x1 + $x2) / 2.0}]
+}
+
+# The inner contact of a placed device faces the centre line. Devices are
+# symmetric about their gate, so the left half uses them unmirrored.
+proc tdlib::contact {placed side facing} {
+    if {($side < 0) == ($facing eq "inner")} {
+        dict get $placed drain
+    } else {
+        dict get $placed source
+    }
+}
+
+# Metal1 over the gate pad and the bottom or top of both contacts, which ties
+# a dummy's gate to its source and drain.
+proc tdlib::tie {placed} {
+    lassign [lindex [dict get $placed gates] 0] gx1 gy1 gx2 gy2
+    lassign [dict get $placed source] sx1 sy1 sx2 sy2
+    lassign [dict get $placed drain] dx1 dy1 dx2 dy2
+    if {$gy2 < $sy1} {
+        tdlib::rect metal1 $sx1 $gy1 $dx2 [expr {$sy1 + 0.1}]
+    } else {
+        tdlib::rect metal1 $sx1 [expr {$sy2 - 0.1}] $dx2 $gy2
+    }
+}
+
+# Via1 with its landings. Each landing is 0.32 um long in one direction,
+# because the kit asks 0.085 um of metal on one pair of opposite sides.
+proc tdlib::via {x y} {
+    tdlib::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    tdlib::rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    tdlib::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Via2 with its landings, the metal2 one reaching 0.085 um past the cut at
+# the two ends of a track.
+proc tdlib::via2 {x y} {
+    tdlib::rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    tdlib::rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    tdlib::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Two metal2 tracks that swap levels at the centre line. The first net runs
+# on the upper track left of the line and on the lower one right of it, and
+# the second net the other way round, so each net has half its length on
+# either level. The upper track reaches upper_reach from the line and the
+# lower one lower_reach. Returns the via2 centres.
+#
+# The first net steps down in metal2 on the line and the second passes over
+# it in metal3. The step is 0.32 um wide rather than minimum width, because
+# its extra edge about matches what the metal3 adds to the second net
+# against VGND.
+proc tdlib::twist {levels upper_reach {lower_reach {}}} {
+    if {$lower_reach eq ""} {
+        set lower_reach $upper_reach
+    }
+    lassign $levels upper lower
+    set middle [snap [expr {($upper + $lower) / 2.0}]]
+
+    # FIRST NET
+    tdlib::rect metal2 [expr {-$upper_reach - 0.13}] [expr {$upper - 0.13}] 0.16 [expr {$upper + 0.13}]
+    tdlib::rect metal2 -0.16 [expr {$lower - 0.13}] 0.16 [expr {$upper + 0.13}]
+    tdlib::rect metal2 -0.16 [expr {$lower - 0.13}] [expr {$lower_reach + 0.13}] [expr {$lower + 0.13}]
+
+    # SECOND NET
+    tdlib::rect metal2 [expr {-$lower_reach - 0.13}] [expr {$lower - 0.13}] -0.3 [expr {$lower + 0.13}]
+    tdlib::rect metal2 0.3 [expr {$upper - 0.13}] [expr {$upper_reach + 0.13}] [expr {$upper + 0.13}]
+    tdlib::rect metal3 -0.65 [expr {$lower - 0.165}] -0.32 [expr {$middle + 0.15}]
+    tdlib::rect metal3 -0.65 [expr {$middle - 0.15}] 0.65 [expr {$middle + 0.15}]
+    tdlib::rect metal3 0.32 [expr {$middle - 0.15}] 0.65 [expr {$upper + 0.165}]
+    list -0.485 $lower 0.485 $upper
+}
+
+# Magic closes a gap in n+ or p+ implant up to 0.37 um and the kit asks for
+# 0.38 um, so two diffusions 0.625 um apart fail. A device that would stand
+# at that distance from its neighbour moves out by 5 nm.
+proc tdlib::implant {at edges widths} {
+    foreach edge $edges width [lrange $widths 0 [llength $edges]-1] {
+        set space [expr {$at - $width - $edge}]
+        if {$space > 0.621 && $space < 0.629} {
+            return [implant [expr {$at + 0.005}] $edges $widths]
+        }
+    }
+    return $at
+}
