@@ -1,4 +1,6 @@
-namespace eval tdlib::saff {}
+namespace eval tdlib::saff {
+    namespace path ::tdlib
+}
 
 # Sense-amplifier decision flip-flop, symmetric in time. D and CLK each drive
 # one device of the input pair, one of the two tail devices and one device of
@@ -64,5 +66,476 @@ proc tdlib::saff::spice {cell params} {
         lappend lines [tdlib::mos nkeep_$side $output $other VGND VGND nfet $wn_keep $ln_keep $kit]
         lappend lines [tdlib::mos pkeep_$side $output $other VPWR VPB pfet $wp_keep $lp_keep $kit]
     }
+
+    # DUMMIES
+    foreach end {left right} {
+        lappend lines [tdlib::mos ndummy_tail_$end VGND VGND VGND VGND nfet $wn_tail $ln_tail $kit]
+        lappend lines [tdlib::mos ndummy_keep_$end VGND VGND VGND VGND nfet $wn_keep $ln_keep $kit]
+        lappend lines [tdlib::mos pdummy_charge_$end VPWR VPWR VPWR VPB pfet $wp_charge 0.15 $kit]
+        lappend lines [tdlib::mos pdummy_keep_$end VPWR VPWR VPWR VPB pfet $wp_keep $lp_keep $kit]
+    }
     tdlib::subckt $cell [ports $params] $lines
+}
+
+# GEOMETRY HELPERS
+# Side c has the names of side d with c for d, CLK for D and QB for Q.
+proc tdlib::saff::mirror {name} {
+    set fixed {D CLK CLK D Q QB QB Q}
+    if {[dict exists $fixed $name]} {
+        return [dict get $fixed $name]
+    }
+    foreach {from to} {_d _c _c _d _left _right _right _left} {
+        if {[string match *$from $name]} {
+            return [string range $name 0 end-[string length $from]]$to
+        }
+    }
+    return $name
+}
+
+# The side d net of a pair, or a net of the centre line itself.
+proc tdlib::saff::owner {net} {
+    if {$net in {CLK QB} || [string match *_c $net]} {
+        return [mirror $net]
+    }
+    return $net
+}
+
+# Rows from the bottom, each from the centre line outwards on side d. An
+# entry is the device, its kind, the nets of its inner and outer contacts
+# and its gate net, which a dummy does not have.
+proc tdlib::saff::rows {} {
+    list {
+        {ninput_d ninput x_d tail D}
+        {ntail_d ntail tail VGND D}
+        {ndummy_tail_left ntail VGND VGND {}}
+    } {
+        {nlatch_d nlatch x_d out_d out_c}
+        {ninvert_d ninvert won_d VGND out_d}
+        {ndrive_d ndrive VGND Q won_c}
+        {nkeep_d nkeep Q VGND QB}
+        {ndummy_keep_left nkeep VGND VGND {}}
+    } {
+        {platch_d platch VPWR out_d out_c}
+        {pcharge_out2_d pcharge out_d stack_out_d CLK}
+        {pcharge_out1_d pcharge stack_out_d VPWR D}
+        {pcharge_x2_d pcharge x_d stack_x_d CLK}
+        {pcharge_x1_d pcharge stack_x_d VPWR D}
+        {pdummy_charge_left pcharge VPWR VPWR {}}
+    } {
+        {pinvert_d pinvert won_d VPWR out_d}
+        {pdrive_d pdrive VPWR Q out_d}
+        {pkeep_d pkeep Q VPWR QB}
+        {pdummy_keep_left pkeep VPWR VPWR {}}
+    }
+}
+
+proc tdlib::saff::note {name channel net args} {
+    upvar 1 $name positions
+    set xs {}
+    if {[dict exists $positions $channel $net]} {
+        set xs [dict get $positions $channel $net]
+    }
+    dict set positions $channel $net [concat $xs $args]
+}
+
+# Track levels of one channel. A net of the centre line and a pair whose
+# nets stay on their own sides take one level, the two nets of a pair on
+# either side of the line. A pair that crosses the line takes two levels
+# and a twist. Two twists are never on neighbouring levels, because their
+# metal3 would be closer than its spacing. Returns the levels by owner net,
+# as {single LEVEL} or {cross LOWER UPPER}, and their count.
+proc tdlib::saff::levels {positions} {
+    set singles {}
+    set crossings {}
+    foreach net [lsort [dict keys $positions]] {
+        if {[owner $net] ne $net} {
+            continue
+        }
+        set xs [dict get $positions $net]
+        if {[mirror $net] ne $net && [tcl::mathfunc::max {*}$xs] > 0} {
+            lappend crossings $net
+        } else {
+            lappend singles $net
+        }
+    }
+    set levels [dict create]
+    set level 0
+    set previous ""
+    while {[llength $singles] || [llength $crossings]} {
+        if {[llength $crossings] && $previous ne "cross"} {
+            set crossings [lassign $crossings net]
+            dict set levels $net [list cross $level [expr {$level + 1}]]
+            incr level 2
+            set previous cross
+        } elseif {[llength $singles]} {
+            set singles [lassign $singles net]
+            dict set levels $net [list single $level]
+            incr level
+            set previous single
+        } else {
+            incr level
+            set previous ""
+        }
+    }
+    list $levels $level
+}
+
+# Height of the track of a net in a channel, at x. In a twist the net of
+# side d is on the upper level left of the centre line.
+proc tdlib::saff::track {channels channel net x} {
+    set base [dict get $channels $channel base]
+    set info [dict get $channels $channel levels [owner $net]]
+    set level [lindex $info 1]
+    if {[lindex $info 0] eq "cross" && (($x < 0) == ([owner $net] eq $net))} {
+        set level [lindex $info 2]
+    }
+    expr {$base + $level * 0.46}
+}
+
+# Rows from the bottom: the input row and the latch row in a p ring, then
+# the precharge row and the output row in an n ring. Side d is drawn left
+# of a vertical centre line and side c is its mirror image. Every gate
+# reaches a metal2 track in the channel under its row and every contact one
+# in the channel over it, so no two stubs ever meet. Nets that appear in
+# more than one channel climb on metal3 risers, those of side d left of the
+# line, and pairs that cross the line swap levels there in a twist.
+proc tdlib::saff::layout {cell params} {
+    set params [tdlib::check saff $params]
+    dict with params {}
+    dict with tdlib::rings {}
+    set gap 0.4
+    set pitch 0.46
+    set rows [rows]
+    set count [expr {2 * [llength $rows]}]
+
+    # DEVICES
+    set kinds [dict create]
+    foreach {kind type w l} [list \
+        ninput nfet $wn_in $ln_in ntail nfet $wn_tail $ln_tail \
+        nlatch nfet $wn_latch 0.15 ninvert nfet $wn_inv 0.15 \
+        ndrive nfet $wn_drive 0.15 nkeep nfet $wn_keep $ln_keep \
+        platch pfet $wp_latch 0.15 pcharge pfet $wp_charge 0.15 \
+        pinvert pfet $wp_inv $lp_inv pdrive pfet $wp_drive $lp_drive \
+        pkeep pfet $wp_keep $lp_keep] {
+        set device [tdlib::device $type $w $l topc 0 botc 1]
+        lassign [dict get $device source] - - - source_top
+        lassign [dict get $device drain] - - - drain_top
+        dict set device lift [expr {-max($source_top, $drain_top)}]
+        dict set kinds $kind $device
+    }
+
+    # COLUMNS
+    # The innermost pins keep 0.6 um from the centre line, clear of the
+    # metal2 of the twists there.
+    set columns {}
+    set extent 0
+    foreach row $rows {
+        set at_list {}
+        set edge ""
+        foreach entry $row {
+            set device [dict get $kinds [lindex $entry 1]]
+            set width [half $device]
+            if {$edge eq ""} {
+                set at [up [expr {max($width + 0.2, [centre [dict get $device drain]] + 0.6)}]]
+            } else {
+                set at [up [expr {$edge + $gap + $width}]]
+            }
+            lappend at_list $at
+            set edge [expr {$at + $width}]
+        }
+        lappend columns $at_list
+        set extent [expr {max($extent, $edge)}]
+    }
+
+    # PINS
+    # Channel 2i is under row i and channel 2i + 1 over it.
+    set pins {}
+    set index 0
+    foreach row $rows at_list $columns {
+        foreach entry $row at $at_list {
+            lassign $entry name kind inner outer gate
+            set reach [centre [dict get $kinds $kind drain]]
+            foreach side {-1 1} {
+                set nets [list $inner $outer $gate]
+                if {$side > 0} {
+                    set nets [lmap net $nets {mirror $net}]
+                }
+                lassign $nets inner_net outer_net gate_net
+                lappend pins [list [expr {2 * $index + 1}] $inner_net [expr {$side * ($at - $reach)}]]
+                lappend pins [list [expr {2 * $index + 1}] $outer_net [expr {$side * ($at + $reach)}]]
+                if {$gate_net ne ""} {
+                    lappend pins [list [expr {2 * $index}] $gate_net [expr {$side * $at}]]
+                }
+            }
+        }
+        incr index
+    }
+
+    # RISERS
+    # One column for each net found in more than one channel, 0.7 um apart
+    # and 1.2 um at least from the centre line, which keeps their metal3
+    # clear of the twists.
+    set spans [dict create]
+    foreach pin $pins {
+        lassign $pin channel net
+        dict set spans $net $channel 1
+    }
+    set order {out_d x_d Q won_d D VGND VPWR}
+    foreach net [lsort [dict keys $spans]] {
+        if {$net ni $order && [owner $net] eq $net} {
+            lappend order $net
+        }
+    }
+    set risers {}
+    set column 0
+    foreach net $order {
+        if {[dict exists $spans $net] && [dict size [dict get $spans $net]] > 1} {
+            set x [expr {1.2 + 0.7 * $column}]
+            lappend risers [list $net -$x] [list [mirror $net] $x]
+            incr column
+        }
+    }
+    set widest [expr {$column ? 1.2 + 0.7 * ($column - 1) + 0.165 : 0}]
+    set inner_x [up [expr {max($extent + $clearance, $widest + 0.3)}]]
+    set strap_x [expr {$inner_x + $ring / 2.0}]
+    set edge [expr {$inner_x + $ring + 0.18}]
+
+    # POSITIONS
+    # D and Q take the left edge in the first and last channel they have,
+    # and CLK and QB the right one.
+    set positions [dict create]
+    foreach pin $pins {
+        lassign $pin channel net x
+        note positions $channel $net $x
+    }
+    foreach riser $risers {
+        lassign $riser net x
+        foreach channel [dict keys [dict get $spans $net]] {
+            note positions $channel $net $x
+        }
+    }
+    if {$guard eq "both"} {
+        foreach channel [dict keys [dict get $spans VGND]] {
+            note positions $channel VGND -$strap_x $strap_x
+        }
+    }
+    set pin_channels [dict create]
+    foreach net {D Q} channel [list \
+        [tcl::mathfunc::min {*}[dict keys [dict get $spans D]]] \
+        [tcl::mathfunc::max {*}[dict keys [dict get $spans Q]]]] {
+        dict set pin_channels $net $channel
+        note positions $channel $net [expr {0.2 - $edge}]
+        note positions $channel [mirror $net] [expr {$edge - 0.2}]
+    }
+    set channels [dict create]
+    for {set channel 0} {$channel < $count} {incr channel} {
+        lassign [levels [dict get $positions $channel]] levels used
+        dict set channels $channel [dict create base 0 levels $levels used $used]
+    }
+
+    # HEIGHTS
+    # Each row hangs its contact tops on one line. A channel keeps its tracks
+    # 0.3 um from the metal of its row and the rings 0.4 um from the tracks.
+    set heights {}
+    set bars {}
+    set y 0
+    set index 0
+    foreach row $rows {
+        set gate_bottom Inf
+        set core_bottom Inf
+        set core_top -Inf
+        foreach entry $row {
+            set device [dict get $kinds [lindex $entry 1]]
+            set lift [dict get $device lift]
+            set gate_bottom [expr {min($gate_bottom, [lindex [dict get $device gates] 0 1] + $lift)}]
+            set core_bottom [expr {min($core_bottom, [lindex [dict get $device core] 1] + $lift)}]
+            set core_top [expr {max($core_top, [lindex [dict get $device core] 3] + $lift)}]
+        }
+        set below [expr {2 * $index}]
+        set above [expr {$below + 1}]
+        dict set channels $below base $y
+        set top [expr {$y + ([dict get $channels $below used] - 1) * $pitch}]
+        set row_y [up [expr {$top + 0.3 - $gate_bottom}]]
+        lappend heights $row_y
+        if {$index == 0} {
+            set p_bottom [down [expr {min($y - 0.4, $row_y + $core_bottom - $clearance)}]]
+        }
+        set y [up [expr {$row_y + 0.3}]]
+        dict set channels $above base $y
+        set top [expr {$y + ([dict get $channels $above used] - 1) * $pitch}]
+        set ring_top [up [expr {max($top + 0.4, $row_y + $core_top + $clearance)}]]
+        lappend bars $ring_top
+        if {$index == 1} {
+            set n_bottom [expr {$ring_top + $ring + $well_gap + 0.18 + $ring}]
+            set y [up [expr {$n_bottom + 0.4}]]
+        } else {
+            set y [expr {$ring_top + $ring + 0.4}]
+        }
+        incr index
+    }
+    lassign $bars p_bar p_top n_bar n_top
+
+    # RINGS
+    # Each row has a ring of its own, and neighbouring rings of one type
+    # share the bar between them, so no diffusion is 15 um from a tap even
+    # at 20 um widths.
+    set well [list -$inner_x $n_bottom $inner_x $n_top]
+    if {$guard eq "both"} {
+        foreach type {p p n n} bottom [list $p_bottom [expr {$p_bar + $ring}] $n_bottom [expr {$n_bar + $ring}]] \
+            top [list $p_bar $p_top $n_bar $n_top] {
+            tdlib::guard::draw $type [list -$inner_x $bottom $inner_x $top] $ring
+        }
+    } else {
+        tdlib::rect nwell {*}[tdlib::grow [tdlib::grow $well $ring] 0.18]
+    }
+
+    # PLACEMENT AND STUBS
+    set vias {}
+    set index 0
+    foreach row $rows at_list $columns row_y $heights {
+        foreach entry $row at $at_list {
+            lassign $entry name kind inner outer gate
+            set device [dict get $kinds $kind]
+            foreach side {-1 1} {
+                set instance [expr {$side < 0 ? $name : [mirror $name]}]
+                set placed [tdlib::place $instance $device [expr {$side * $at}] \
+                    [expr {$row_y + [dict get $device lift]}]]
+                set nets [list $inner $outer $gate]
+                if {$side > 0} {
+                    set nets [lmap net $nets {mirror $net}]
+                }
+                lassign $nets inner_net outer_net gate_net
+                foreach facing {inner outer} net [list $inner_net $outer_net] {
+                    lassign [contact $placed $side $facing] x1 y1 x2 y2
+                    set x [centre [list $x1 0 $x2 0]]
+                    set y [track $channels [expr {2 * $index + 1}] $net $x]
+                    tdlib::rect metal1 $x1 [expr {$y2 - 0.1}] $x2 $y
+                    lappend vias [list $x $y $net]
+                }
+                if {$gate_net eq ""} {
+                    tie $placed
+                    continue
+                }
+                set pad [lindex [dict get $placed gates] 0]
+                set x [centre $pad]
+                set width [expr {min(0.25, [gate_half $placed])}]
+                set y [track $channels [expr {2 * $index}] $gate_net $x]
+                tdlib::rect metal1 [expr {$x - $width}] $y [expr {$x + $width}] [lindex $pad 3]
+                lappend vias [list $x $y $gate_net]
+            }
+        }
+        incr index
+    }
+
+    # TRACKS
+    set crossings {}
+    dict for {channel data} $channels {
+        dict for {net info} [dict get $data levels] {
+            set xs [dict get $positions $channel $net]
+            if {[lindex $info 0] eq "cross"} {
+                set left 0.7
+                set right 0.7
+                foreach x $xs {
+                    if {$x < 0} {
+                        set left [expr {max($left, 0.06 - $x)}]
+                    } else {
+                        set right [expr {max($right, $x + 0.06)}]
+                    }
+                }
+                set upper [track $channels $channel $net -1]
+                set lower [track $channels $channel $net 1]
+                lappend crossings {*}[twist [list $upper $lower] $left $right]
+                continue
+            }
+            set y [track $channels $channel $net -1]
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+            if {[mirror $net] eq $net} {
+                set x2 [expr {max($x2, -$x1)}]
+                set x1 [expr {-$x2}]
+                tdlib::rect metal2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+            } else {
+                tdlib::rect metal2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+                tdlib::rect metal2 [expr {-$x2}] [expr {$y - 0.13}] [expr {-$x1}] [expr {$y + 0.13}]
+            }
+        }
+    }
+
+    # METAL3 RISERS
+    foreach riser $risers {
+        lassign $riser net x
+        set ys {}
+        foreach channel [dict keys [dict get $spans $net]] {
+            set y [track $channels $channel $net $x]
+            lappend ys $y
+            lappend crossings $x $y
+        }
+        tdlib::rect metal3 [expr {$x - 0.165}] [expr {[tcl::mathfunc::min {*}$ys] - 0.165}] \
+            [expr {$x + 0.165}] [expr {[tcl::mathfunc::max {*}$ys] + 0.165}]
+    }
+
+    # GROUND STRAPS
+    # VGND meets each side bar of the p ring in every channel it has.
+    set taps {}
+    if {$guard eq "both"} {
+        foreach channel [dict keys [dict get $spans VGND]] {
+            foreach x [list -$strap_x $strap_x] {
+                set y [track $channels $channel VGND $x]
+                tdlib::rect metal1 [expr {$x - 0.145}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.16}]
+                lappend vias [list $x $y VGND]
+                lappend taps $x $y
+            }
+        }
+    }
+
+    # Vias go in last, so no later paint can cover them.
+    foreach record $vias {
+        via {*}[lrange $record 0 1]
+    }
+    foreach {x y} $crossings {
+        via2 $x $y
+    }
+    foreach {x y} $taps {
+        tdlib::rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+
+    # NET NAMES
+    # The internal nets keep their names in the extracted netlist, because
+    # the benches probe them.
+    foreach net {out_d x_d won_d tail} {
+        foreach record $vias {
+            lassign $record x y name
+            if {$name eq $net && $x < 0} {
+                foreach name [lsort -unique [list $net [mirror $net]]] x [list $x [expr {-$x}]] {
+                    tdlib::box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+                    magic::label $name c metal2
+                }
+                break
+            }
+        }
+    }
+
+    # PORTS
+    set shapes [dict create]
+    dict for {net channel} $pin_channels {
+        set y [track $channels $channel $net -1]
+        dict set shapes $net [list -$edge [expr {$y - 0.13}] [expr {0.4 - $edge}] [expr {$y + 0.13}]]
+        dict set shapes [mirror $net] [list [expr {$edge - 0.4}] [expr {$y - 0.13}] $edge [expr {$y + 0.13}]]
+    }
+    foreach net {VGND VPWR} {
+        set channel [tcl::mathfunc::min {*}[dict keys [dict get $spans $net]]]
+        set y [track $channels $channel $net 0]
+        dict set shapes $net [list -0.2 [expr {$y - 0.13}] 0.2 [expr {$y + 0.13}]]
+    }
+    if {$guard eq "both"} {
+        dict set shapes VPB [tdlib::guard::pad $well $ring top 0]
+    } else {
+        dict set shapes VPB [list -0.145 [expr {$n_top - 0.06}] 0.145 [expr {$n_top + 0.23}]]
+    }
+    set index 0
+    foreach name [ports] {
+        incr index
+        set layer [expr {$name eq "VPB" ? "metal1" : "metal2"}]
+        tdlib::port $name $index $layer {*}[dict get $shapes $name]
+    }
 }

@@ -11,3 +11,8 @@ kind vtc_pair {
     nfet p VGND
     pfet n VPB
 }
+
+kind saff {
+    nfet p VGND
+    pfet n VPB
+}
