@@ -109,6 +109,27 @@ test emit-devices-1 {the vtc_pair layout draws every device of its SPICE view} -
     removeDirectory emit_vtc_pair
 } -result {0 {nfet 20 pfet 10} 20 10}
 
+test emit-ports-3 {every saff port is labelled exactly once, as in the SPICE view} -constraints magic -body {
+    lassign [emit_case emit_saff] code log folder
+    set spice [viewFile [file join $folder build spice saff.spice]]
+    regexp -line {^\.subckt saff (.*)$} $spice -> ports
+    set flat [gds::flatten [gds::parse [file join $folder build gds saff.gds]]]
+    set texts [lmap text [dict get $flat texts] {lindex $text 3}]
+    set labelled [lsort [lmap text $texts {expr {$text in $ports ? $text : [continue]}}]]
+    list $code [expr {$labelled eq [lsort $ports]}] [lsort [lmap text $texts {expr {$text in $ports ? [continue] : $text}}]]
+} -cleanup {
+    removeDirectory emit_saff
+} -result {0 1 {out_c out_d tail won_c won_d x_c x_d}}
+
+test emit-devices-2 {the saff layout draws every device of its SPICE view} -constraints magic -body {
+    lassign [emit_case emit_saff] code log folder
+    set spice [viewFile [file join $folder build spice saff.spice]]
+    list $code [device_count [file join $folder build gds saff.gds]] \
+        [regexp -all -line {^X.*nfet_01v8} $spice] [regexp -all -line {^X.*pfet_01v8} $spice]
+} -cleanup {
+    removeDirectory emit_saff
+} -result {0 {nfet 16 pfet 20} 16 20}
+
 # BAD PARAMETER UNDER MAGIC
 test emit-bad-1 {a width under the minimum stops Magic with no view written} -constraints magic -body {
     lassign [emit_case emit_bad_width] code log folder

@@ -35,10 +35,10 @@ proc refusal {generator params} {
 
 # DEFAULTS
 test params-defaults-1 {every primitive accepts its own defaults} -body {
-    lmap generator {csinv guard vtc_pair} {
+    lmap generator {csinv guard vtc_pair saff} {
         expr {[catch {tdlib::check $generator {}}] ? "$generator rejected" : "ok"}
     }
-} -result {ok ok ok}
+} -result {ok ok ok ok}
 
 # UNKNOWN KEY
 test params-unknown-1 {an unknown key stops the generator} -body {
@@ -335,5 +335,39 @@ test params-vtc-implant-1 {a diffusion 0.625 um from its neighbour moves out by 
 test params-vtc-implant-2 {the step repeats while either row of a column is at 0.625 um} -body {
     format %.3f [tdlib::implant 2.0 {0.875 0.88} {0.5 0.5}]
 } -result 2.010
+
+# SAFF
+set saff_widths {wn_in wn_tail wn_latch wp_latch wp_charge wn_inv wp_inv wn_drive wp_drive wn_keep wp_keep}
+set saff_lengths {ln_in ln_tail lp_inv lp_drive ln_keep lp_keep}
+
+test params-saff-1 {every saff size is accepted at both kit limits} -body {
+    set smallest {}
+    set largest {}
+    foreach key $saff_widths {lappend smallest $key 0.42; lappend largest $key 20}
+    foreach key $saff_lengths {lappend smallest $key 0.15; lappend largest $key 5}
+    list [reason saff $smallest] [reason saff $largest]
+} -result {accepted accepted}
+
+test params-saff-2 {a saff width one grid step under the minimum is refused} -body {
+    list [reason saff {wn_in 0.41}] [reason saff {wp_charge 0.41}]
+} -result {{tdlib: saff: wn_in 0.41 is under the nfet minimum of 0.42 um} {tdlib: saff: wp_charge 0.41 is under the pfet minimum of 0.42 um}}
+
+test params-saff-3 {a saff size one grid step over its maximum is refused} -body {
+    list [reason saff {wp_drive 20.01}] [reason saff {ln_tail 5.01}] [reason saff {lp_keep 5.01}]
+} -result {{tdlib: saff: wp_drive 20.01 is over the pfet maximum of 20 um} {tdlib: saff: ln_tail 5.01 is over the nfet maximum of 5 um} {tdlib: saff: lp_keep 5.01 is over the pfet maximum of 5 um}}
+
+test params-saff-spice-1 {the saff view has its seven ports in order and 36 devices} -body {
+    set text [tdlib::saff::spice saff {}]
+    set names [regexp -all -inline -line {^X\S+} $text]
+    list [lindex [split $text \n] 0] [llength $names] [llength [lsort -unique $names]]
+} -result {{.subckt saff D CLK Q QB VPWR VGND VPB} 36 36}
+
+test params-saff-spice-2 {saff dummies tie every terminal to their row's rail} -body {
+    regexp -all -inline -line {^X\S*dummy\S*_left.*$} [tdlib::saff::spice cell {wn_tail 3 ln_tail 0.5 wp_charge 1 wn_keep 0.6 ln_keep 2 wp_keep 0.7 lp_keep 1.5}]
+} -result {{Xndummy_tail_left VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5} {Xndummy_keep_left VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.6 l=2} {Xpdummy_charge_left VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15} {Xpdummy_keep_left VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=0.7 l=1.5}}
+
+test params-saff-mirror-1 {side c has the names of side d} -body {
+    lmap name {D Q out_d stack_x_d ndummy_tail_left won_c QB VGND tail} {tdlib::saff::mirror $name}
+} -result {CLK QB out_c stack_x_c ndummy_tail_right won_d Q VGND tail}
 
 cleanupTests
