@@ -140,19 +140,18 @@ proc tdlib::saff::note {name channel net args} {
 
 # Track levels of one channel. A net of the centre line and a pair whose
 # nets stay on their own sides take one level, the two nets of a pair on
-# either side of the line. A pair that crosses the line takes two levels
-# and a twist. Two twists are never on neighbouring levels, because their
-# metal3 would be closer than its spacing. Returns the levels by owner net,
-# as {single LEVEL} or {cross LOWER UPPER}, and their count.
-proc tdlib::saff::levels {positions} {
+# either side of the line. A twisted pair takes two levels. Two twists are
+# never on neighbouring levels, because their metal3 would be closer than
+# its spacing. Returns the levels by owner net, as {single LEVEL} or {cross
+# LOWER UPPER}, and their count.
+proc tdlib::saff::levels {positions twisted {apart 2}} {
     set singles {}
     set crossings {}
     foreach net [lsort [dict keys $positions]] {
         if {[owner $net] ne $net} {
             continue
         }
-        set xs [dict get $positions $net]
-        if {[mirror $net] ne $net && [tcl::mathfunc::max {*}$xs] > 0} {
+        if {$net in $twisted} {
             lappend crossings $net
         } else {
             lappend singles $net
@@ -160,34 +159,37 @@ proc tdlib::saff::levels {positions} {
     }
     set levels [dict create]
     set level 0
-    set previous ""
+    set free $apart
     while {[llength $singles] || [llength $crossings]} {
-        if {[llength $crossings] && $previous ne "cross"} {
+        if {[llength $crossings] && $free >= $apart} {
             set crossings [lassign $crossings net]
             dict set levels $net [list cross $level [expr {$level + 1}]]
             incr level 2
-            set previous cross
+            set free 0
         } elseif {[llength $singles]} {
             set singles [lassign $singles net]
             dict set levels $net [list single $level]
             incr level
-            set previous single
+            incr free
         } else {
             incr level
-            set previous ""
+            incr free
         }
     }
     list $levels $level
 }
 
 # Height of the track of a net in a channel, at x. In a twist the net of
-# side d is on the upper level left of the centre line.
+# side d is on the upper level left of the centre line, or on the lower one
+# where the twist is turned.
 proc tdlib::saff::track {channels channel net x} {
     set base [dict get $channels $channel base]
-    set info [dict get $channels $channel levels [owner $net]]
-    set level [lindex $info 1]
-    if {[lindex $info 0] eq "cross" && (($x < 0) == ([owner $net] eq $net))} {
-        set level [lindex $info 2]
+    lassign [dict get $channels $channel levels [owner $net]] kind level upper
+    if {$kind eq "cross"} {
+        set turned [dict get $channels $channel turned [owner $net]]
+        if {(($x < 0) == ([owner $net] eq $net)) != $turned} {
+            set level $upper
+        }
     }
     expr {$base + $level * 0.46}
 }
@@ -272,9 +274,9 @@ proc tdlib::saff::layout {cell params} {
     }
 
     # RISERS
-    # One column for each net found in more than one channel, 0.7 um apart
-    # and 1.2 um at least from the centre line, which keeps their metal3
-    # clear of the twists.
+    # One column for each net found in more than one channel, 0.7 um apart.
+    # The first stands 2 um from the centre line, because a riser beside the
+    # metal3 of a twist loads the bridged net of the pair and not its partner.
     set spans [dict create]
     foreach pin $pins {
         lassign $pin channel net
@@ -290,12 +292,12 @@ proc tdlib::saff::layout {cell params} {
     set column 0
     foreach net $order {
         if {[dict exists $spans $net] && [dict size [dict get $spans $net]] > 1} {
-            set x [expr {1.2 + 0.7 * $column}]
+            set x [expr {2.0 + 0.7 * $column}]
             lappend risers [list $net -$x] [list [mirror $net] $x]
             incr column
         }
     }
-    set widest [expr {$column ? 1.2 + 0.7 * ($column - 1) + 0.165 : 0}]
+    set widest [expr {$column ? 2.0 + 0.7 * ($column - 1) + 0.165 : 0}]
     set inner_x [up [expr {max($extent + $clearance, $widest + 0.3)}]]
     set strap_x [expr {$inner_x + $ring / 2.0}]
     set edge [expr {$inner_x + $ring + 0.18}]
@@ -327,10 +329,51 @@ proc tdlib::saff::layout {cell params} {
         note positions $channel $net [expr {0.2 - $edge}]
         note positions $channel [mirror $net] [expr {$edge - 0.2}]
     }
+
+    # TWISTS
+    # The net of the first half to reach a twist takes its metal2 step and
+    # the other net its metal3 bridge, so the two nets of a pair take turns
+    # at that role from twist to twist. A pair that crosses the line an odd
+    # number of times is twisted once more in the nearest channel where it
+    # stays on its own sides, which leaves both nets with the same wiring.
+    set twisted [dict create]
+    set turns [dict create]
+    dict for {channel nets} $positions {
+        dict for {net xs} $nets {
+            if {[owner $net] eq $net && [mirror $net] ne $net && [tcl::mathfunc::max {*}$xs] > 0} {
+                dict lappend twisted $channel $net
+                dict lappend turns $net $channel
+            }
+        }
+    }
+    dict for {net used} $turns {
+        if {[llength $used] % 2 == 0} {
+            continue
+        }
+        set best ""
+        dict for {channel nets} $positions {
+            if {[dict exists $nets $net] && $channel ni $used && ($best eq ""
+                    || abs($channel - [lindex $used 0]) < abs($best - [lindex $used 0]))} {
+                set best $channel
+            }
+        }
+        if {$best ne ""} {
+            dict lappend twisted $best $net
+            dict lappend turns $net $best
+        }
+    }
     set channels [dict create]
     for {set channel 0} {$channel < $count} {incr channel} {
-        lassign [levels [dict get $positions $channel]] levels used
-        dict set channels $channel [dict create base 0 levels $levels used $used]
+        set nets [expr {[dict exists $twisted $channel] ? [dict get $twisted $channel] : {}}]
+        lassign [levels [dict get $positions $channel] $nets] levels used
+        dict set channels $channel [dict create base 0 levels $levels used $used turned {}]
+    }
+    dict for {net used} $turns {
+        foreach channel [lsort -integer $used] turn {0 1 0 1 0 1 0 1} {
+            if {$channel ne ""} {
+                dict set channels $channel turned $net $turn
+            }
+        }
     }
 
     # HEIGHTS
@@ -442,9 +485,12 @@ proc tdlib::saff::layout {cell params} {
                         set right [expr {max($right, $x + 0.06)}]
                     }
                 }
-                set upper [track $channels $channel $net -1]
-                set lower [track $channels $channel $net 1]
-                lappend crossings {*}[twist [list $upper $lower] $left $right]
+                set levels [list [track $channels $channel $net -1] [track $channels $channel $net 1]]
+                if {[dict get $data turned $net]} {
+                    set levels [lreverse $levels]
+                    lassign [list $left $right] right left
+                }
+                lappend crossings {*}[twist $levels $left $right]
                 continue
             }
             set y [track $channels $channel $net -1]

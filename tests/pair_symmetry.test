@@ -118,6 +118,25 @@ test pair-4.6 {a missing netlist argument is a usage error} -body {
     lindex [pairSymmetryTest::run] 0
 } -result 2
 
+# SAFF TABLE
+test pair-6.1 {a symmetric saff netlist passes with the saff table} -body {
+    pairSymmetryTest::case pair_saff -pairs saff
+} -result {0 {{pair_symmetry: 7 pairs, 20 comparisons, 0 outside 2 % or 0.05 fF, 0 nets missing}}}
+
+test pair-6.2 {the default table finds none of its own nets in a saff netlist} -body {
+    lassign [pairSymmetryTest::failures pair_saff] status lines
+    list $status [llength $lines] [lindex $lines 0]
+} -result {1 14 {FAIL START is missing}}
+
+test pair-6.3 {with the saff table, an extra 0.06 fF from D to out_d fails} -body {
+    lassign [pairSymmetryTest::case pair_saff_unequal -pairs saff] status lines
+    list $status [lsearch -all -inline $lines FAIL*]
+} -result {1 {{FAIL D to out_d and CLK to out_c: 0.2100 and 0.1500 fF, 0.0600 apart, limit 0.0500} {FAIL out_d to D and out_c to CLK: 0.2100 and 0.1500 fF, 0.0600 apart, limit 0.0500}}}
+
+test pair-6.4 {an unknown pair table is a usage error} -body {
+    lindex [pairSymmetryTest::case pair_saff -pairs nosuch] 0
+} -result 2
+
 # NUMBERS
 test pair-5.1 {SPICE values with scale and unit} -body {
     lmap text {1.5e-15 1.5f 1.5fF 1.5FF 0.0015p 1500a .5f 2 1.5e-15x f 1..5f} {

@@ -1,7 +1,25 @@
 namespace eval pairsym {
-    variable required {tail_p ramp_p foot_p sharp_p mid_p START VINP}
     variable relative 0.02
     variable floor 0.05   ;# fF
+
+    # PAIR TABLES
+    # Each cell names the suffixes of its two halves, its ports, the port
+    # pairs (first half first) and the nets that must be there.
+    variable tables {
+        vtc_pair {
+            suffixes {_p _n}
+            ports {VINP VINN VBIAS CLK EN START STOP VPWR VGND VPB}
+            fixed {START STOP VINP VINN}
+            required {tail_p ramp_p foot_p sharp_p mid_p START VINP}
+        }
+        saff {
+            suffixes {_d _c}
+            ports {D CLK Q QB VPWR VGND VPB}
+            fixed {D CLK Q QB}
+            required {out_d x_d won_d stack_out_d stack_x_d D Q}
+        }
+    }
+    variable table [dict get $tables vtc_pair]
 }
 
 # NETLIST READER
@@ -113,8 +131,9 @@ proc pairsym::read_netlist {path {cell ""}} {
 # SPICE ignores case, so a port name is compared in capitals and every other
 # net in small letters, as the generator writes them.
 proc pairsym::canonical {net} {
+    variable table
     set upper [string toupper $net]
-    if {$upper in {VINP VINN VBIAS CLK EN START STOP VPWR VGND VPB}} {
+    if {$upper in [dict get $table ports]} {
         return $upper
     }
     string tolower $net
@@ -132,18 +151,21 @@ proc pairsym::value {text} {
 }
 
 # PAIRS
-# Half N has the same names as half P, with _n for _p, STOP for START and
-# VINN for VINP. Any other net stands for itself on both sides.
+# The second half has the names of the first, with its own suffix and the
+# other port of each port pair (for vtc_pair _n for _p, STOP for START and
+# VINN for VINP). Any other net stands for itself on both sides.
 proc pairsym::partner {net} {
-    set fixed {START STOP STOP START VINP VINN VINN VINP}
+    variable table
+    set fixed [dict get $table fixed]
+    set fixed [concat $fixed [lreverse $fixed]]
     if {[dict exists $fixed $net]} {
         return [dict get $fixed $net]
     }
-    if {[regexp {^(.*)_p$} $net -> stem]} {
-        return ${stem}_n
-    }
-    if {[regexp {^(.*)_n$} $net -> stem]} {
-        return ${stem}_p
+    lassign [dict get $table suffixes] first second
+    foreach {from to} [list $first $second $second $first] {
+        if {[string match *$from $net]} {
+            return [string range $net 0 end-[string length $from]]$to
+        }
     }
     return $net
 }
@@ -151,11 +173,13 @@ proc pairsym::partner {net} {
 # Every net with a partner needs it, and the required nets must all be
 # there. Returns the pairs found, P first, and the nets missing.
 proc pairsym::pairs {caps} {
-    variable required
+    variable table
     set nets [lsort -unique [concat {*}[dict keys $caps]]]
-    set candidates $required
+    set candidates [dict get $table required]
+    set first [lindex [dict get $table suffixes] 0]
+    set leaders [dict keys [dict get $table fixed]]
     foreach net $nets {
-        if {[regexp {_p$} $net] || $net in {START VINP}} {
+        if {[string match *$first $net] || $net in $leaders} {
             lappend candidates $net
         } elseif {[partner $net] ne $net} {
             lappend candidates [partner $net]
@@ -249,9 +273,11 @@ proc pairsym::describe {row} {
 
 # MAIN
 proc pairsym::main {arguments} {
-    set usage "usage: tclsh tools/pair_symmetry.tcl ?-cell NAME? ?-table? NETLIST"
+    variable tables
+    variable table
+    set usage "usage: tclsh tools/pair_symmetry.tcl ?-cell NAME? ?-pairs [join [dict keys $tables] |]? ?-table? NETLIST"
     set cell ""
-    set table 0
+    set listing 0
     set path ""
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
@@ -263,7 +289,15 @@ proc pairsym::main {arguments} {
                 }
                 set arguments [lassign $arguments cell]
             }
-            -table {set table 1}
+            -pairs {
+                set arguments [lassign $arguments kind]
+                if {![dict exists $tables $kind]} {
+                    puts stderr $usage
+                    return 2
+                }
+                set table [dict get $tables $kind]
+            }
+            -table {set listing 1}
             default {
                 if {$path ne "" || [string index $word 0] eq "-"} {
                     puts stderr $usage
@@ -289,7 +323,7 @@ proc pairsym::main {arguments} {
         if {[outside $row]} {
             puts "FAIL [describe $row]"
             incr failed
-        } elseif {$table} {
+        } elseif {$listing} {
             puts "pass [describe $row]"
         }
     }
