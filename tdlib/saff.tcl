@@ -157,6 +157,14 @@ proc tdlib::saff::levels {positions twisted {apart 2}} {
             lappend singles $net
         }
     }
+    set bars [dict create]
+    foreach net $crossings bar [lrepeat [llength $crossings] middle] {
+        dict set bars $net $bar
+    }
+    if {[llength $crossings] > 1} {
+        dict set bars [lindex $crossings 0] lower
+        dict set bars [lindex $crossings end] upper
+    }
     set levels [dict create]
     set level 0
     set free $apart
@@ -176,7 +184,7 @@ proc tdlib::saff::levels {positions twisted {apart 2}} {
             incr free
         }
     }
-    list $levels $level
+    list $levels $level $bars
 }
 
 # Height of the track of a net in a channel, at x. In a twist the net of
@@ -365,8 +373,8 @@ proc tdlib::saff::layout {cell params} {
     set channels [dict create]
     for {set channel 0} {$channel < $count} {incr channel} {
         set nets [expr {[dict exists $twisted $channel] ? [dict get $twisted $channel] : {}}]
-        lassign [levels [dict get $positions $channel] $nets] levels used
-        dict set channels $channel [dict create base 0 levels $levels used $used turned {}]
+        lassign [levels [dict get $positions $channel] $nets] levels used bars
+        dict set channels $channel [dict create base 0 levels $levels used $used turned {} bars $bars]
     }
     dict for {net used} $turns {
         foreach channel [lsort -integer $used] turn {0 1 0 1 0 1 0 1} {
@@ -490,7 +498,7 @@ proc tdlib::saff::layout {cell params} {
                     set levels [lreverse $levels]
                     lassign [list $left $right] right left
                 }
-                lappend crossings {*}[twist $levels $left $right]
+                lappend crossings {*}[twist $levels $left $right [dict get $data bars $net]]
                 continue
             }
             set y [track $channels $channel $net -1]

@@ -388,8 +388,9 @@ proc tdlib::via2 {x y} {
 # The first net steps down in metal2 on the line and the second passes over
 # it in metal3. The step is 0.32 um wide rather than minimum width, because
 # its extra edge about matches what the metal3 adds to the second net
-# against VGND.
-proc tdlib::twist {levels upper_reach {lower_reach {}}} {
+# against VGND. The metal3 crosses at the middle of the two levels, or along
+# the lower or upper one where another twist stands close to it.
+proc tdlib::twist {levels upper_reach {lower_reach {}} {bar middle}} {
     if {$lower_reach eq ""} {
         set lower_reach $upper_reach
     }
@@ -404,9 +405,21 @@ proc tdlib::twist {levels upper_reach {lower_reach {}}} {
     # SECOND NET
     tdlib::rect metal2 [expr {-$lower_reach - 0.13}] [expr {$lower - 0.13}] -0.3 [expr {$lower + 0.13}]
     tdlib::rect metal2 0.3 [expr {$upper - 0.13}] [expr {$upper_reach + 0.13}] [expr {$upper + 0.13}]
-    tdlib::rect metal3 -0.65 [expr {$lower - 0.165}] -0.32 [expr {$middle + 0.15}]
-    tdlib::rect metal3 -0.65 [expr {$middle - 0.15}] 0.65 [expr {$middle + 0.15}]
-    tdlib::rect metal3 0.32 [expr {$middle - 0.15}] 0.65 [expr {$upper + 0.165}]
+    switch -- $bar {
+        middle {
+            tdlib::rect metal3 -0.65 [expr {$lower - 0.165}] -0.32 [expr {$middle + 0.15}]
+            tdlib::rect metal3 -0.65 [expr {$middle - 0.15}] 0.65 [expr {$middle + 0.15}]
+            tdlib::rect metal3 0.32 [expr {$middle - 0.15}] 0.65 [expr {$upper + 0.165}]
+        }
+        lower {
+            tdlib::rect metal3 -0.65 [expr {$lower - 0.165}] 0.65 [expr {$lower + 0.165}]
+            tdlib::rect metal3 0.32 [expr {$lower - 0.165}] 0.65 [expr {$upper + 0.165}]
+        }
+        upper {
+            tdlib::rect metal3 -0.65 [expr {$lower - 0.165}] -0.32 [expr {$upper + 0.165}]
+            tdlib::rect metal3 -0.65 [expr {$upper - 0.165}] 0.65 [expr {$upper + 0.165}]
+        }
+    }
     list -0.485 $lower 0.485 $upper
 }
 
