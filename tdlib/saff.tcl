@@ -129,6 +129,7 @@ proc tdlib::saff::rows {} {
     }
 }
 
+# Adds positions of a net in a channel.
 proc tdlib::saff::note {name channel net args} {
     upvar 1 $name positions
     set xs {}
@@ -140,10 +141,12 @@ proc tdlib::saff::note {name channel net args} {
 
 # Track levels of one channel. A net of the centre line and a pair whose
 # nets stay on their own sides take one level, the two nets of a pair on
-# either side of the line. A twisted pair takes two levels. Two twists are
-# never on neighbouring levels, because their metal3 would be closer than
-# its spacing. Returns the levels by owner net, as {single LEVEL} or {cross
-# LOWER UPPER}, and their count.
+# either side of the line. A twisted pair takes two levels, and two twists
+# keep two levels between them. Where a channel holds several twists, the
+# lowest crosses in metal3 along its lower level and the highest along its
+# upper one, which keeps their bridges apart. Returns the levels by owner
+# net, as {single LEVEL} or {cross LOWER UPPER}, their count and where each
+# twist crosses.
 proc tdlib::saff::levels {positions twisted {apart 2}} {
     set singles {}
     set crossings {}
@@ -157,13 +160,13 @@ proc tdlib::saff::levels {positions twisted {apart 2}} {
             lappend singles $net
         }
     }
-    set bars [dict create]
-    foreach net $crossings bar [lrepeat [llength $crossings] middle] {
-        dict set bars $net $bar
+    set across [dict create]
+    foreach net $crossings {
+        dict set across $net middle
     }
     if {[llength $crossings] > 1} {
-        dict set bars [lindex $crossings 0] lower
-        dict set bars [lindex $crossings end] upper
+        dict set across [lindex $crossings 0] lower
+        dict set across [lindex $crossings end] upper
     }
     set levels [dict create]
     set level 0
@@ -184,7 +187,7 @@ proc tdlib::saff::levels {positions twisted {apart 2}} {
             incr free
         }
     }
-    list $levels $level $bars
+    list $levels $level $across
 }
 
 # Height of the track of a net in a channel, at x. In a twist the net of
@@ -217,6 +220,7 @@ proc tdlib::saff::layout {cell params} {
     set pitch 0.46
     set rows [rows]
     set count [expr {2 * [llength $rows]}]
+    set nfet_rows 2
 
     # DEVICES
     set kinds [dict create]
@@ -282,7 +286,8 @@ proc tdlib::saff::layout {cell params} {
     }
 
     # RISERS
-    # One column for each net found in more than one channel, 0.7 um apart.
+    # One column for each net found in more than one channel, 0.7 um apart,
+    # the busiest nets nearest the line.
     # The first stands 2 um from the centre line, because a riser beside the
     # metal3 of a twist loads the bridged net of the pair and not its partner.
     set spans [dict create]
@@ -373,14 +378,14 @@ proc tdlib::saff::layout {cell params} {
     set channels [dict create]
     for {set channel 0} {$channel < $count} {incr channel} {
         set nets [expr {[dict exists $twisted $channel] ? [dict get $twisted $channel] : {}}]
-        lassign [levels [dict get $positions $channel] $nets] levels used bars
-        dict set channels $channel [dict create base 0 levels $levels used $used turned {} bars $bars]
+        lassign [levels [dict get $positions $channel] $nets] levels used across
+        dict set channels $channel [dict create base 0 levels $levels used $used turned {} across $across]
     }
     dict for {net used} $turns {
-        foreach channel [lsort -integer $used] turn {0 1 0 1 0 1 0 1} {
-            if {$channel ne ""} {
-                dict set channels $channel turned $net $turn
-            }
+        set turn 0
+        foreach channel [lsort -integer $used] {
+            dict set channels $channel turned $net $turn
+            set turn [expr {!$turn}]
         }
     }
 
@@ -416,7 +421,7 @@ proc tdlib::saff::layout {cell params} {
         set top [expr {$y + ([dict get $channels $above used] - 1) * $pitch}]
         set ring_top [up [expr {max($top + 0.4, $row_y + $core_top + $clearance)}]]
         lappend bars $ring_top
-        if {$index == 1} {
+        if {$index == $nfet_rows - 1} {
             set n_bottom [expr {$ring_top + $ring + $well_gap + 0.18 + $ring}]
             set y [up [expr {$n_bottom + 0.4}]]
         } else {
@@ -498,7 +503,7 @@ proc tdlib::saff::layout {cell params} {
                     set levels [lreverse $levels]
                     lassign [list $left $right] right left
                 }
-                lappend crossings {*}[twist $levels $left $right [dict get $data bars $net]]
+                lappend crossings {*}[twist $levels $left $right [dict get $data across $net]]
                 continue
             }
             set y [track $channels $channel $net -1]

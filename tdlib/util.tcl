@@ -422,16 +422,3 @@ proc tdlib::twist {levels upper_reach {lower_reach {}} {bar middle}} {
     }
     list -0.485 $lower 0.485 $upper
 }
-
-# Magic closes a gap in n+ or p+ implant up to 0.37 um and the kit asks for
-# 0.38 um, so two diffusions 0.625 um apart fail. A device that would stand
-# at that distance from its neighbour moves out by 5 nm.
-proc tdlib::implant {at edges widths} {
-    foreach edge $edges width [lrange $widths 0 [llength $edges]-1] {
-        set space [expr {$at - $width - $edge}]
-        if {$space > 0.621 && $space < 0.629} {
-            return [implant [expr {$at + 0.005}] $edges $widths]
-        }
-    }
-    return $at
-}

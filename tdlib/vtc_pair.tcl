@@ -131,6 +131,19 @@ proc tdlib::vtc_pair::columns {kinds middle gap} {
     return $u
 }
 
+# Magic closes a gap in n+ or p+ implant up to 0.37 um and the kit asks for
+# 0.38 um, so two diffusions 0.625 um apart fail. A device that would stand
+# at that distance from its neighbour moves out by 5 nm.
+proc tdlib::vtc_pair::implant {at edges widths} {
+    foreach edge $edges width [lrange $widths 0 [llength $edges]-1] {
+        set space [expr {$at - $width - $edge}]
+        if {$space > 0.621 && $space < 0.629} {
+            return [implant [expr {$at + 0.005}] $edges $widths]
+        }
+    }
+    return $at
+}
+
 # Rows from the bottom: the input row in a p ring, the nfet row in a second p
 # ring that shares the bar between them, and the pfet row in an n ring. Half
 # P is drawn left of the centre line and half N is its mirror image, apart

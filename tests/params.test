@@ -329,11 +329,11 @@ test params-vtc-spice-6 {a bad parameter stops the vtc_pair SPICE view too} -bod
 
 # IMPLANT GAP
 test params-vtc-implant-1 {a diffusion 0.625 um from its neighbour moves out by 5 nm} -body {
-    lmap at {1.62 1.625 1.63} {format %.3f [tdlib::implant $at {0.5} {0.5}]}
+    lmap at {1.62 1.625 1.63} {format %.3f [tdlib::vtc_pair::implant $at {0.5} {0.5}]}
 } -result {1.620 1.630 1.630}
 
 test params-vtc-implant-2 {the step repeats while either row of a column is at 0.625 um} -body {
-    format %.3f [tdlib::implant 2.0 {0.875 0.88} {0.5 0.5}]
+    format %.3f [tdlib::vtc_pair::implant 2.0 {0.875 0.88} {0.5 0.5}]
 } -result 2.010
 
 # SAFF
