@@ -1,0 +1,161 @@
+## Layout
+
+The cell has four rows of devices. From the bottom, the input row and the latch row hold the nfets,
+each in a p ring, and the precharge row and the output row hold the pfets, each in an n ring inside
+one n-well. Side d is drawn left of a vertical centre line and side c is its mirror image, devices
+and wiring alike. Only the crossings on the line itself differ between the two sides. Every device
+is one finger drawn by the kit's generator, and the placement follows the geometry read back from
+it, so any accepted size fits without folding.
+
+| row | side d, from the centre line outwards | ring |
+|---|---|---|
+| input | ninput_d, ntail_d, ndummy_tail_left | p, VGND |
+| latch | nlatch_d, ninvert_d, ndrive_d, nkeep_d, ndummy_keep_left | p, VGND |
+| precharge | platch_d, pcharge_out2_d, pcharge_out1_d, pcharge_x2_d, pcharge_x1_d, pdummy_charge_left | n, VPB |
+| output | pinvert_d, pdrive_d, pkeep_d, pdummy_keep_left | n, VPB |
+
+- ninput_d and ninput_c stand next to each other on the centre line with their x contacts facing
+  each other, and the tail devices stand outside them. platch_d and platch_c face each other across
+  the line in the same way, with their VPWR contacts.
+- The diffusions of a row are 0.4 um apart. The innermost devices keep their pins 0.6 um from the
+  line, clear of the crossings there.
+- Every gate has its contact under the device, and the contact tops of a row are on one line.
+
+### Wiring
+
+Each row has a channel of horizontal metal2 tracks under it, which its gates reach with vertical
+metal1 stubs, and a channel over it, which its source and drain contacts reach the same way. A stub
+never meets another one, because every stub of a channel comes from the same row. A track level
+holds one of these:
+
+- a net of the centre line (VGND, VPWR, tail), symmetric about the line,
+- a pair whose nets stay on their own sides (x_d left of the line and x_c right of it),
+- with the next level, a pair that crosses the line (see below).
+
+A net that is found in more than one channel climbs on a metal3 riser, the riser of a side d net
+left of the line and that of its partner at the same distance right of it. VGND and VPWR have a
+riser on each side. The first column is 2 um from the line and the others follow 0.7 um apart.
+Closer to the line, a riser loads the metal3 of a crossing unequally.
+
+D and Q leave on metal2 at the left edge, D on its track under the input row and Q on its track
+over the output row. CLK and QB are their mirror images at the right edge.
+
+| port | layer | place |
+|---|---|---|
+| D | metal2 | left edge, under the input row |
+| CLK | metal2 | right edge, under the input row |
+| Q | metal2 | left edge, over the output row |
+| QB | metal2 | right edge, over the output row |
+| VPWR | metal2 | its track over the precharge row, on the centre line |
+| VGND | metal2 | its track over the input row, on the centre line |
+| VPB | metal1 | pad on the top bar of the upper n ring |
+
+The internal nets out_d, out_c, x_d, x_c, won_d, won_c and tail carry plain labels on metal2, so the
+extracted netlist keeps their names for the benches.
+
+### Crossings
+
+Four pairs must cross the line. The latch gates take out of the other side, ndrive takes won of the
+other side, the keepers take Q or QB, and the precharge stacks take D and CLK on both sides. Where a
+pair crosses, its two nets swap levels on the line in a twist, as the input tracks of vtc_pair do.
+One net steps between the levels in metal2 and the other passes over it in metal3.
+
+- The nets of a pair take turns at the metal3 from twist to twist, so each net of the pair passes
+  in metal3 exactly once.
+- A pair that crosses only once is twisted again in the nearest other channel where it has a track,
+  because one twist alone leaves the metal3 on one net.
+- Two twists in one channel keep two levels between them. The lowest twist of such a channel
+  crosses in metal3 along its lower level and the highest along its upper one, which keeps their
+  metal3 apart.
+
+| channel | twisted pairs |
+|---|---|
+| under the input row | D and CLK (second twist) |
+| under the latch row | Q and QB, out_d and out_c, won_d and won_c |
+| over the latch row | won_d and won_c (second twist) |
+| under the precharge row | D and CLK, out_d and out_c |
+| under the output row | Q and QB |
+
+### Dummies
+
+Each row ends in a dummy on either side, the size of the row's outermost device: the tail nfet in
+the input row, the keeper nfet in the latch row, the precharge pfet in the precharge row and the
+keeper pfet in the output row. An nfet dummy has all its terminals on VGND. A pfet dummy has gate,
+source and drain on VPWR and its body on VPB. The eight dummies are in the netlist as ndummy_tail,
+ndummy_keep, pdummy_charge and pdummy_keep, each left and right.
+
+### Rings
+
+Each row has a ring of its own, and the two rings of one type share the bar between them. This keeps
+every diffusion within the 15 um of a tap that the latch-up rules allow, also at 20 um widths. The
+rings clear every device by 0.3 um, and the n-well is 0.5 um from the p ring below it. VGND meets
+both side bars of the p rings on each of its tracks, through a via1 and an mcon. The n rings are tied
+to VPB through the pad on their top bar. VPWR is a switched supply in adc4 and is never tied to a
+ring or to the n-well.
+
+With guard none no ring is drawn. The n-well stays, and the VPB pad is not joined to it, as in csinv
+and vtc_pair, so such a cell fails the n-well and latch-up rules and LVS on its own. No guard none
+instance stands in the library list.
+
+### Symmetry
+
+We checked the mirror image on the extracted netlists with the symmetry check of vtc_pair (vtc_pair
+datasheet, Symmetry check), which now takes a pair table with `-pairs saff`. It compares x, out, won,
+stack_out and stack_x of sides d and c, D with CLK and Q with QB.
+
+```
+make
+signoff extract signoff/tdlib.toml saff --to build/pex
+tclsh tools/pair_symmetry.tcl -pairs saff build/pex/saff.spice
+```
+
+Every total and every coupling to a supply is within the limits of the check (2 % or 0.05 fF) in the
+six cells below, with two exceptions:
+
+- D to out_d is 0.055 fF more than CLK to out_c, in every cell (0.168 and 0.113 fF at the defaults).
+  D and out both cross under the precharge row, and the nets that take the metal3 there, D and
+  out_d, couple more than the two that take the metal2 steps.
+- In saff_unequal, D to VGND is 3.43 fF against 3.51 fF for CLK, 0.078 fF apart where the limit is
+  0.070 fF.
+
+In a trial, a VGND shield above and below every twist brought every comparison inside the limits.
+With the rings moved close to the rows to keep the latch-up distance in the taller channels, it took
+44 % more area and put 3.5 fF more wiring on out_d and out_c, so it was not kept. The
+default cell has these wiring capacitances:
+
+| net pair | side d (fF) | side c (fF) |
+|---|---|---|
+| D, CLK | 8.52 | 8.49 |
+| out_d, out_c | 8.61 | 8.65 |
+| x_d, x_c | 7.40 | 7.41 |
+| won_d, won_c | 7.96 | 7.97 |
+| Q, QB | 11.47 | 11.46 |
+
+out_d to out_c is 1.52 fF, D to CLK 2.16 fF and Q to QB 2.24 fF.
+
+### Cells
+
+saff is the instance adc4 uses, at the defaults. The others are the size sweep of the generator. All
+are listed in signoff/tdlib.toml, so DRC, LVS and extraction judge them in every CI run, and the guard
+check takes them as kind saff.
+
+| cell | parameters (other sizes at their defaults) | size (um) | area (um²) |
+|---|---|---|---|
+| saff | defaults | 14.97 x 28.55 | 427.5 |
+| saff_min | every W 0.42 um, every L 0.15 um | 14.97 x 24.73 | 370.3 |
+| saff_max | every W 20 um, every L 5 um | 49.25 x 103.06 | 5075.5 |
+| saff_unequal | wn_in 6, wn_latch 0.5, wp_latch 3, wp_charge 0.42 | 14.97 x 34.40 | 514.9 |
+| saff_long_input | ln_in 1, ln_tail 2 | 17.29 x 28.55 | 493.7 |
+| saff_mixed | input 3.37/0.23, tail 1.14/0.62, wn_latch 2.71, wp_latch 0.93, wp_charge 1.68, inverter 0.77 and 2.06/0.18, driver 4.45 and 7.9/0.41, keeper 0.56/1.73 and 0.61/3.06 | 22.67 x 40.45 | 917.1 |
+
+Sizes are W/L in um, with an nfet before a pfet. The size is the bounding box of the top cell in
+build/gds/CELL.gds after `make`, as `tclsh tools/cell_size.tcl build/gds/saff*.gds` prints it. The
+area is also the CELL.area_um2 figure of `signoff run`. The cell is as wide as its widest row or its
+risers. In the three smaller cells the precharge row, six devices a side, sets the width.
+
+Three random draws of 30 sets each were taken outside CI with `tclsh tools/draw_sizes.tcl saff SEED
+30 FOLDER`. Two took every W and L log-uniformly within its range (seeds 4711 and 90210) and one put
+every size at either end of its range (seed 31337, option ends). The 90 cells were built in a scratch
+folder and judged by `signoff run --only drc,lvs,pex` on a configuration that listed only them, and
+by `tclsh tools/guardcheck.tcl -cells FOLDER -gds FOLDER`. All were clean. The symmetry check found
+the same 0.055 fF between D to out_d and CLK to out_c in each of them, and nothing else.
