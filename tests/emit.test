@@ -54,6 +54,35 @@ proc device_count {gds} {
     return $counts
 }
 
+# Drawn layers whose shapes differ from their mirror image about x = 0,
+# leaving out a band of half width band um on the layers of the twists.
+proc mirror_misses {gds band} {
+    set flat [gds::flatten [gds::parse $gds]]
+    set per_um [expr {1.0 / [dict get $flat umPerDbu]}]
+    set step [expr {max(1.0, 0.02 * $per_um)}]
+    set misses {}
+    foreach layer [lsort [dict keys [dict get $flat shapes]]] {
+        if {[string match */5 $layer]} {
+            continue
+        }
+        set rects [dict get [guardcheck::LayerRects $flat $layer $step] inner]
+        if {$band > 0 && $layer in {69/20 69/44 70/20}} {
+            set ys [concat {*}[lmap r $rects {list [lindex $r 1] [lindex $r 3]}]]
+            set half [expr {$band * $per_um}]
+            set cutter [list -$half [tcl::mathfunc::min {*}$ys] $half [tcl::mathfunc::max {*}$ys]]
+            set rects [guardcheck::Subtract $rects [list $cutter]]
+        }
+        set mirrored [lmap r $rects {
+            lassign $r x1 y1 x2 y2
+            list [expr {-$x2}] $y1 [expr {-$x1}] $y2
+        }]
+        if {[lsort [guardcheck::Merge $rects]] ne [lsort [guardcheck::Merge $mirrored]]} {
+            lappend misses $layer
+        }
+    }
+    return $misses
+}
+
 proc layer_count {gds layer} {
     set flat [gds::flatten [gds::parse $gds]]
     llength [dict get [dict merge [dict create $layer {}] [dict get $flat shapes]] $layer]
@@ -129,6 +158,14 @@ test emit-devices-2 {the saff layout draws every device of its SPICE view} -cons
 } -cleanup {
     removeDirectory emit_saff
 } -result {0 {nfet 16 pfet 20} 16 20}
+
+test emit-mirror-1 {side c of saff is the mirror image of side d, apart from the twists on the centre line} -constraints magic -body {
+    lassign [emit_case emit_saff] code log folder
+    set gds [file join $folder build gds saff.gds]
+    list $code [mirror_misses $gds 0.7] [mirror_misses $gds 0]
+} -cleanup {
+    removeDirectory emit_saff
+} -result {0 {} {69/20 69/44 70/20}}
 
 # BAD PARAMETER UNDER MAGIC
 test emit-bad-1 {a width under the minimum stops Magic with no view written} -constraints magic -body {

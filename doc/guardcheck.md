@@ -12,6 +12,8 @@ requirement. The kind of a cell is the generator that its instance file names.
 | csinv | pfet | n+ tap inside nwell | VPB |
 | vtc_pair | nfet | p+ tap outside nwell | VGND |
 | vtc_pair | pfet | n+ tap inside nwell | VPB |
+| saff | nfet | p+ tap outside nwell | VGND |
+| saff | pfet | n+ tap inside nwell | VPB |
 
 ## Rules
 

@@ -180,7 +180,8 @@ tclsh tools/pair_symmetry.tcl build/pex/vtc_pair.spice
 ```
 
 `-table` prints every comparison and `-cell NAME` picks one subcircuit of a netlist that holds
-several. The cases of the check itself are in tests/pair_symmetry.test and run with the other unit
+several. `-pairs saff` compares the two sides of saff instead, with D and CLK, Q and QB and the nets
+ending in _d and _c as its pairs. The cases of the check itself are in tests/pair_symmetry.test and run with the other unit
 tests.
 
 Every vtc_pair cell of the library passes, checked on the netlists of `signoff extract
