@@ -285,17 +285,64 @@ proc tdlib::saff::layout {cell params} {
         incr index
     }
 
-    # RISERS
-    # One column for each net found in more than one channel, 0.7 um apart,
-    # the busiest nets nearest the line.
-    # The first stands 2 um from the centre line, because a riser beside the
-    # metal3 of a twist loads the bridged net of the pair and not its partner.
     set spans [dict create]
     foreach pin $pins {
         lassign $pin channel net
         dict set spans $net $channel 1
     }
-    set order {out_d x_d Q won_d D VGND VPWR}
+
+    # TWISTS
+    # The net of the first half to reach a twist takes its metal2 step and
+    # the other net its metal3 bridge, so the two nets of a pair take turns
+    # at that role from twist to twist. A pair that crosses the line an odd
+    # number of times is twisted once more over the same kind of well, in a
+    # channel where it has a track if there is one, or else in the nearest
+    # channel, which its riser then reaches.
+    # Otherwise the bridge over n-well and the one over the substrate would
+    # leave the two nets with different loads on VPB and VGND.
+    set twisted [dict create]
+    set turns [dict create]
+    foreach pin $pins {
+        lassign $pin channel net x
+        if {$x > 0 && [owner $net] eq $net && [mirror $net] ne $net
+                && !([dict exists $twisted $channel] && $net in [dict get $twisted $channel])} {
+            dict lappend twisted $channel $net
+            dict lappend turns $net $channel
+        }
+    }
+    dict for {net used} $turns {
+        if {[llength $used] % 2 == 0} {
+            continue
+        }
+        set first [lindex $used 0]
+        set well [expr {$first < 2 * $nfet_rows}]
+        set best ""
+        set best_key {}
+        for {set channel 0} {$channel < $count} {incr channel} {
+            if {$channel in $used || ($channel < 2 * $nfet_rows) != $well} {
+                continue
+            }
+            set key [list [expr {[dict exists $spans $net $channel] ? 0 : 1}] [expr {abs($channel - $first)}]]
+            if {$best eq "" || [lindex $key 0] < [lindex $best_key 0]
+                    || ([lindex $key 0] == [lindex $best_key 0] && [lindex $key 1] < [lindex $best_key 1])} {
+                set best $channel
+                set best_key $key
+            }
+        }
+        if {$best ne ""} {
+            dict lappend twisted $best $net
+            dict lappend turns $net $best
+            dict set spans $net $best 1
+            dict set spans [mirror $net] $best 1
+        }
+    }
+
+    # RISERS
+    # One column for each net found in more than one channel, 0.7 um apart,
+    # the busiest nets nearest the line.
+    # The first stands 2 um from the centre line, because a riser beside the
+    # metal3 of a twist loads the bridged net of the pair and not its partner.
+    set order {x_d out_d Q won_d D VGND VPWR}
     foreach net [lsort [dict keys $spans]] {
         if {$net ni $order && [owner $net] eq $net} {
             lappend order $net
@@ -343,38 +390,7 @@ proc tdlib::saff::layout {cell params} {
         note positions $channel [mirror $net] [expr {$edge - 0.2}]
     }
 
-    # TWISTS
-    # The net of the first half to reach a twist takes its metal2 step and
-    # the other net its metal3 bridge, so the two nets of a pair take turns
-    # at that role from twist to twist. A pair that crosses the line an odd
-    # number of times is twisted once more in the nearest channel where it
-    # stays on its own sides, which leaves both nets with the same wiring.
-    set twisted [dict create]
-    set turns [dict create]
-    dict for {channel nets} $positions {
-        dict for {net xs} $nets {
-            if {[owner $net] eq $net && [mirror $net] ne $net && [tcl::mathfunc::max {*}$xs] > 0} {
-                dict lappend twisted $channel $net
-                dict lappend turns $net $channel
-            }
-        }
-    }
-    dict for {net used} $turns {
-        if {[llength $used] % 2 == 0} {
-            continue
-        }
-        set best ""
-        dict for {channel nets} $positions {
-            if {[dict exists $nets $net] && $channel ni $used && ($best eq ""
-                    || abs($channel - [lindex $used 0]) < abs($best - [lindex $used 0]))} {
-                set best $channel
-            }
-        }
-        if {$best ne ""} {
-            dict lappend twisted $best $net
-            dict lappend turns $net $best
-        }
-    }
+    # LEVELS
     set channels [dict create]
     for {set channel 0} {$channel < $count} {incr channel} {
         set nets [expr {[dict exists $twisted $channel] ? [dict get $twisted $channel] : {}}]
