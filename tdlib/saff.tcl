@@ -342,7 +342,7 @@ proc tdlib::saff::layout {cell params} {
     # the busiest nets nearest the line.
     # The first stands 2 um from the centre line, because a riser beside the
     # metal3 of a twist loads the bridged net of the pair and not its partner.
-    set order {x_d out_d Q won_d D VGND VPWR}
+    set order {out_d x_d Q won_d D VGND VPWR}
     foreach net [lsort [dict keys $spans]] {
         if {$net ni $order && [owner $net] eq $net} {
             lappend order $net
@@ -391,10 +391,25 @@ proc tdlib::saff::layout {cell params} {
     }
 
     # LEVELS
+    # Twists take the levels furthest from the row of their channel, so the
+    # stubs of the row never cross a track of a pair that has no pin there.
     set channels [dict create]
     for {set channel 0} {$channel < $count} {incr channel} {
         set nets [expr {[dict exists $twisted $channel] ? [dict get $twisted $channel] : {}}]
         lassign [levels [dict get $positions $channel] $nets] levels used across
+        if {$channel % 2} {
+            set levels [dict map {net info} $levels {
+                lassign $info kind lower upper
+                if {$kind eq "cross"} {
+                    list cross [expr {$used - 1 - $upper}] [expr {$used - 1 - $lower}]
+                } else {
+                    list single [expr {$used - 1 - $lower}]
+                }
+            }]
+            set across [dict map {net bar} $across {
+                string map {lower upper upper lower} $bar
+            }]
+        }
         dict set channels $channel [dict create base 0 levels $levels used $used turned {} across $across]
     }
     dict for {net used} $turns {
