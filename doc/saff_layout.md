@@ -62,19 +62,26 @@ One net steps between the levels in metal2 and the other passes over it in metal
 
 - The nets of a pair take turns at the metal3 from twist to twist, so each net of the pair passes
   in metal3 exactly once.
-- A pair that crosses only once is twisted again in the nearest other channel where it has a track,
-  because one twist alone leaves the metal3 on one net.
+- A pair that crosses only once is twisted again over the same kind of well, in a channel where it
+  has a track if there is one. D and CLK have none over the n-well apart from their crossing, so
+  their riser climbs to a second twist over the precharge row. A bridge over the substrate and one
+  over the n-well would leave the two nets with different loads on VGND and VPB.
+- Twists take the levels furthest from the row of their channel, so the stubs of the row do not
+  cross the tracks of a pair that has no pin there.
 - Two twists in one channel keep two levels between them. The lowest twist of such a channel
   crosses in metal3 along its lower level and the highest along its upper one, which keeps their
   metal3 apart.
 
 | channel | twisted pairs |
 |---|---|
-| under the input row | D and CLK (second twist) |
 | under the latch row | Q and QB, out_d and out_c, won_d and won_c |
 | over the latch row | won_d and won_c (second twist) |
 | under the precharge row | D and CLK, out_d and out_c |
+| over the precharge row | D and CLK (second twist) |
 | under the output row | Q and QB |
+
+The tracks of D and CLK over the precharge row carry no pin and only reach the twist from their
+risers.
 
 ### Dummies
 
@@ -99,9 +106,13 @@ instance stands in the library list.
 
 ### Symmetry
 
-We checked the mirror image on the extracted netlists with the symmetry check of vtc_pair (vtc_pair
-datasheet, Symmetry check), which now takes a pair table with `-pairs saff`. It compares x, out, won,
-stack_out and stack_x of sides d and c, D with CLK and Q with QB.
+The drawn layers of side c are the mirror image of side d, apart from metal2, via2 and metal3 within
+0.7 um of the centre line, where the twists are. The unit test emit-mirror-1 holds the default cell
+to that.
+
+We checked the extracted netlists with the symmetry check of vtc_pair (vtc_pair datasheet, Symmetry
+check), given the pair table of saff with `-pairs saff`. It compares x, out, won, stack_out and
+stack_x of sides d and c, D with CLK and Q with QB.
 
 ```
 make
@@ -109,29 +120,20 @@ signoff extract signoff/tdlib.toml saff --to build/pex
 tclsh tools/pair_symmetry.tcl -pairs saff build/pex/saff.spice
 ```
 
-Every total and every coupling to a supply is within the limits of the check (2 % or 0.05 fF) in the
-six cells below, with two exceptions:
-
-- D to out_d is 0.055 fF more than CLK to out_c, in every cell (0.168 and 0.113 fF at the defaults).
-  D and out both cross under the precharge row, and the nets that take the metal3 there, D and
-  out_d, couple more than the two that take the metal2 steps.
-- In saff_unequal, D to VGND is 3.43 fF against 3.51 fF for CLK, 0.078 fF apart where the limit is
-  0.070 fF.
-
-In a trial, a VGND shield above and below every twist brought every comparison inside the limits.
-With the rings moved close to the rows to keep the latch-up distance in the taller channels, it took
-44 % more area and put 3.5 fF more wiring on out_d and out_c, so it was not kept. The
-default cell has these wiring capacitances:
+Every comparison is within the limits of the check (2 % or 0.05 fF) in the six cells below and in the
+90 cells of the random draws. The largest difference is between Q to D and QB to CLK, 0.466 fF
+against 0.422 fF in the default cell (0.044 fF apart). The default cell has these wiring
+capacitances:
 
 | net pair | side d (fF) | side c (fF) |
 |---|---|---|
-| D, CLK | 8.52 | 8.49 |
-| out_d, out_c | 8.61 | 8.65 |
-| x_d, x_c | 7.40 | 7.41 |
-| won_d, won_c | 7.96 | 7.97 |
-| Q, QB | 11.47 | 11.46 |
+| D, CLK | 10.57 | 10.58 |
+| out_d, out_c | 8.54 | 8.58 |
+| x_d, x_c | 6.30 | 6.31 |
+| won_d, won_c | 8.71 | 8.71 |
+| Q, QB | 11.98 | 11.96 |
 
-out_d to out_c is 1.52 fF, D to CLK 2.16 fF and Q to QB 2.24 fF.
+out_d to out_c is 1.53 fF, D to CLK 2.29 fF and Q to QB 2.18 fF.
 
 ### Cells
 
@@ -141,12 +143,12 @@ check takes them as kind saff.
 
 | cell | parameters (other sizes at their defaults) | size (um) | area (um²) |
 |---|---|---|---|
-| saff | defaults | 14.97 x 28.55 | 427.5 |
-| saff_min | every W 0.42 um, every L 0.15 um | 14.97 x 24.73 | 370.3 |
-| saff_max | every W 20 um, every L 5 um | 49.25 x 103.06 | 5075.5 |
-| saff_unequal | wn_in 6, wn_latch 0.5, wp_latch 3, wp_charge 0.42 | 14.97 x 34.40 | 514.9 |
-| saff_long_input | ln_in 1, ln_tail 2 | 17.29 x 28.55 | 493.7 |
-| saff_mixed | input 3.37/0.23, tail 1.14/0.62, wn_latch 2.71, wp_latch 0.93, wp_charge 1.68, inverter 0.77 and 2.06/0.18, driver 4.45 and 7.9/0.41, keeper 0.56/1.73 and 0.61/3.06 | 22.67 x 40.45 | 917.1 |
+| saff | defaults | 14.97 x 29.02 | 434.4 |
+| saff_min | every W 0.42 um, every L 0.15 um | 14.97 x 25.20 | 377.2 |
+| saff_max | every W 20 um, every L 5 um | 49.25 x 103.52 | 5098.1 |
+| saff_unequal | wn_in 6, wn_latch 0.5, wp_latch 3, wp_charge 0.42 | 14.97 x 34.86 | 521.8 |
+| saff_long_input | ln_in 1, ln_tail 2 | 17.29 x 29.02 | 501.7 |
+| saff_mixed | input 3.37/0.23, tail 1.14/0.62, wn_latch 2.71, wp_latch 0.93, wp_charge 1.68, inverter 0.77 and 2.06/0.18, driver 4.45 and 7.9/0.41, keeper 0.56/1.73 and 0.61/3.06 | 22.67 x 40.91 | 927.5 |
 
 Sizes are W/L in um, with an nfet before a pfet. The size is the bounding box of the top cell in
 build/gds/CELL.gds after `make`, as `tclsh tools/cell_size.tcl build/gds/saff*.gds` prints it. The
@@ -157,5 +159,5 @@ Three random draws of 30 sets each were taken outside CI with `tclsh tools/draw_
 30 FOLDER`. Two took every W and L log-uniformly within its range (seeds 4711 and 90210) and one put
 every size at either end of its range (seed 31337, option ends). The 90 cells were built in a scratch
 folder and judged by `signoff run --only drc,lvs,pex` on a configuration that listed only them, and
-by `tclsh tools/guardcheck.tcl -cells FOLDER -gds FOLDER`. All were clean. The symmetry check found
-the same 0.055 fF between D to out_d and CLK to out_c in each of them, and nothing else.
+by `tclsh tools/guardcheck.tcl -cells FOLDER -gds FOLDER`. All were clean, and all passed the
+symmetry check.
