@@ -285,6 +285,7 @@ proc tdlib::saff::layout {cell params} {
         incr index
     }
 
+    # CHANNELS OF EACH NET
     set spans [dict create]
     foreach pin $pins {
         lassign $pin channel net
@@ -297,9 +298,9 @@ proc tdlib::saff::layout {cell params} {
     # at that role from twist to twist. A pair that crosses the line an odd
     # number of times is twisted once more over the same kind of well, in a
     # channel where it has a track if there is one, or else in the nearest
-    # channel, which its riser then reaches.
-    # Otherwise the bridge over n-well and the one over the substrate would
-    # leave the two nets with different loads on VPB and VGND.
+    # channel, which its riser then reaches. A bridge over the n-well and one
+    # over the substrate would leave the two nets with unequal loads on VPB
+    # and VGND.
     set twisted [dict create]
     set turns [dict create]
     foreach pin $pins {
@@ -316,20 +317,15 @@ proc tdlib::saff::layout {cell params} {
         }
         set first [lindex $used 0]
         set well [expr {$first < 2 * $nfet_rows}]
-        set best ""
-        set best_key {}
+        set candidates {}
         for {set channel 0} {$channel < $count} {incr channel} {
-            if {$channel in $used || ($channel < 2 * $nfet_rows) != $well} {
-                continue
-            }
-            set key [list [expr {[dict exists $spans $net $channel] ? 0 : 1}] [expr {abs($channel - $first)}]]
-            if {$best eq "" || [lindex $key 0] < [lindex $best_key 0]
-                    || ([lindex $key 0] == [lindex $best_key 0] && [lindex $key 1] < [lindex $best_key 1])} {
-                set best $channel
-                set best_key $key
+            if {$channel ni $used && ($channel < 2 * $nfet_rows) == $well} {
+                lappend candidates [list $channel [expr {![dict exists $spans $net $channel]}] \
+                    [expr {abs($channel - $first)}]]
             }
         }
-        if {$best ne ""} {
+        if {[llength $candidates]} {
+            set best [lindex [lsort -integer -index 1 [lsort -integer -index 2 $candidates]] 0 0]
             dict lappend twisted $best $net
             dict lappend turns $net $best
             dict set spans $net $best 1
@@ -339,9 +335,9 @@ proc tdlib::saff::layout {cell params} {
 
     # RISERS
     # One column for each net found in more than one channel, 0.7 um apart,
-    # the busiest nets nearest the line.
-    # The first stands 2 um from the centre line, because a riser beside the
-    # metal3 of a twist loads the bridged net of the pair and not its partner.
+    # the busiest nets nearest the line. The first stands 2 um from the line,
+    # because a riser beside the metal3 of a twist loads the bridged net of
+    # the pair and not its partner.
     set order {out_d x_d Q won_d D VGND VPWR}
     foreach net [lsort [dict keys $spans]] {
         if {$net ni $order && [owner $net] eq $net} {
