@@ -336,13 +336,16 @@ proc tdlib::saff::layout {cell params} {
     # One column for each net found in more than one channel, 0.7 um apart,
     # the busiest nets nearest the line. The first stands 2 um from the line,
     # because a riser beside the metal3 of a twist loads the bridged net of
-    # the pair and not its partner.
-    set order {out_d x_d Q won_d D VGND VPWR}
+    # the pair and not its partner. D takes the outermost column, where no
+    # other riser runs beside it up to the precharge row, because its pin
+    # capacitance loads the delay line that drives it.
+    set order {out_d x_d Q won_d VGND VPWR}
     foreach net [lsort [dict keys $spans]] {
-        if {$net ni $order && [owner $net] eq $net} {
+        if {$net ni $order && $net ne "D" && [owner $net] eq $net} {
             lappend order $net
         }
     }
+    lappend order D
     set risers {}
     set column 0
     foreach net $order {

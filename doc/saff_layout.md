@@ -11,9 +11,11 @@ it, so any accepted size fits without folding.
 |---|---|---|
 | input | ninput_d, ntail_d, ndummy_tail_left | p, VGND |
 | latch | nlatch_d, ninvert_d, ndrive_d, nkeep_d, ndummy_keep_left | p, VGND |
-| precharge | platch_d, pcharge_out2_d, pcharge_out1_d, pcharge_x2_d, pcharge_x1_d, pdummy_charge_left | n, VPB |
+| precharge | platch_d, pcharge_out2_d, pcharge_out1_d, pdummy_charge_left | n, VPB |
 | output | pinvert_d, pdrive_d, pkeep_d, pdummy_keep_left | n, VPB |
 
+- Only out_d and out_c have a precharge stack. The x nodes have no pfet of their own and are
+  pulled up through the latch nfets while out is precharged.
 - ninput_d and ninput_c stand next to each other on the centre line with their x contacts facing
   each other, and the tail devices stand outside them. platch_d and platch_c face each other across
   the line in the same way, with their VPWR contacts.
@@ -35,7 +37,10 @@ holds one of these:
 A net that is found in more than one channel climbs on a metal3 riser, the riser of a side d net
 left of the line and that of its partner at the same distance right of it. VGND and VPWR have a
 riser on each side. The first column is 2 um from the line and the others follow 0.7 um apart.
-Closer to the line, a riser loads the metal3 of a crossing unequally.
+Closer to the line, a riser loads the metal3 of a crossing unequally. The columns hold, from the
+line outwards, out, x, Q, won, VGND, VPWR and D. D takes the outermost column because its pin
+capacitance loads the tap buffers of the delay line. There it has no other riser beside it up to
+the precharge row, where the VPWR riser starts.
 
 D and Q leave on metal2 at the left edge, D on its track under the input row and Q on its track
 over the output row. CLK and QB are their mirror images at the right edge.
@@ -81,7 +86,14 @@ One net steps between the levels in metal2 and the other passes over it in metal
 | under the output row | Q and QB |
 
 The tracks of D and CLK over the precharge row carry no pin and only reach the twist from their
-risers.
+risers. This second twist adds about 2 fF to D and to CLK, and we tried the cell without it. With a
+single twist only the bridged net passes the out twist in the same channel, and the D and CLK totals
+come out 0.119 fF apart in every cell, against 0.008 fF with both twists. The limit of the check on
+the totals is 0.121 fF in saff_min, so a single twist uses 98 % of it. With the D riser in the
+second column the 66 cells of the sweep and the draws all passed, at 6.34 fF on D in the default
+cell, but in the other columns D to out_c and CLK to out_d came out 0.055 fF apart, over the
+0.05 fF limit. We kept the second twist, and the move of the D riser to the outermost column takes
+0.8 fF off D and CLK instead.
 
 ### Dummies
 
@@ -111,8 +123,8 @@ The drawn layers of side c are the mirror image of side d, apart from metal2, vi
 to that.
 
 We checked the extracted netlists with the symmetry check of vtc_pair (vtc_pair datasheet, Symmetry
-check), given the pair table of saff with `-pairs saff`. It compares x, out, won, stack_out and
-stack_x of sides d and c, D with CLK and Q with QB.
+check), given the pair table of saff with `-pairs saff`. It compares x, out, won and stack_out of
+sides d and c, D with CLK and Q with QB.
 
 ```
 make
@@ -121,19 +133,20 @@ tclsh tools/pair_symmetry.tcl -pairs saff build/pex/saff.spice
 ```
 
 Every comparison is within the limits of the check (2 % or 0.05 fF) in the six cells below and in the
-90 cells of the random draws. The largest difference is between Q to D and QB to CLK, 0.466 fF
-against 0.422 fF in the default cell (0.044 fF apart). The default cell has these wiring
-capacitances:
+60 cells of the random draws. The largest difference is between Q to D and QB to CLK, 0.295 fF
+against 0.252 fF in the default cell (0.044 fF apart). It is the same 0.044 fF in every cell, the
+draws included, so it comes from the wiring and not from the devices. The default cell has these
+wiring capacitances:
 
 | net pair | side d (fF) | side c (fF) |
 |---|---|---|
-| D, CLK | 10.57 | 10.58 |
-| out_d, out_c | 8.54 | 8.58 |
-| x_d, x_c | 6.30 | 6.31 |
-| won_d, won_c | 8.71 | 8.71 |
-| Q, QB | 11.98 | 11.96 |
+| D, CLK | 7.60 | 7.60 |
+| out_d, out_c | 7.90 | 7.93 |
+| x_d, x_c | 3.63 | 3.63 |
+| won_d, won_c | 8.02 | 8.02 |
+| Q, QB | 11.34 | 11.31 |
 
-out_d to out_c is 1.53 fF, D to CLK 2.29 fF and Q to QB 2.18 fF.
+out_d to out_c is 1.52 fF, D to CLK 1.18 fF and Q to QB 2.18 fF.
 
 ### Cells
 
@@ -143,21 +156,22 @@ check takes them as kind saff.
 
 | cell | parameters (other sizes at their defaults) | size (um) | area (um²) |
 |---|---|---|---|
-| saff | defaults | 14.97 x 29.02 | 434.4 |
-| saff_min | every W 0.42 um, every L 0.15 um | 14.97 x 25.20 | 377.2 |
-| saff_max | every W 20 um, every L 5 um | 49.25 x 103.52 | 5098.1 |
-| saff_unequal | wn_in 6, wn_latch 0.5, wp_latch 3, wp_charge 0.42 | 14.97 x 34.86 | 521.8 |
-| saff_long_input | ln_in 1, ln_tail 2 | 17.29 x 29.02 | 501.7 |
-| saff_mixed | input 3.37/0.23, tail 1.14/0.62, wn_latch 2.71, wp_latch 0.93, wp_charge 1.68, inverter 0.77 and 2.06/0.18, driver 4.45 and 7.9/0.41, keeper 0.56/1.73 and 0.61/3.06 | 22.67 x 40.91 | 927.5 |
+| saff | defaults | 14.11 x 28.09 | 396.4 |
+| saff_min | every W 0.42 um, every L 0.15 um | 14.03 x 24.28 | 340.6 |
+| saff_max | every W 20 um, every L 5 um | 49.25 x 102.59 | 5052.8 |
+| saff_unequal | wn_in 6, wn_latch 0.5, wp_latch 3, wp_charge 0.42 | 14.11 x 33.94 | 478.8 |
+| saff_long_input | ln_in 1, ln_tail 2 | 17.29 x 28.09 | 485.8 |
+| saff_mixed | input 3.37/0.23, tail 1.14/0.62, wn_latch 2.71, wp_latch 0.93, wp_charge 1.68, inverter 0.77 and 2.06/0.18, driver 4.45 and 7.9/0.41, keeper 0.56/1.73 and 0.61/3.06 | 22.67 x 39.99 | 906.7 |
 
 Sizes are W/L in um, with an nfet before a pfet. The size is the bounding box of the top cell in
 build/gds/CELL.gds after `make`, as `tclsh tools/cell_size.tcl build/gds/saff*.gds` prints it. The
 area is also the CELL.area_um2 figure of `signoff run`. The cell is as wide as its widest row or its
-risers. In the three smaller cells the precharge row, six devices a side, sets the width.
+risers. Here the latch row, five devices a side, and the seven riser columns need about the same
+width.
 
-Three random draws of 30 sets each were taken outside CI with `tclsh tools/draw_sizes.tcl saff SEED
-30 FOLDER`. Two took every W and L log-uniformly within its range (seeds 4711 and 90210) and one put
-every size at either end of its range (seed 31337, option ends). The 90 cells were built in a scratch
-folder and judged by `signoff run --only drc,lvs,pex` on a configuration that listed only them, and
-by `tclsh tools/guardcheck.tcl -cells FOLDER -gds FOLDER`. All were clean, and all passed the
-symmetry check.
+Two random draws of 30 sets each were taken outside CI with `tclsh tools/draw_sizes.tcl saff SEED 30
+FOLDER`. One took every W and L log-uniformly within its range (seed 8128) and one put every size at
+either end of its range (seed 5040, option ends). The 60 cells were built in a scratch folder and
+judged by `signoff run --only drc,lvs,pex` on a configuration that listed only them, and by
+`tclsh tools/guardcheck.tcl -cells FOLDER -gds FOLDER`. All were clean, and all passed the symmetry
+check.
