@@ -8,11 +8,11 @@ namespace eval tdlib::saff {
 # the earlier rising edge wins. Q goes high when D rose first.
 proc tdlib::saff::defaults {} {
     dict create \
-        wn_in 2 ln_in 0.15 wn_tail 2 ln_tail 0.15 \
-        wn_latch 1 wp_latch 1 wp_charge 0.84 \
-        wn_inv 0.42 wp_inv 0.84 lp_inv 0.25 \
-        wn_drive 0.84 wp_drive 1.5 lp_drive 0.25 \
-        wn_keep 0.42 ln_keep 0.5 wp_keep 0.42 lp_keep 0.5 \
+        wn_in 4 ln_in 0.15 wn_tail 1.5 ln_tail 0.15 \
+        wn_latch 2 wp_latch 0.6 wp_charge 0.84 \
+        wn_inv 0.42 wp_inv 0.84 lp_inv 0.15 \
+        wn_drive 0.6 wp_drive 0.6 lp_drive 0.15 \
+        wn_keep 0.42 ln_keep 0.3 wp_keep 0.42 lp_keep 0.15 \
         guard both kit sky130A
 }
 

@@ -1,0 +1,59 @@
+* Earlier forms of the decision flip-flop, for the saff study only
+
+* PLAN FORM
+* D and its inverse on the input pair, CLK on the tail and on every
+* precharge device, NAND SR latch.
+.subckt saff_plan D CLK Q QB VPWR VGND VPB
+xinvert_n db D VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xinvert_p db D VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xinput_d x_d D tail VGND sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xinput_b x_b db tail VGND sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xtail tail CLK VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.15
+xlatch_nd out_d out_b x_d VGND sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xlatch_nb out_b out_d x_b VGND sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xlatch_pd out_d out_b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
+xlatch_pb out_b out_d VPWR VPB sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
+xcharge_od out_d CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xcharge_ob out_b CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xcharge_xd x_d CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xcharge_xb x_b CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xnand_q1 Q QB nq VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xnand_q2 nq out_d VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xnand_q3 Q out_d VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xnand_q4 Q QB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xnand_b1 QB Q nb VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xnand_b2 nb out_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xnand_b3 QB out_b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xnand_b4 QB Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends saff_plan
+
+* CLOCKED FORM
+* D and CLK on the input pair, CLK also on the one tail and on the four
+* precharge devices. D drives balance devices of the same sizes, so both
+* pins carry about the same capacitance. Output stage as in tdlib::saff.
+.subckt saff_clocked D CLK Q QB VPWR VGND VPB
+xinput_d x_d D tail VGND sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xinput_c x_c CLK tail VGND sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xtail tail CLK VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.15
+xlatch_nd out_d out_c x_d VGND sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xlatch_nc out_c out_d x_c VGND sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xlatch_pd out_d out_c VPWR VPB sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
+xlatch_pc out_c out_d VPWR VPB sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
+xcharge_d out_d CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xcharge_c out_c CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xbalance_n VGND D VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.15
+xbalance_p1 VPWR D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xbalance_p2 VPWR D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xinvert_nd won_d out_d VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xinvert_pd won_d out_d VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xinvert_nc won_c out_c VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xinvert_pc won_c out_c VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xdrive_pd Q out_d VPWR VPB sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
+xdrive_nd Q won_c VGND VGND sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
+xdrive_pc QB out_c VPWR VPB sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
+xdrive_nc QB won_d VGND VGND sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
+xkeep_nd Q QB VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+xkeep_pd Q QB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xkeep_nc QB Q VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+xkeep_pc QB Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+.ends saff_clocked
