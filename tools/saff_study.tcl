@@ -1,0 +1,281 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools vtc_study.tcl]
+
+namespace eval saffstudy {
+    variable root $::root
+    variable corners {tt ss_hot ff_cold ff_hot}
+    variable folder [file join $::root build study saff]
+}
+
+# NETLISTS
+# The generator's schematic, or an earlier form from the study's own file,
+# renamed saff so that every deck instantiates it alike.
+proc saffstudy::netlist {form params} {
+    variable root
+    if {$form eq "saff"} {
+        return [tdlib::saff::spice saff $params]
+    }
+    set text [study::slurp [file join $root benches tdlib study saff_forms.spice]]
+    if {![regexp "(?w)^\\.subckt $form .*?^\\.ends $form\$" $text body]} {
+        error "saffstudy: no form $form in saff_forms.spice"
+    }
+    regsub -line "^\\.subckt $form " $body {.subckt saff } body
+    regsub -line "^\\.ends $form\$" $body {.ends saff} body
+    return $body
+}
+
+# DECKS
+# A deck is the title line of its bench, the kit header, the netlist and the
+# bench's body, where edits replace whole lines that start alike.
+proc saffstudy::deck {bench corner netlist seed edits} {
+    variable root
+    set lines [split [study::slurp [file join $root benches tdlib $bench]] \n]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        foreach {start replacement} $edits {
+            if {[string match "$start*" $line]} {
+                set line $replacement
+            }
+        }
+        lappend body $line
+    }
+    join [list [lindex $lines 0] [study::header $corner $seed] $netlist {*}$body] \n
+}
+
+# RUNS
+# Each case is {name deck}. At most jobs decks run at once, one ngspice thread
+# each, and every printed "name = number" line becomes a figure.
+proc saffstudy::run {cases jobs} {
+    variable folder
+    file mkdir $folder
+    set ::env(OMP_NUM_THREADS) 1
+    set results [dict create]
+    set waiting $cases
+    set running {}
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $running] < $jobs && [llength $waiting]} {
+            set waiting [lassign $waiting case]
+            lassign $case name text
+            set path [file join $folder $name]
+            study::spit $path.sp $text
+            lappend running [list [open "|ngspice -b [list $path.sp] 2>@1"] $name]
+        }
+        set running [lassign $running first]
+        lassign $first pipe name
+        fconfigure $pipe -blocking 1
+        set log [read $pipe]
+        study::spit [file join $folder $name.log] $log
+        if {[catch {close $pipe} message]} {
+            error "saffstudy: ngspice failed in case $name: $message"
+        }
+        set figures [dict create]
+        foreach {line key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
+            dict set figures $key $value
+        }
+        dict set results $name $figures
+    }
+    return $results
+}
+
+proc saffstudy::value {results name key digits} {
+    if {![dict exists $results $name $key]} {
+        return "none"
+    }
+    study::number [dict get $results $name $key] $digits
+}
+
+proc saffstudy::spread {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "saffstudy: a spread needs two values or more"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    list $mean [expr {sqrt($sum / ($count - 1))}]
+}
+
+# FORMS
+# The plan's form and the clocked form need a wider bracket: their offset can
+# be tens of ps.
+proc saffstudy::forms_table {jobs} {
+    variable corners
+    set forms {saff_plan plan saff_clocked clocked saff symmetric}
+    set edits {{let reach =} {let reach = 102.4e-12} {let steps =} {let steps = 13}}
+    set cases {}
+    foreach {form label} $forms {
+        foreach corner $corners {
+            lappend cases [list ${label}_$corner [deck saff.sp $corner [netlist $form {}] {} $edits]]
+        }
+    }
+    set results [run $cases $jobs]
+    set rows {}
+    foreach {form label} $forms {
+        foreach corner $corners {
+            set name ${label}_$corner
+            lappend rows [list $label $corner [value $results $name offset_ps 2] \
+                [value $results $name hysteresis_ps 2] [value $results $name undecided 0] \
+                [value $results $name t_decide_1ps_ps 0] [value $results $name t_decide_10ps_ps 0]]
+        }
+    }
+    study::table {form corner "offset (ps)" "hysteresis (ps)" "undecided runs" \
+        "decision at 1 ps (ps)" "decision at 10 ps (ps)"} $rows
+}
+
+# SIZES
+# Figures of each size set at the four corners, and the spread of the offset
+# over seeds 1 to 30 at tt.
+proc saffstudy::sizes_table {sets jobs} {
+    variable corners
+    set cases {}
+    foreach {label params} $sets {
+        set netlist [netlist saff $params]
+        foreach corner $corners {
+            lappend cases [list ${label}_$corner [deck saff.sp $corner $netlist {} {}]]
+        }
+        for {set seed 1} {$seed <= 30} {incr seed} {
+            lappend cases [list ${label}_seed$seed [deck saff.sp tt $netlist $seed {}]]
+        }
+    }
+    set results [run $cases $jobs]
+    set rows {}
+    foreach {label params} $sets {
+        set offsets {}
+        for {set seed 1} {$seed <= 30} {incr seed} {
+            if {[dict exists $results ${label}_seed$seed offset_ps]} {
+                lappend offsets [dict get $results ${label}_seed$seed offset_ps]
+            }
+        }
+        set sigma [expr {[llength $offsets] > 1 ? [study::number [lindex [spread $offsets] 1] 3] : "none"}]
+        set worst {}
+        foreach key {t_decide_1ps_ps e_flip_fj e_hold_fj cin_d_ff hysteresis_ps} {
+            set values {}
+            foreach corner $corners {
+                if {[dict exists $results ${label}_$corner $key]} {
+                    lappend values [expr {abs([dict get $results ${label}_$corner $key])}]
+                }
+            }
+            lappend worst [expr {[llength $values] == 4 ? [study::number [tcl::mathfunc::max {*}$values] 1] : "none"}]
+        }
+        lassign $worst decision flip hold cin hysteresis
+        lappend rows [list $label [expr {[llength $params] ? $params : "defaults"}] $sigma \
+            "[llength $offsets] of 30" $decision $flip $hold $cin [study::number $hysteresis 2]]
+    }
+    study::table {set parameters "offset sigma (ps)" "seeds decided" "decision at 1 ps (ps)" \
+        "energy, Q changes (fJ)" "energy, Q holds (fJ)" "D pin (fF)" "hysteresis (ps)"} $rows
+}
+
+# TIME CONSTANT
+# The hand value C / gm of the out node at the balance point against the
+# value from the bench's decision times at 1 and 10 ps.
+proc saffstudy::tau_table {jobs} {
+    set netlist [netlist saff {}]
+    set cases {}
+    foreach corner {tt ss_hot} {
+        lappend cases [list tau_hand_$corner [deck study/saff_tau.sp $corner $netlist {} {}]]
+        lappend cases [list tau_bench_$corner [deck saff.sp $corner $netlist {} {}]]
+    }
+    set results [run $cases $jobs]
+    set rows {}
+    foreach corner {tt ss_hot} {
+        lappend rows [list $corner [value $results tau_hand_$corner v_balance 3] \
+            [value $results tau_hand_$corner c_out_ff 2] [value $results tau_hand_$corner gm_us 0] \
+            [value $results tau_hand_$corner tau_hand_ps 1] [value $results tau_bench_$corner tau_ps 1]]
+    }
+    study::table {corner "balance point (V)" "out node, devices (fF)" "gm n + p (uS)" \
+        "C / gm (ps)" "from decision times (ps)"} $rows
+}
+
+# VOLTAGE OFFSET
+# Per seed, the time offset with ideal ramps against the voltage offset that
+# flips the decision with the ramps together, divided by the ramp's slope.
+proc saffstudy::vos_table {jobs} {
+    set netlist [netlist saff {}]
+    set cases {}
+    for {set seed 1} {$seed <= 30} {incr seed} {
+        lappend cases [list vos_seed$seed [deck study/saff_vos.sp tt $netlist $seed {}]]
+    }
+    set results [run $cases $jobs]
+    set times {}
+    set ratios {}
+    set worst 0
+    foreach name [dict keys $results] {
+        foreach key {toffset_ps vos_mv slope_mv_per_ps undecided} {
+            if {![dict exists $results $name $key]} {
+                error "saffstudy: $name printed no $key"
+            }
+        }
+        if {[dict get $results $name undecided] != 0} {
+            error "saffstudy: $name has an undecided run"
+        }
+        set time [dict get $results $name toffset_ps]
+        set ratio [expr {[dict get $results $name vos_mv] / [dict get $results $name slope_mv_per_ps]}]
+        lappend times $time
+        lappend ratios $ratio
+        set worst [expr {max($worst, abs($time - $ratio))}]
+    }
+    lassign [spread $times] time_mean time_sigma
+    lassign [spread $ratios] ratio_mean ratio_sigma
+    study::table {method "mean (ps)" "sigma (ps)" "largest difference of a seed (ps)"} [list \
+        [list "time offset, bisected in time" [study::number $time_mean 3] [study::number $time_sigma 3] -] \
+        [list "voltage offset / slope" [study::number $ratio_mean 3] [study::number $ratio_sigma 3] \
+            [study::number $worst 3]]]
+}
+
+# TIME STEP
+# The bench at tt under the mismatch of seed 3, so the offset is not zero by
+# symmetry, with the time step of the bench and a four times finer one.
+proc saffstudy::step_table {jobs} {
+    set netlist [netlist saff {}]
+    set cases {}
+    foreach {label step} {coarse 2p fine 0.5p} {
+        set edits [list {    tran 1p 3.25n 0 2p} "    tran 0.1p 3.25n 0 $step" \
+            {  tran 1p 4.4n 0 2p} "  tran 0.1p 4.4n 0 $step"]
+        lappend cases [list step_$label [deck saff.sp tt $netlist 3 $edits]]
+    }
+    set results [run $cases $jobs]
+    set rows {}
+    foreach key {offset_ps hysteresis_ps t_decide_1ps_ps e_flip_fj cin_d_ff} {
+        lappend rows [list $key [value $results step_coarse $key 3] [value $results step_fine $key 3]]
+    }
+    study::table {figure "tmax 2 ps" "tmax 0.5 ps"} $rows
+}
+
+proc saffstudy::main {argv} {
+    set jobs 2
+    set chosen {}
+    while {[llength $argv]} {
+        set argv [lassign $argv word]
+        switch -- $word {
+            -jobs {set argv [lassign $argv jobs]}
+            default {lappend chosen $word}
+        }
+    }
+    set sizes {
+        design {}
+        small {wn_in 3 wn_latch 1.5}
+        large_input {wn_in 6 wn_latch 2.5}
+        large {wn_in 5 wn_latch 3 wp_latch 0.8}
+        strong_output {wp_inv 1.5 wn_drive 0.84 wp_drive 0.84}
+    }
+    foreach table $chosen {
+        switch -- $table {
+            forms {puts [forms_table $jobs]}
+            sizes {puts [sizes_table $sizes $jobs]}
+            tau {puts [tau_table $jobs]}
+            vos {puts [vos_table $jobs]}
+            step {puts [step_table $jobs]}
+            default {error "saffstudy: no table $table (forms, sizes, tau, vos, step)"}
+        }
+        puts ""
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {saffstudy::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
