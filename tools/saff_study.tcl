@@ -98,12 +98,15 @@ proc saffstudy::spread {values} {
 }
 
 # FORMS
-# The plan's form and the clocked form need a wider bracket: their offset can
-# be tens of ps.
+# The plan's form needs a wider bracket, because its offset can be tens of
+# ps. Its late decisions can leave Q off the rails, which the bench counts as
+# undecided and answers by printing no offset, so here the offset is printed
+# all the same and the count stands beside it.
 proc saffstudy::forms_table {jobs} {
     variable corners
     set forms {saff_plan plan saff_clocked clocked saff symmetric}
-    set edits {{let reach =} {let reach = 102.4e-12} {let steps =} {let steps = 13}}
+    set edits {{let reach =} {let reach = 102.4e-12} {let steps =} {let steps = 13}
+        {if const.undecided eq 0} {if 1}}
     set cases {}
     foreach {form label} $forms {
         foreach corner $corners {
