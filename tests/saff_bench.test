@@ -93,6 +93,10 @@ test saffbench-1.4 {outputs that never reach a rail leave the offset unprinted} 
     list [saffbench::figure stuck offset_ps] [expr {[saffbench::figure stuck undecided] > 0}]
 } -result {missing 1}
 
+test saffbench-1.5 {a decision time that cannot be measured reads as a failing value} -constraints ngspice -body {
+    expr {[saffbench::figure stuck t_decide_1ps_ps] > 1e6}
+} -result 1
+
 # WORST OF TWO ORDERS
 test saffbench-2.1 {a slow rising Q gives the decision time of D first} -constraints ngspice -body {
     expr {[saffbench::figure skew_q t_decide_1ps_ps] > [saffbench::figure plain t_decide_1ps_ps] + 40}

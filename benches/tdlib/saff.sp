@@ -60,14 +60,18 @@ let i_pd_na = op1.i_pd
 let steps = 10
 let reach = 12.8e-12
 let undecided = 0
+let metastable = 0
 let offsets = vector(2)
 let thresholds = vector(2)
 
 * TIME OFFSET
 * Bisection on the source delay, once after Q = 0 and once after Q = 1. The
 * offset is read at the pins: the CLK pin's crossing after the D pin's at
-* the two ends of the last bracket. The ends of the first bracket must
-* decide apart, and every run must end with Q at a rail.
+* the two ends of the last bracket. A step is decided by the sign of Q - QB
+* at the end of the run. Near the threshold the cell can still be
+* regenerating then, which is counted as metastable. It counts as undecided
+* only while the bracket is wider than 1 ps, or when the ends of the first
+* bracket do not decide apart.
 let k = 0
 while const.k < 2
   if const.k eq 0
@@ -94,27 +98,29 @@ while const.k < 2
     reset
     tran 1p 3.25n 0 2p
     let half = v(vdd)[0] / 2
-    let q_end = v(q)[length(v(q)) - 1] / v(vdd)[0]
-    let qb_end = v(qb)[length(v(qb)) - 1] / v(vdd)[0]
-    if (q_end > 0.1 and q_end < 0.9) or (abs(q_end + qb_end - 1) > 0.2)
-      let const.undecided = const.undecided + 1
+    let split = (v(q)[length(v(q)) - 1] - v(qb)[length(v(qb)) - 1]) / v(vdd)[0]
+    if abs(split) < 0.8
+      let const.metastable = const.metastable + 1
+      if const.hi - const.lo > 1e-12
+        let const.undecided = const.undecided + 1
+      end
     end
     meas tran t_d when v(d)=$&half rise=1 td=2.2n
     meas tran t_clk when v(clk)=$&half rise=1 td=2.2n
     let pin = t_clk - t_d
     if const.n eq -2
       let const.pin_lo = pin
-      if q_end > 0.5
+      if split > 0
         let const.undecided = const.undecided + 1
       end
     else
       if const.n eq -1
         let const.pin_hi = pin
-        if q_end < 0.5
+        if split < 0
           let const.undecided = const.undecided + 1
         end
       else
-        if q_end > 0.5
+        if split > 0
           let const.hi = const.at
           let const.pin_hi = pin
         else
@@ -132,11 +138,10 @@ end
 setplot const
 let offset_ps = 1e12 * mean(const.offsets)
 let hysteresis_ps = 1e12 * (const.offsets[1] - const.offsets[0]) / 2
-let threshold = mean(const.thresholds)
 
 * DECISION TIME AND ENERGY
-* Each run flips Q, at 1 ps and 10 ps on either side of the threshold just
-* found: D first after Q = 0, CLK first after Q = 1. Two more runs repeat the
+* Each run flips Q, at 1 ps and 10 ps on either side of the threshold found
+* after the same Q: D first after Q = 0, CLK first after Q = 1. Two more runs repeat the
 * first decision to give the energy of a decision that holds Q. The energy is
 * drawn from VPWR and VPB over one period of the second conversion.
 let cases = vector(6)
@@ -146,19 +151,22 @@ let cases[2] = 10e-12
 let cases[3] = -10e-12
 let cases[4] = 10e-12
 let cases[5] = -10e-12
-let times = vector(4)
-let energies = vector(6)
-let cin_d = 0
-let cin_clk = 0
+* A measure that fails leaves its entry at 1 s, 1 J or 1 F, so the figure
+* built on it fails its row rather than passing.
+let times = vector(4) * 0 + 1
+let energies = vector(6) * 0 + 1
+let pins_d = vector(2) * 0 + 1
+let pins_clk = vector(2) * 0 + 1
 let k = 0
 while const.k < 6
-  let at = const.threshold + const.cases[const.k]
-  alterparam tdelta = $&const.at
   if (const.cases[const.k] > 0) eq (const.k < 4)
     alterparam tfirst = -100e-12
+    let at = const.thresholds[0] + const.cases[const.k]
   else
     alterparam tfirst = 100e-12
+    let at = const.thresholds[1] + const.cases[const.k]
   end
+  alterparam tdelta = $&at
   reset
   tran 1p 4.4n 0 2p
   let half = v(vdd)[0] / 2
@@ -167,14 +175,18 @@ while const.k < 6
   meas tran charge_pb integ i(vpb) from=2.2n to=4.2n
   let const.energies[const.k] = -(charge + charge_pb) * v(vdd)[0]
   if const.k < 4
-    meas tran t_q when v(q)=$&half cross=1 td=2.2n
+    if const.cases[const.k] > 0
+      meas tran t_q when v(q)=$&half rise=1 td=2.2n
+    else
+      meas tran t_q when v(q)=$&half fall=1 td=2.2n
+    end
     let const.times[const.k] = t_q - t_clk
   end
   if const.k > 1 and const.k < 4
     meas tran charge_d integ i(vd_pin) from=2.2n to=3.2n
     meas tran charge_clk integ i(vc_pin) from=2.2n to=3.2n
-    let const.cin_d = const.cin_d + charge_d / v(vdd)[0] / 2
-    let const.cin_clk = const.cin_clk + charge_clk / v(vdd)[0] / 2
+    let const.pins_d[const.k - 2] = charge_d / v(vdd)[0]
+    let const.pins_clk[const.k - 2] = charge_clk / v(vdd)[0]
   end
   let const.k = const.k + 1
 end
@@ -184,13 +196,13 @@ let t_decide_10ps_ps = 1e12 * vecmax(const.times[2,3])
 let tau_ps = 1e12 * ((const.times[0] - const.times[2]) + (const.times[1] - const.times[3])) / 2 / ln(10)
 let e_flip_fj = 1e15 * vecmax(const.energies[2,3])
 let e_hold_fj = 1e15 * vecmax(const.energies[4,5])
-let cin_d_ff = 1e15 * const.cin_d
-let cin_clk_ff = 1e15 * const.cin_clk
+let cin_d_ff = 1e15 * mean(const.pins_d)
+let cin_clk_ff = 1e15 * mean(const.pins_clk)
 
 * An undecided run leaves the offset unprinted, so its rows fail.
 if const.undecided eq 0
   print offset_ps hysteresis_ps
 end
-print undecided t_decide_1ps_ps t_decide_10ps_ps tau_ps e_flip_fj e_hold_fj cin_d_ff cin_clk_ff i_idle_na i_pd_na
+print undecided metastable t_decide_1ps_ps t_decide_10ps_ps tau_ps e_flip_fj e_hold_fj cin_d_ff cin_clk_ff i_idle_na i_pd_na
 .endc
 .end
