@@ -36,22 +36,23 @@ proc tdlib::saff::spice {cell params} {
     set lines {}
 
     # STRONGARM
-    # Side d belongs to D and side c to CLK. The precharge stack of each out
-    # node has the device of its own side's input at the supply, so that the
-    # two sides are mirror images with D and CLK exchanged. The x nodes have
-    # no stack of their own and are pulled up through the latch nfets while
-    # out is precharged.
+    # Side d belongs to D and side c to CLK. Each precharge stack has the
+    # device of its own side's input at the supply, so that the two sides are
+    # mirror images with D and CLK exchanged. The x nodes have stacks of
+    # their own, because an x node left floating during precharge keeps a
+    # memory of the last decision that Q and QB couple into it.
     foreach side {d c} input {D CLK} other {CLK D} {
         set out out_$side
         set x x_$side
-        set stack stack_out_$side
         set cross [expr {$side eq "d" ? "out_c" : "out_d"}]
         lappend lines [tdlib::mos ninput_$side $x $input tail VGND nfet $wn_in $ln_in $kit]
         lappend lines [tdlib::mos ntail_$side tail $input VGND VGND nfet $wn_tail $ln_tail $kit]
         lappend lines [tdlib::mos nlatch_$side $out $cross $x VGND nfet $wn_latch 0.15 $kit]
         lappend lines [tdlib::mos platch_$side $out $cross VPWR VPB pfet $wp_latch 0.15 $kit]
-        lappend lines [tdlib::mos pcharge_out1_$side $stack $input VPWR VPB pfet $wp_charge 0.15 $kit]
-        lappend lines [tdlib::mos pcharge_out2_$side $out $other $stack VPB pfet $wp_charge 0.15 $kit]
+        foreach node [list $out $x] stack [list stack_out_$side stack_x_$side] name {out x} {
+            lappend lines [tdlib::mos pcharge_${name}1_$side $stack $input VPWR VPB pfet $wp_charge 0.15 $kit]
+            lappend lines [tdlib::mos pcharge_${name}2_$side $node $other $stack VPB pfet $wp_charge 0.15 $kit]
+        }
     }
 
     # SR LATCH
@@ -119,6 +120,8 @@ proc tdlib::saff::rows {} {
         {platch_d platch VPWR out_d out_c}
         {pcharge_out2_d pcharge out_d stack_out_d CLK}
         {pcharge_out1_d pcharge stack_out_d VPWR D}
+        {pcharge_x1_d pcharge VPWR stack_x_d D}
+        {pcharge_x2_d pcharge stack_x_d x_d CLK}
         {pdummy_charge_left pcharge VPWR VPWR {}}
     } {
         {pinvert_d pinvert won_d VPWR out_d}

@@ -157,7 +157,7 @@ test emit-devices-2 {the saff layout draws every device of its SPICE view} -cons
         [regexp -all -line {^X.*nfet_01v8} $spice] [regexp -all -line {^X.*pfet_01v8} $spice]
 } -cleanup {
     removeDirectory emit_saff
-} -result {0 {nfet 16 pfet 16} 16 16}
+} -result {0 {nfet 16 pfet 20} 16 20}
 
 test emit-mirror-1 {side c of saff is the mirror image of side d, apart from the twists on the centre line} -constraints magic -body {
     lassign [emit_case emit_saff] code log folder

@@ -121,7 +121,7 @@ test pair-4.6 {a missing netlist argument is a usage error} -body {
 # SAFF TABLE
 test pair-6.1 {a symmetric saff netlist passes with the saff table} -body {
     pairSymmetryTest::case pair_saff -pairs saff
-} -result {0 {{pair_symmetry: 6 pairs, 17 comparisons, 0 outside 2 % or 0.05 fF, 0 nets missing}}}
+} -result {0 {{pair_symmetry: 7 pairs, 19 comparisons, 0 outside 2 % or 0.05 fF, 0 nets missing}}}
 
 test pair-6.2 {the default table finds none of its own nets in a saff netlist} -body {
     lassign [pairSymmetryTest::failures pair_saff] status lines

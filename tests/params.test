@@ -356,26 +356,25 @@ test params-saff-3 {a saff size one grid step over its maximum is refused} -body
     list [reason saff {wp_drive 20.01}] [reason saff {ln_tail 5.01}] [reason saff {lp_keep 5.01}]
 } -result {{tdlib: saff: wp_drive 20.01 is over the pfet maximum of 20 um} {tdlib: saff: ln_tail 5.01 is over the nfet maximum of 5 um} {tdlib: saff: lp_keep 5.01 is over the pfet maximum of 5 um}}
 
-test params-saff-spice-1 {the saff view has its seven ports in order and 32 devices} -body {
+test params-saff-spice-1 {the saff view has its seven ports in order and 36 devices} -body {
     set text [tdlib::saff::spice saff {}]
     set names [regexp -all -inline -line {^X\S+} $text]
     list [lindex [split $text \n] 0] [llength $names] [llength [lsort -unique $names]]
-} -result {{.subckt saff D CLK Q QB VPWR VGND VPB} 32 32}
+} -result {{.subckt saff D CLK Q QB VPWR VGND VPB} 36 36}
 
 test params-saff-spice-2 {saff dummies tie every terminal to their row's rail} -body {
     regexp -all -inline -line {^X\S*dummy\S*_left.*$} [tdlib::saff::spice cell {wn_tail 3 ln_tail 0.5 wp_charge 1 wn_keep 0.6 ln_keep 2 wp_keep 0.7 lp_keep 1.5}]
 } -result {{Xndummy_tail_left VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5} {Xndummy_keep_left VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.6 l=2} {Xpdummy_charge_left VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15} {Xpdummy_keep_left VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=0.7 l=1.5}}
 
-test params-saff-spice-3 {only the out nodes have a precharge stack, and no pfet reaches an x node} -body {
+test params-saff-spice-3 {the out and x nodes each have a precharge stack on both sides} -body {
     set text [tdlib::saff::spice saff {}]
     list [regexp -all -inline -line {^Xpcharge\S*} $text] \
-        [lsort -unique [regexp -all -inline {stack_\w+} $text]] \
-        [regexp -all -line {^X\S+ .*\mx_[dc]\M.*pfet} $text]
-} -result {{Xpcharge_out1_d Xpcharge_out2_d Xpcharge_out1_c Xpcharge_out2_c} {stack_out_c stack_out_d} 0}
+        [lsort -unique [regexp -all -inline {stack_\w+} $text]]
+} -result {{Xpcharge_out1_d Xpcharge_out2_d Xpcharge_x1_d Xpcharge_x2_d Xpcharge_out1_c Xpcharge_out2_c Xpcharge_x1_c Xpcharge_x2_c} {stack_out_c stack_out_d stack_x_c stack_x_d}}
 
-test params-saff-spice-4 {each out stack has its own side's input at the supply and the other input at out} -body {
-    regexp -all -inline -line {^Xpcharge_out\S*_d.*$} [tdlib::saff::spice saff {wp_charge 0.84}]
-} -result {{Xpcharge_out1_d stack_out_d D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15} {Xpcharge_out2_d out_d CLK stack_out_d VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15}}
+test params-saff-spice-4 {each stack has its own side's input at the supply and the other input at its node} -body {
+    regexp -all -inline -line {^Xpcharge\S*_d.*$} [tdlib::saff::spice saff {wp_charge 0.84}]
+} -result {{Xpcharge_out1_d stack_out_d D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15} {Xpcharge_out2_d out_d CLK stack_out_d VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15} {Xpcharge_x1_d stack_x_d D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15} {Xpcharge_x2_d x_d CLK stack_x_d VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15}}
 
 test params-saff-mirror-1 {side c has the names of side d} -body {
     lmap name {D Q out_d stack_out_d ndummy_tail_left won_c QB VGND tail} {tdlib::saff::mirror $name}

@@ -22,4 +22,6 @@ Cw16 won_c out_c 0.38e-15
 Cw17 stack_out_d VPWR 0.41e-15
 Cw18 stack_out_c VPWR 0.41e-15
 Cw19 tail VGND 1.2e-15
+Cw20 stack_x_d VPWR 0.41e-15
+Cw21 stack_x_c VPWR 0.41e-15
 .ends saff
