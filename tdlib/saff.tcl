@@ -72,9 +72,9 @@ proc tdlib::saff::spice {cell params} {
     # DUMMIES
     foreach end {left right} {
         lappend lines [tdlib::mos ndummy_tail_$end VGND VGND VGND VGND nfet $wn_tail $ln_tail $kit]
-        lappend lines [tdlib::mos ndummy_keep_$end VGND VGND VGND VGND nfet $wn_keep $ln_keep $kit]
         lappend lines [tdlib::mos pdummy_charge_$end VPWR VPWR VPWR VPB pfet $wp_charge 0.15 $kit]
-        lappend lines [tdlib::mos pdummy_keep_$end VPWR VPWR VPWR VPB pfet $wp_keep $lp_keep $kit]
+        lappend lines [tdlib::mos pdummy_invert_$end VPWR VPWR VPWR VPB pfet $wp_inv $lp_inv $kit]
+        lappend lines [tdlib::mos ndummy_invert_$end VGND VGND VGND VGND nfet $wn_inv 0.15 $kit]
     }
     tdlib::subckt $cell [ports $params] $lines
 }
@@ -102,35 +102,6 @@ proc tdlib::saff::owner {net} {
     return $net
 }
 
-# Rows from the bottom, each from the centre line outwards on side d. An
-# entry is the device, its kind, the nets of its inner and outer contacts
-# and its gate net, which a dummy does not have.
-proc tdlib::saff::rows {} {
-    list {
-        {ninput_d ninput x_d tail D}
-        {ntail_d ntail tail VGND D}
-        {ndummy_tail_left ntail VGND VGND {}}
-    } {
-        {nlatch_d nlatch x_d out_d out_c}
-        {ninvert_d ninvert won_d VGND out_d}
-        {ndrive_d ndrive VGND Q won_c}
-        {nkeep_d nkeep Q VGND QB}
-        {ndummy_keep_left nkeep VGND VGND {}}
-    } {
-        {platch_d platch VPWR out_d out_c}
-        {pcharge_out2_d pcharge out_d stack_out_d CLK}
-        {pcharge_out1_d pcharge stack_out_d VPWR D}
-        {pcharge_x1_d pcharge VPWR stack_x_d D}
-        {pcharge_x2_d pcharge stack_x_d x_d CLK}
-        {pdummy_charge_left pcharge VPWR VPWR {}}
-    } {
-        {pinvert_d pinvert won_d VPWR out_d}
-        {pdrive_d pdrive VPWR Q out_d}
-        {pkeep_d pkeep Q VPWR QB}
-        {pdummy_keep_left pkeep VPWR VPWR {}}
-    }
-}
-
 # Adds positions of a net in a channel.
 proc tdlib::saff::note {name channel net args} {
     upvar 1 $name positions
@@ -141,134 +112,350 @@ proc tdlib::saff::note {name channel net args} {
     dict set positions $channel $net [concat $xs $args]
 }
 
-# Track levels of one channel. A net of the centre line and a pair whose
-# nets stay on their own sides take one level, the two nets of a pair on
-# either side of the line. A twisted pair takes two levels, and two twists
-# keep two levels between them. Where a channel holds several twists, the
-# lowest crosses in metal3 along its lower level and the highest along its
-# upper one, which keeps their bridges apart. Returns the levels by owner
-# net, as {single LEVEL} or {cross LOWER UPPER}, their count and where each
-# twist crosses.
-proc tdlib::saff::levels {positions twisted {apart 2}} {
-    set singles {}
-    set crossings {}
-    foreach net [lsort [dict keys $positions]] {
-        if {[owner $net] ne $net} {
-            continue
+# Blocks from the bottom, the StrongARM and then the SR latch. In each block
+# the gates of the lower and the upper row face each other across a gate
+# channel, and the contacts of each row face away from it into a contact
+# channel. The pfet rows of the two blocks share the contact channel between
+# them. Columns go from the centre line outwards on side d, and each holds a
+# device of the lower row, of the upper row or of both. An entry is the
+# device, its kind, the nets of its inner and outer contacts and its gate
+# net. The two gates of a column are on one net, or else the levels of the
+# gate channel keep the lower gate's net under the upper one's.
+proc tdlib::saff::blocks {} {
+    list {
+        lower nfet upper pfet
+        columns {
+            {{nlatch_d nlatch out_d x_d out_c} {platch_d platch VPWR out_d out_c}}
+            {{ninput_d ninput x_d tail D} {pcharge_out2_d pcharge out_d stack_out_d CLK}}
+            {{ntail_d ntail tail VGND D} {pcharge_x2_d pcharge x_d stack_x_d CLK}}
+            {{} {pcharge_out1_d pcharge stack_out_d VPWR D}}
+            {{} {pcharge_x1_d pcharge stack_x_d VPWR D}}
         }
-        if {$net in $twisted} {
-            lappend crossings $net
-        } else {
-            lappend singles $net
+        dummies {
+            {ndummy_tail_left ntail VGND VGND {}}
+            {pdummy_charge_left pcharge VPWR VPWR {}}
         }
-    }
-    set across [dict create]
-    foreach net $crossings {
-        dict set across $net middle
-    }
-    if {[llength $crossings] > 1} {
-        dict set across [lindex $crossings 0] lower
-        dict set across [lindex $crossings end] upper
-    }
-    set levels [dict create]
-    set level 0
-    set free $apart
-    while {[llength $singles] || [llength $crossings]} {
-        if {[llength $crossings] && $free >= $apart} {
-            set crossings [lassign $crossings net]
-            dict set levels $net [list cross $level [expr {$level + 1}]]
-            incr level 2
-            set free 0
-        } elseif {[llength $singles]} {
-            set singles [lassign $singles net]
-            dict set levels $net [list single $level]
-            incr level
-            incr free
-        } else {
-            incr level
-            incr free
+    } {
+        lower pfet upper nfet
+        columns {
+            {{pkeep_d pkeep VPWR Q QB} {nkeep_d nkeep VGND Q QB}}
+            {{pdrive_d pdrive Q VPWR out_d} {ndrive_d ndrive Q VGND won_c}}
+            {{pinvert_d pinvert won_d VPWR out_d} {ninvert_d ninvert won_d VGND out_d}}
+        }
+        dummies {
+            {pdummy_invert_left pinvert VPWR VPWR {}}
+            {ndummy_invert_left ninvert VGND VGND {}}
         }
     }
-    list $levels $level $across
 }
 
-# Height of the track of a net in a channel, at x. In a twist the net of
-# side d is on the upper level left of the centre line, or on the lower one
-# where the twist is turned.
+# Track levels of the five channels from the bottom, each listed upwards. A
+# pair that crosses the centre line is given by its side d net, the level
+# that net takes left of the line (low or high) and the level its jumpers
+# run along (lower or upper), and free is a level left empty. D runs under
+# CLK left of the line because the input and tail nfets stand under the CLK
+# pfets there. The jumpers of a crossing keep two levels from the ring bars
+# at the edges of a gate channel and from the next crossing, because the
+# li of a bar or a stub close by loads the metal1 jumper of a crossing far
+# more than its metal3 one. In the shared contact channel the nets of the
+# lower pfet row run under VPWR and those of the upper row over it, so
+# stubs from the two rows never meet.
+proc tdlib::saff::channels {} {
+    list {
+        VGND tail x_d out_d
+    } {
+        free {D low upper} free {out_d low lower} free
+    } {
+        out_d x_d stack_out_d stack_x_d VPWR won_d Q
+    } {
+        out_d {won_d low upper} free free {Q low lower} free
+    } {
+        Q won_d VGND
+    }
+}
+
+# Levels of one channel. Returns the levels by owner net, as {single LEVEL}
+# or {cross LEFT RIGHT BAR}, and their count.
+proc tdlib::saff::plan {items} {
+    set levels [dict create]
+    set level 0
+    foreach item $items {
+        lassign $item net side bar
+        if {$net eq "free"} {
+            incr level
+            continue
+        }
+        if {$side eq ""} {
+            dict set levels $net [list single $level]
+            incr level
+            continue
+        }
+        set pair [list $level [expr {$level + 1}]]
+        if {$side eq "high"} {
+            set pair [lreverse $pair]
+        }
+        dict set levels $net [list cross {*}$pair $bar]
+        incr level 2
+    }
+    list $levels $level
+}
+
+# A pair that crosses the centre line. The first net runs on the upper level
+# left of the line and on the lower one right of it, the second net the
+# other way round. Near the line the first net climbs to metal3 and the
+# second dives to metal1, along paths that are mirror images of each other,
+# so the two nets carry the same wire and differ only in its layer. A
+# single bridge in metal3, as tdlib::twist draws it, loads one net of the
+# pair with about 0.14 fF more than the other. With bar lower the jumpers
+# run along the lower level, with bar upper along the upper one. Returns
+# the via2 centres and the via1 centres of the second net.
+proc tdlib::saff::cross {levels upper_reach lower_reach bar half second} {
+    lassign $levels upper lower
+    set turn 0.485
+
+    # TRACKS
+    tdlib::rect metal2 [expr {-$upper_reach - 0.13}] [expr {$upper - $half}] -$turn [expr {$upper + $half}]
+    tdlib::rect metal2 $turn [expr {$lower - $half}] [expr {$lower_reach + 0.13}] [expr {$lower + $half}]
+    tdlib::rect metal2 [expr {-$lower_reach - 0.13}] [expr {$lower - $half}] -$turn [expr {$lower + $half}]
+    tdlib::rect metal2 $turn [expr {$upper - $half}] [expr {$upper_reach + 0.13}] [expr {$upper + $half}]
+
+    # JUMPERS
+    if {$bar eq "lower"} {
+        set level $lower
+        set first [expr {-$turn}]
+    } else {
+        set level $upper
+        set first $turn
+    }
+    tdlib::rect metal3 [expr {$first - 0.165}] [expr {$lower - 0.165}] [expr {$first + 0.165}] [expr {$upper + 0.165}]
+    tdlib::rect metal3 [expr {-$turn - 0.165}] [expr {$level - 0.165}] [expr {$turn + 0.165}] [expr {$level + 0.165}]
+    tdlib::rect metal1 [expr {-$first - 0.13}] [expr {$lower - 0.13}] [expr {-$first + 0.13}] [expr {$upper + 0.13}]
+    tdlib::rect metal1 [expr {-$turn - 0.13}] [expr {$level - 0.13}] [expr {$turn + 0.13}] [expr {$level + 0.13}]
+    list [list -$turn $upper $turn $lower] [list [list -$turn $lower $second] [list $turn $upper $second]]
+}
+
+# Height of the track of a net in a channel, at x. The side d net of a
+# twisted pair is on its left level left of the line and on its right level
+# right of it, and its partner the other way round.
 proc tdlib::saff::track {channels channel net x} {
     set base [dict get $channels $channel base]
-    lassign [dict get $channels $channel levels [owner $net]] kind level upper
-    if {$kind eq "cross"} {
-        set turned [dict get $channels $channel turned [owner $net]]
-        if {(($x < 0) == ([owner $net] eq $net)) != $turned} {
-            set level $upper
-        }
+    lassign [dict get $channels $channel levels [owner $net]] kind level other
+    if {$kind eq "cross" && (($x < 0) != ([owner $net] eq $net))} {
+        set level $other
     }
     expr {$base + $level * 0.46}
 }
 
-# Rows from the bottom: the input row and the latch row in a p ring, then
-# the precharge row and the output row in an n ring. Side d is drawn left
-# of a vertical centre line and side c is its mirror image. Every gate
-# reaches a metal2 track in the channel under its row and every contact one
-# in the channel over it, so no two stubs ever meet. Nets that appear in
-# more than one channel climb on metal3 risers, those of side d left of the
-# line, and pairs that cross the line swap levels there in a twist.
+# Columns of the risers of side d, as a list of net and distance from the
+# centre line. Each wanted riser is given as its net, its lowest and highest
+# point and, by channel, the distances of its pins there. A riser costs the
+# track it adds in each channel and its coupling to every riser beside it,
+# and each in turn takes the column that costs least until none moves.
+# Risers that overlap in height keep 0.7 um apart, and every riser keeps
+# 1.2 um from the line, clear of the metal3 of the crossings.
+proc tdlib::saff::place_risers {wanted fixed extent} {
+    set columns {}
+    for {set x 2.0} {$x <= max(2.0, $extent) + 1e-9} {set x [expr {$x + 0.05}]} {
+        lappend columns [snap $x]
+    }
+    set count [llength $wanted]
+    set at [lrepeat $count ""]
+    for {set round 0} {$round < 6} {incr round} {
+        set moved 0
+        for {set i 0} {$i < $count} {incr i} {
+            lassign [lindex $wanted $i] net low high reach
+            set best ""
+            set best_cost Inf
+            foreach x $columns {
+                set cost 0.0
+                dict for {channel distances} $reach {
+                    set near [tcl::mathfunc::min {*}$distances]
+                    set far [tcl::mathfunc::max {*}$distances]
+                    set cost [expr {$cost + 0.08 * (max($far, $x) - min($near, $x) - ($far - $near))}]
+                }
+                set others $fixed
+                for {set j 0} {$j < $count} {incr j} {
+                    if {$j != $i && [lindex $at $j] ne ""} {
+                        lappend others [list [lindex $at $j] {*}[lrange [lindex $wanted $j] 1 2]]
+                    }
+                }
+                foreach other $others {
+                    lassign $other u v1 v2
+                    set overlap [expr {min($high, $v2) - max($low, $v1)}]
+                    if {$overlap > -0.3 && abs($u - $x) < 0.7 - 1e-9} {
+                        set cost Inf
+                        break
+                    }
+                    if {$overlap > 0} {
+                        set cost [expr {$cost + 0.012 * $overlap / (abs($u - $x) - 0.33)}]
+                    }
+                }
+                if {$cost < $best_cost - 1e-9} {
+                    set best $x
+                    set best_cost $cost
+                }
+            }
+            if {$best eq ""} {
+                tdlib::fail saff "no column is left for the riser of $net"
+            }
+            if {$best ne [lindex $at $i]} {
+                lset at $i $best
+                set moved 1
+            }
+        }
+        if {!$moved} {
+            break
+        }
+    }
+    set result {}
+    foreach want $wanted x $at {
+        lappend result [lindex $want 0] $x
+    }
+    return $result
+}
+
+# Height of the top track of a channel
+proc tdlib::saff::top_of {channels channel} {
+    expr {[dict get $channels $channel base] + ([dict get $channels $channel used] - 1) * 0.46}
+}
+
+# Metal1 of different nets in one channel must keep 0.14 um apart. The
+# placement should always see to that, and a size that breaks it stops
+# the build here rather than in DRC.
+proc tdlib::saff::check_stubs {stubs} {
+    foreach a $stubs {
+        lassign $a channel net x1 y1 x2 y2
+        foreach b $stubs {
+            lassign $b other_channel other_net u1 v1 u2 v2
+            if {$other_channel != $channel || $other_net eq $net} {
+                continue
+            }
+            if {$x1 < $u2 + 0.139 && $u1 < $x2 + 0.139 && $y1 < $v2 + 0.139 && $v1 < $y2 + 0.139} {
+                tdlib::fail saff "stubs of $net and $other_net meet in channel $channel"
+            }
+        }
+    }
+}
+
+# Rows from the bottom: the input nfets in a p ring, the StrongARM pfets and
+# the latch pfets each in an n ring, both rings in one n-well, and the latch
+# nfets in a p ring. Channel 0 is under row 0, channel 4 over row 3, and
+# channel i between rows i - 1 and i otherwise.
 proc tdlib::saff::layout {cell params} {
     set params [tdlib::check saff $params]
     dict with params {}
     dict with tdlib::rings {}
     set gap 0.4
     set pitch 0.46
-    set rows [rows]
-    set count [expr {2 * [llength $rows]}]
-    set nfet_rows 2
+    set thin 0.07
+    set apart 0.7
+    set sizes [dict create \
+        ninput [list nfet $wn_in $ln_in] ntail [list nfet $wn_tail $ln_tail] \
+        nlatch [list nfet $wn_latch 0.15] ninvert [list nfet $wn_inv 0.15] \
+        ndrive [list nfet $wn_drive 0.15] nkeep [list nfet $wn_keep $ln_keep] \
+        platch [list pfet $wp_latch 0.15] pcharge [list pfet $wp_charge 0.15] \
+        pinvert [list pfet $wp_inv $lp_inv] pdrive [list pfet $wp_drive $lp_drive] \
+        pkeep [list pfet $wp_keep $lp_keep]]
 
-    # DEVICES
+    # ROWS
+    # Rows 0 and 2 have their gate contacts on top and rows 1 and 3 at the
+    # bottom. Each row hangs the ends of its diffusion contacts that face
+    # its contact channel on one line.
+    set rows {}
+    set index 0
+    foreach block [blocks] {
+        foreach place {0 1} {
+            set entries {}
+            foreach column [dict get $block columns] {
+                lappend entries [lindex $column $place]
+            }
+            lappend rows [dict create entries $entries top [expr {!$place}] \
+                dummy [lindex [dict get $block dummies] $place] \
+                gate_channel [expr {2 * ($index / 2) + 1}] \
+                contact_channel [expr {2 * ($index / 2) + 2 * $place}]]
+            incr index
+        }
+    }
     set kinds [dict create]
-    foreach {kind type w l} [list \
-        ninput nfet $wn_in $ln_in ntail nfet $wn_tail $ln_tail \
-        nlatch nfet $wn_latch 0.15 ninvert nfet $wn_inv 0.15 \
-        ndrive nfet $wn_drive 0.15 nkeep nfet $wn_keep $ln_keep \
-        platch pfet $wp_latch 0.15 pcharge pfet $wp_charge 0.15 \
-        pinvert pfet $wp_inv $lp_inv pdrive pfet $wp_drive $lp_drive \
-        pkeep pfet $wp_keep $lp_keep] {
-        set device [tdlib::device $type $w $l topc 0 botc 1]
-        lassign [dict get $device source] - - - source_top
-        lassign [dict get $device drain] - - - drain_top
-        dict set device lift [expr {-max($source_top, $drain_top)}]
-        dict set kinds $kind $device
+    foreach row $rows {
+        set top [dict get $row top]
+        foreach entry [concat [dict get $row entries] [list [dict get $row dummy]]] {
+            if {![llength $entry] || [dict exists $kinds [lindex $entry 1]]} {
+                continue
+            }
+            set kind [lindex $entry 1]
+            lassign [dict get $sizes $kind] type w l
+            set device [tdlib::device $type $w $l topc $top botc [expr {!$top}]]
+            set ends {}
+            foreach contact {source drain} {
+                lassign [dict get $device $contact] - bottom - upper
+                lappend ends [expr {$top ? $bottom : $upper}]
+            }
+            if {$top} {
+                dict set device lift [expr {-min([lindex $ends 0], [lindex $ends 1])}]
+            } else {
+                dict set device lift [expr {-max([lindex $ends 0], [lindex $ends 1])}]
+            }
+            dict set kinds $kind $device
+        }
     }
 
     # COLUMNS
-    # The innermost pins keep 0.6 um from the centre line, clear of the
-    # metal2 of the twists there.
+    # Both devices of a column are centred on it. The innermost contacts
+    # keep 0.6 um from the centre line and the innermost gate stubs 0.755 um,
+    # clear of the jumpers of the crossings there.
     set columns {}
-    set extent 0
-    foreach row $rows {
+    foreach block [blocks] {
         set at_list {}
         set edge ""
-        foreach entry $row {
-            set device [dict get $kinds [lindex $entry 1]]
-            set width [half $device]
+        foreach column [dict get $block columns] {
+            set width 0
+            set reach 0
+            set stub 0
+            foreach entry $column {
+                if {[llength $entry]} {
+                    set device [dict get $kinds [lindex $entry 1]]
+                    set width [expr {max($width, [half $device])}]
+                    set reach [expr {max($reach, [centre [dict get $device drain]])}]
+                    set stub [expr {max($stub, min(0.25, [gate_half $device]))}]
+                }
+            }
             if {$edge eq ""} {
-                set at [up [expr {max($width + 0.2, [centre [dict get $device drain]] + 0.6)}]]
+                set at [up [expr {max($width + 0.2, $reach + 0.6, 0.755 + $stub, 1.3)}]]
             } else {
                 set at [up [expr {$edge + $gap + $width}]]
             }
             lappend at_list $at
             set edge [expr {$at + $width}]
         }
-        lappend columns $at_list
-        set extent [expr {max($extent, $edge)}]
+        lappend columns $at_list $at_list
+    }
+
+    # Each row ends in its dummy, placed after its own outermost device.
+    set placed_rows {}
+    set extent 0
+    foreach row $rows at_list $columns {
+        set items {}
+        set edge 0
+        foreach entry [dict get $row entries] at $at_list {
+            if {[llength $entry]} {
+                lappend items [list $entry $at]
+                set edge [expr {$at + [half [dict get $kinds [lindex $entry 1]]]}]
+            }
+        }
+        set dummy [dict get $row dummy]
+        set width [half [dict get $kinds [lindex $dummy 1]]]
+        set at [up [expr {$edge + $gap + $width}]]
+        lappend items [list $dummy $at]
+        set extent [expr {max($extent, $at + $width)}]
+        lappend placed_rows $items
     }
 
     # PINS
-    # Channel 2i is under row i and channel 2i + 1 over it.
     set pins {}
-    set index 0
-    foreach row $rows at_list $columns {
-        foreach entry $row at $at_list {
+    foreach row $rows items $placed_rows {
+        foreach item $items {
+            lassign $item entry at
             lassign $entry name kind inner outer gate
             set reach [centre [dict get $kinds $kind drain]]
             foreach side {-1 1} {
@@ -277,95 +464,112 @@ proc tdlib::saff::layout {cell params} {
                     set nets [lmap net $nets {mirror $net}]
                 }
                 lassign $nets inner_net outer_net gate_net
-                lappend pins [list [expr {2 * $index + 1}] $inner_net [expr {$side * ($at - $reach)}]]
-                lappend pins [list [expr {2 * $index + 1}] $outer_net [expr {$side * ($at + $reach)}]]
+                set channel [dict get $row contact_channel]
+                lappend pins [list $channel $inner_net [expr {$side * ($at - $reach)}]]
+                lappend pins [list $channel $outer_net [expr {$side * ($at + $reach)}]]
                 if {$gate_net ne ""} {
-                    lappend pins [list [expr {2 * $index}] $gate_net [expr {$side * $at}]]
+                    lappend pins [list [dict get $row gate_channel] $gate_net [expr {$side * $at}]]
                 }
             }
         }
-        incr index
     }
-
-    # CHANNELS OF EACH NET
     set spans [dict create]
     foreach pin $pins {
         lassign $pin channel net
         dict set spans $net $channel 1
     }
 
-    # TWISTS
-    # The net of the first half to reach a twist takes its metal2 step and
-    # the other net its metal3 bridge, so the two nets of a pair take turns
-    # at that role from twist to twist. A pair that crosses the line an odd
-    # number of times is twisted once more over the same kind of well, in a
-    # channel where it has a track if there is one, or else in the nearest
-    # channel, which its riser then reaches. A bridge over the n-well and one
-    # over the substrate would leave the two nets with unequal loads on VPB
-    # and VGND.
-    set twisted [dict create]
-    set turns [dict create]
-    foreach pin $pins {
-        lassign $pin channel net x
-        if {$x > 0 && [owner $net] eq $net && [mirror $net] ne $net
-                && !([dict exists $twisted $channel] && $net in [dict get $twisted $channel])} {
-            dict lappend twisted $channel $net
-            dict lappend turns $net $channel
-        }
+    # LEVELS
+    set channels [dict create]
+    set index 0
+    foreach items [channels] {
+        lassign [plan $items] levels used
+        dict set channels $index [dict create levels $levels used $used base 0]
+        incr index
     }
-    dict for {net used} $turns {
-        if {[llength $used] % 2 == 0} {
-            continue
+
+    # HEIGHTS
+    # A track keeps 0.3 um from the metal of the rows beside it, and the
+    # rings keep 0.4 um from the outermost tracks.
+    set extents {}
+    foreach row $rows items $placed_rows {
+        set core_bottom Inf
+        set core_top -Inf
+        set gate_bottom Inf
+        set gate_top -Inf
+        foreach item $items {
+            set device [dict get $kinds [lindex $item 0 1]]
+            set lift [dict get $device lift]
+            lassign [dict get $device core] - y1 - y2
+            lassign [lindex [dict get $device gates] 0] - g1 - g2
+            set core_bottom [expr {min($core_bottom, $y1 + $lift)}]
+            set core_top [expr {max($core_top, $y2 + $lift)}]
+            set gate_bottom [expr {min($gate_bottom, $g1 + $lift)}]
+            set gate_top [expr {max($gate_top, $g2 + $lift)}]
         }
-        set first [lindex $used 0]
-        set well [expr {$first < 2 * $nfet_rows}]
-        set candidates {}
-        for {set channel 0} {$channel < $count} {incr channel} {
-            if {$channel ni $used && ($channel < 2 * $nfet_rows) == $well} {
-                lappend candidates [list $channel [expr {![dict exists $spans $net $channel]}] \
-                    [expr {abs($channel - $first)}]]
-            }
-        }
-        if {[llength $candidates]} {
-            set best [lindex [lsort -integer -index 1 [lsort -integer -index 2 $candidates]] 0 0]
-            dict lappend twisted $best $net
-            dict lappend turns $net $best
-            dict set spans $net $best 1
-            dict set spans [mirror $net] $best 1
-        }
+        lappend extents [list $core_bottom $core_top $gate_bottom $gate_top]
     }
+    lassign $extents row0 row1 row2 row3
+    set span [expr {2 * $ring + $well_gap + 0.18}]
+
+    set heights {}
+    lappend heights [up [expr {[top_of $channels 0] + 0.3}]]
+    set p_bottom [down [expr {min(-0.4, [lindex $heights 0] + [lindex $row0 0] - $clearance)}]]
+    set p_top [up [expr {[lindex $heights 0] + [lindex $row0 1] + $clearance}]]
+    dict set channels 1 base [up [expr {[lindex $heights 0] + [lindex $row0 3] + 0.3}]]
+    set n_bottom [expr {$p_top + $span}]
+    lappend heights [up [expr {max([top_of $channels 1] + 0.3 - [lindex $row1 2], \
+        $n_bottom + $clearance - [lindex $row1 0])}]]
+    set n_bottom [down [expr {[lindex $heights 1] + [lindex $row1 0] - $clearance}]]
+    set bar [up [expr {[lindex $heights 1] + [lindex $row1 1] + $clearance}]]
+    dict set channels 2 base [up [expr {[lindex $heights 1] + 0.3}]]
+    lappend heights [up [expr {max([top_of $channels 2] + 0.3, \
+        $bar + $ring + $clearance - [lindex $row2 0])}]]
+    set n_top [up [expr {[lindex $heights 2] + [lindex $row2 1] + $clearance}]]
+    dict set channels 3 base [up [expr {[lindex $heights 2] + [lindex $row2 3] + 0.3}]]
+    set q_bottom [expr {$n_top + $span}]
+    lappend heights [up [expr {max([top_of $channels 3] + 0.3 - [lindex $row3 2], \
+        $q_bottom + $clearance - [lindex $row3 0])}]]
+    set q_bottom [down [expr {[lindex $heights 3] + [lindex $row3 0] - $clearance}]]
+    dict set channels 4 base [up [expr {[lindex $heights 3] + 0.3}]]
+    set q_top [up [expr {max([top_of $channels 4] + 0.4, [lindex $heights 3] + [lindex $row3 1] + $clearance)}]]
 
     # RISERS
-    # One column for each net found in more than one channel, 0.7 um apart,
-    # the busiest nets nearest the line. The first stands 2 um from the line,
-    # because a riser beside the metal3 of a twist loads the bridged net of
-    # the pair and not its partner. D takes the outermost column, where no
-    # other riser runs beside it up to the precharge row, because its pin
-    # capacitance loads the delay line that drives it.
-    set order {out_d x_d Q won_d VGND VPWR}
-    foreach net [lsort [dict keys $spans]] {
-        if {$net ni $order && $net ne "D" && [owner $net] eq $net} {
-            lappend order $net
-        }
-    }
-    lappend order D
-    set risers {}
-    set column 0
-    foreach net $order {
-        if {[dict exists $spans $net] && [dict size [dict get $spans $net]] > 1} {
-            set x [expr {2.0 + 0.7 * $column}]
-            lappend risers [list $net -$x] [list [mirror $net] $x]
-            incr column
-        }
-    }
-    set widest [expr {$column ? 2.0 + 0.7 * ($column - 1) + 0.165 : 0}]
-    set inner_x [up [expr {max($extent + $clearance, $widest + 0.3)}]]
+    # A net found in more than one channel climbs on a metal3 riser, which
+    # stands where its tracks and its coupling to the other risers come out
+    # least (see place_risers). VGND climbs in metal2 along the side bars of
+    # the rings instead, so that the strap of the upper p ring reaches the
+    # VGND label on the layers that the guard check follows.
+    set inner_x [up [expr {$extent + $clearance}]]
     set strap_x [expr {$inner_x + $ring / 2.0}]
-    set edge [expr {$inner_x + $ring + 0.18}]
+    set risers {}
+    set fixed {}
+    set wanted {}
+    dict for {net used} $spans {
+        if {[owner $net] ne $net || [dict size $used] < 2 || $net in {VGND VPWR}} {
+            continue
+        }
+        set reach [dict create]
+        foreach pin $pins {
+            lassign $pin channel name x
+            if {$name eq $net && $x < 0} {
+                dict lappend reach $channel [expr {-$x}]
+            }
+        }
+        foreach channel [dict keys $used] {
+            if {[lindex [dict get $channels $channel levels $net] 0] eq "cross"} {
+                dict lappend reach $channel 0.485
+            }
+        }
+        set ys [lmap channel [dict keys $used] {track $channels $channel $net -1}]
+        lappend wanted [list $net [expr {[tcl::mathfunc::min {*}$ys] - 0.165}] \
+            [expr {[tcl::mathfunc::max {*}$ys] + 0.165}] $reach]
+    }
+    foreach {net x} [place_risers $wanted $fixed $extent] {
+        lappend risers [list $net -$x] [list [mirror $net] $x]
+    }
 
     # POSITIONS
-    # D and Q take the left edge in the first and last channel they have,
-    # and CLK and QB the right one.
     set positions [dict create]
     foreach pin $pins {
         lassign $pin channel net x
@@ -377,100 +581,17 @@ proc tdlib::saff::layout {cell params} {
             note positions $channel $net $x
         }
     }
-    if {$guard eq "both"} {
-        foreach channel [dict keys [dict get $spans VGND]] {
-            note positions $channel VGND -$strap_x $strap_x
-        }
+    foreach channel [dict keys [dict get $spans VGND]] {
+        note positions $channel VGND -$strap_x $strap_x
     }
-    set pin_channels [dict create]
-    foreach net {D Q} channel [list \
-        [tcl::mathfunc::min {*}[dict keys [dict get $spans D]]] \
-        [tcl::mathfunc::max {*}[dict keys [dict get $spans Q]]]] {
-        dict set pin_channels $net $channel
-        note positions $channel $net [expr {0.2 - $edge}]
-        note positions $channel [mirror $net] [expr {$edge - 0.2}]
-    }
-
-    # LEVELS
-    # Twists take the levels furthest from the row of their channel, so the
-    # stubs of the row never cross a track of a pair that has no pin there.
-    set channels [dict create]
-    for {set channel 0} {$channel < $count} {incr channel} {
-        set nets [expr {[dict exists $twisted $channel] ? [dict get $twisted $channel] : {}}]
-        lassign [levels [dict get $positions $channel] $nets] levels used across
-        if {$channel % 2} {
-            set levels [dict map {net info} $levels {
-                lassign $info kind lower upper
-                if {$kind eq "cross"} {
-                    list cross [expr {$used - 1 - $upper}] [expr {$used - 1 - $lower}]
-                } else {
-                    list single [expr {$used - 1 - $lower}]
-                }
-            }]
-            set across [dict map {net bar} $across {
-                string map {lower upper upper lower} $bar
-            }]
-        }
-        dict set channels $channel [dict create base 0 levels $levels used $used turned {} across $across]
-    }
-    dict for {net used} $turns {
-        set turn 0
-        foreach channel [lsort -integer $used] {
-            dict set channels $channel turned $net $turn
-            set turn [expr {!$turn}]
-        }
-    }
-
-    # HEIGHTS
-    # Each row hangs its contact tops on one line. A channel keeps its tracks
-    # 0.3 um from the metal of its row and the rings 0.4 um from the tracks.
-    set heights {}
-    set bars {}
-    set y 0
-    set index 0
-    foreach row $rows {
-        set gate_bottom Inf
-        set core_bottom Inf
-        set core_top -Inf
-        foreach entry $row {
-            set device [dict get $kinds [lindex $entry 1]]
-            set lift [dict get $device lift]
-            set gate_bottom [expr {min($gate_bottom, [lindex [dict get $device gates] 0 1] + $lift)}]
-            set core_bottom [expr {min($core_bottom, [lindex [dict get $device core] 1] + $lift)}]
-            set core_top [expr {max($core_top, [lindex [dict get $device core] 3] + $lift)}]
-        }
-        set below [expr {2 * $index}]
-        set above [expr {$below + 1}]
-        dict set channels $below base $y
-        set top [expr {$y + ([dict get $channels $below used] - 1) * $pitch}]
-        set row_y [up [expr {$top + 0.3 - $gate_bottom}]]
-        lappend heights $row_y
-        if {$index == 0} {
-            set p_bottom [down [expr {min($y - 0.4, $row_y + $core_bottom - $clearance)}]]
-        }
-        set y [up [expr {$row_y + 0.3}]]
-        dict set channels $above base $y
-        set top [expr {$y + ([dict get $channels $above used] - 1) * $pitch}]
-        set ring_top [up [expr {max($top + 0.4, $row_y + $core_top + $clearance)}]]
-        lappend bars $ring_top
-        if {$index == $nfet_rows - 1} {
-            set n_bottom [expr {$ring_top + $ring + $well_gap + 0.18 + $ring}]
-            set y [up [expr {$n_bottom + 0.4}]]
-        } else {
-            set y [expr {$ring_top + $ring + 0.4}]
-        }
-        incr index
-    }
-    lassign $bars p_bar p_top n_bar n_top
 
     # RINGS
-    # Each row has a ring of its own, and neighbouring rings of one type
-    # share the bar between them, so no diffusion is 15 um from a tap even
-    # at 20 um widths.
+    # Each row has a ring of its own, and the two n rings share the bar
+    # between them, so no diffusion is 15 um from a tap even at 20 um widths.
     set well [list -$inner_x $n_bottom $inner_x $n_top]
     if {$guard eq "both"} {
-        foreach type {p p n n} bottom [list $p_bottom [expr {$p_bar + $ring}] $n_bottom [expr {$n_bar + $ring}]] \
-            top [list $p_bar $p_top $n_bar $n_top] {
+        foreach type {p n n p} bottom [list $p_bottom $n_bottom [expr {$bar + $ring}] $q_bottom] \
+            top [list $p_top $bar $n_top $q_top] {
             tdlib::guard::draw $type [list -$inner_x $bottom $inner_x $top] $ring
         }
     } else {
@@ -479,9 +600,11 @@ proc tdlib::saff::layout {cell params} {
 
     # PLACEMENT AND STUBS
     set vias {}
-    set index 0
-    foreach row $rows at_list $columns row_y $heights {
-        foreach entry $row at $at_list {
+    set stubs {}
+    foreach row $rows items $placed_rows row_y $heights {
+        set top [dict get $row top]
+        foreach item $items {
+            lassign $item entry at
             lassign $entry name kind inner outer gate
             set device [dict get $kinds $kind]
             foreach side {-1 1} {
@@ -493,11 +616,19 @@ proc tdlib::saff::layout {cell params} {
                     set nets [lmap net $nets {mirror $net}]
                 }
                 lassign $nets inner_net outer_net gate_net
+                set channel [dict get $row contact_channel]
                 foreach facing {inner outer} net [list $inner_net $outer_net] {
                     lassign [contact $placed $side $facing] x1 y1 x2 y2
                     set x [centre [list $x1 0 $x2 0]]
-                    set y [track $channels [expr {2 * $index + 1}] $net $x]
-                    tdlib::rect metal1 $x1 [expr {$y2 - 0.1}] $x2 $y
+                    set y [track $channels $channel $net $x]
+                    if {$top} {
+                        set stub [list $x1 $y $x2 [expr {$y1 + 0.1}]]
+                    } else {
+                        set stub [list $x1 [expr {$y2 - 0.1}] $x2 $y]
+                    }
+                    tdlib::rect metal1 {*}$stub
+                    lappend stubs [list $channel $net {*}[tdlib::bounds [list $stub \
+                        [list [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]]]]]
                     lappend vias [list $x $y $net]
                 }
                 if {$gate_net eq ""} {
@@ -507,20 +638,32 @@ proc tdlib::saff::layout {cell params} {
                 set pad [lindex [dict get $placed gates] 0]
                 set x [centre $pad]
                 set width [expr {min(0.25, [gate_half $placed])}]
-                set y [track $channels [expr {2 * $index}] $gate_net $x]
-                tdlib::rect metal1 [expr {$x - $width}] $y [expr {$x + $width}] [lindex $pad 3]
+                set channel [dict get $row gate_channel]
+                set y [track $channels $channel $gate_net $x]
+                if {$top} {
+                    set stub [list [expr {$x - $width}] [lindex $pad 1] [expr {$x + $width}] $y]
+                } else {
+                    set stub [list [expr {$x - $width}] $y [expr {$x + $width}] [lindex $pad 3]]
+                }
+                tdlib::rect metal1 {*}$stub
+                lappend stubs [list $channel $gate_net {*}[tdlib::bounds [list $stub \
+                    [list [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]]]]]
                 lappend vias [list $x $y $gate_net]
             }
         }
-        incr index
     }
+    check_stubs $stubs
 
     # TRACKS
     set crossings {}
     dict for {channel data} $channels {
         dict for {net info} [dict get $data levels] {
+            if {![dict exists $positions $channel $net]} {
+                continue
+            }
             set xs [dict get $positions $channel $net]
             if {[lindex $info 0] eq "cross"} {
+                lassign $info - left_level right_level along
                 set left 0.7
                 set right 0.7
                 foreach x $xs {
@@ -531,11 +674,15 @@ proc tdlib::saff::layout {cell params} {
                     }
                 }
                 set levels [list [track $channels $channel $net -1] [track $channels $channel $net 1]]
-                if {[dict get $data turned $net]} {
+                set second [mirror $net]
+                if {$left_level < $right_level} {
                     set levels [lreverse $levels]
                     lassign [list $left $right] right left
+                    set second $net
                 }
-                lappend crossings {*}[twist $levels $left $right [dict get $data across $net]]
+                lassign [cross $levels $left $right $along $thin $second] bridges dives
+                lappend crossings {*}$bridges
+                lappend vias {*}$dives
                 continue
             }
             set y [track $channels $channel $net -1]
@@ -544,15 +691,19 @@ proc tdlib::saff::layout {cell params} {
             if {[mirror $net] eq $net} {
                 set x2 [expr {max($x2, -$x1)}]
                 set x1 [expr {-$x2}]
-                tdlib::rect metal2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+                tdlib::rect metal2 $x1 [expr {$y - $thin}] $x2 [expr {$y + $thin}]
             } else {
-                tdlib::rect metal2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
-                tdlib::rect metal2 [expr {-$x2}] [expr {$y - 0.13}] [expr {-$x1}] [expr {$y + 0.13}]
+                tdlib::rect metal2 $x1 [expr {$y - $thin}] $x2 [expr {$y + $thin}]
+                tdlib::rect metal2 [expr {-$x2}] [expr {$y - $thin}] [expr {-$x1}] [expr {$y + $thin}]
             }
         }
     }
 
     # METAL3 RISERS
+    set ys [lmap channel [dict keys [dict get $spans VGND]] {track $channels $channel VGND 0}]
+    foreach x [list -$strap_x $strap_x] {
+        tdlib::rect metal2 [expr {$x - $thin}] [tcl::mathfunc::min {*}$ys] [expr {$x + $thin}] [tcl::mathfunc::max {*}$ys]
+    }
     foreach riser $risers {
         lassign $riser net x
         set ys {}
@@ -566,7 +717,7 @@ proc tdlib::saff::layout {cell params} {
     }
 
     # GROUND STRAPS
-    # VGND meets each side bar of the p ring in every channel it has.
+    # VGND meets each side bar of both p rings on its track.
     set taps {}
     if {$guard eq "both"} {
         foreach channel [dict keys [dict get $spans VGND]] {
@@ -579,12 +730,64 @@ proc tdlib::saff::layout {cell params} {
         }
     }
 
-    # Vias go in last, so no later paint can cover them.
+    # Vias go in last, so no later paint can cover them. Stubs of one net
+    # that land closer than two vias may stand are joined by a metal1 bridge
+    # and share a via.
+    set groups [dict create]
+    set drawn {}
     foreach record $vias {
-        via {*}[lrange $record 0 1]
+        lassign $record x y net
+        dict lappend groups [list $y $net [expr {$x < 0 ? -1 : 1}]] [expr {abs($x)}]
+    }
+    dict for {key distances} $groups {
+        lassign $key y net side
+        set last ""
+        set previous ""
+        foreach distance [lsort -real $distances] {
+            set x [expr {$side * $distance}]
+            if {$previous ne "" && $distance - $previous < 0.43} {
+                tdlib::rect metal1 {*}[tdlib::bounds [list \
+                    [list [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]] \
+                    [list [expr {$side * $previous - 0.13}] [expr {$y - 0.16}] [expr {$side * $previous + 0.13}] [expr {$y + 0.16}]]]]
+            }
+            if {$last eq "" || $distance - $last >= 0.43} {
+                via $x $y
+                lappend drawn $x $y
+                set last $distance
+            }
+            set previous $distance
+        }
     }
     foreach {x y} $crossings {
         via2 $x $y
+    }
+
+    # The landings of the vias are wider than the thin tracks, so two of them
+    # less than 0.14 um apart on one track are filled in between, to leave
+    # no notch.
+    set landings [dict create]
+    foreach {x y} $drawn {
+        dict lappend landings $y [list [expr {$x - 0.16}] [expr {$x + 0.16}] 0.13]
+    }
+    foreach {x y} $crossings {
+        dict lappend landings $y [list [expr {$x - 0.185}] [expr {$x + 0.185}] 0.14]
+    }
+    dict for {y pads} $landings {
+        set last ""
+        foreach pad [lsort -real -index 0 $pads] {
+            lassign $pad x1 x2 height
+            if {$last ne ""} {
+                lassign $last u1 u2 last_height
+                if {$x1 > $u2 && $x1 - $u2 < 0.14} {
+                    set half [expr {max($height, $last_height)}]
+                    tdlib::rect metal2 $u2 [expr {$y - $half}] $x1 [expr {$y + $half}]
+                }
+                if {$x2 < $u2} {
+                    set pad $last
+                }
+            }
+            set last $pad
+        }
     }
     foreach {x y} $taps {
         tdlib::rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -597,9 +800,12 @@ proc tdlib::saff::layout {cell params} {
         foreach record $vias {
             lassign $record x y name
             if {$name eq $net && $x < 0} {
-                foreach name [lsort -unique [list $net [mirror $net]]] x [list $x [expr {-$x}]] {
+                foreach name [list $net [mirror $net]] x [list $x [expr {-$x}]] {
                     tdlib::box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
                     magic::label $name c metal2
+                    if {$name eq [mirror $name]} {
+                        break
+                    }
                 }
                 break
             }
@@ -607,21 +813,23 @@ proc tdlib::saff::layout {cell params} {
     }
 
     # PORTS
+    # D sits on its track at its outermost gate and Q at its outermost
+    # contact in the top channel, CLK and QB on their mirror images.
     set shapes [dict create]
-    dict for {net channel} $pin_channels {
-        set y [track $channels $channel $net -1]
-        dict set shapes $net [list -$edge [expr {$y - 0.13}] [expr {0.4 - $edge}] [expr {$y + 0.13}]]
-        dict set shapes [mirror $net] [list [expr {$edge - 0.4}] [expr {$y - 0.13}] $edge [expr {$y + 0.13}]]
+    foreach net {D Q} channel {1 4} {
+        set x [tcl::mathfunc::min {*}[dict get $positions $channel $net]]
+        set y [track $channels $channel $net $x]
+        dict set shapes $net [list [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]]
+        dict set shapes [mirror $net] [list [expr {-$x - 0.16}] [expr {$y - 0.13}] [expr {-$x + 0.16}] [expr {$y + 0.13}]]
     }
-    foreach net {VGND VPWR} {
-        set channel [tcl::mathfunc::min {*}[dict keys [dict get $spans $net]]]
+    foreach net {VGND VPWR} channel {0 2} {
         set y [track $channels $channel $net 0]
         dict set shapes $net [list -0.2 [expr {$y - 0.13}] 0.2 [expr {$y + 0.13}]]
     }
     if {$guard eq "both"} {
-        dict set shapes VPB [tdlib::guard::pad $well $ring top 0]
+        dict set shapes VPB [tdlib::guard::pad [list -$inner_x $n_bottom $inner_x $bar] $ring top 0]
     } else {
-        dict set shapes VPB [list -0.145 [expr {$n_top - 0.06}] 0.145 [expr {$n_top + 0.23}]]
+        dict set shapes VPB [list -0.145 [expr {$bar - 0.06}] 0.145 [expr {$bar + 0.23}]]
     }
     set index 0
     foreach name [ports] {

@@ -55,7 +55,7 @@ proc device_count {gds} {
 }
 
 # Drawn layers whose shapes differ from their mirror image about x = 0,
-# leaving out a band of half width band um on the layers of the twists.
+# leaving out a band of half width band um on the layers of the crossings.
 proc mirror_misses {gds band} {
     set flat [gds::flatten [gds::parse $gds]]
     set per_um [expr {1.0 / [dict get $flat umPerDbu]}]
@@ -66,7 +66,7 @@ proc mirror_misses {gds band} {
             continue
         }
         set rects [dict get [guardcheck::LayerRects $flat $layer $step] inner]
-        if {$band > 0 && $layer in {69/20 69/44 70/20}} {
+        if {$band > 0 && $layer in {68/20 68/44 69/20 69/44 70/20}} {
             set ys [concat {*}[lmap r $rects {list [lindex $r 1] [lindex $r 3]}]]
             set half [expr {$band * $per_um}]
             set cutter [list -$half [tcl::mathfunc::min {*}$ys] $half [tcl::mathfunc::max {*}$ys]]
@@ -159,13 +159,13 @@ test emit-devices-2 {the saff layout draws every device of its SPICE view} -cons
     removeDirectory emit_saff
 } -result {0 {nfet 16 pfet 20} 16 20}
 
-test emit-mirror-1 {side c of saff is the mirror image of side d, apart from the twists on the centre line} -constraints magic -body {
+test emit-mirror-1 {side c of saff is the mirror image of side d, apart from the crossings on the centre line} -constraints magic -body {
     lassign [emit_case emit_saff] code log folder
     set gds [file join $folder build gds saff.gds]
     list $code [mirror_misses $gds 0.7] [mirror_misses $gds 0]
 } -cleanup {
     removeDirectory emit_saff
-} -result {0 {} {69/20 69/44 70/20}}
+} -result {0 {} {68/20 68/44 69/20 69/44 70/20}}
 
 # BAD PARAMETER UNDER MAGIC
 test emit-bad-1 {a width under the minimum stops Magic with no view written} -constraints magic -body {

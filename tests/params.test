@@ -363,8 +363,8 @@ test params-saff-spice-1 {the saff view has its seven ports in order and 36 devi
 } -result {{.subckt saff D CLK Q QB VPWR VGND VPB} 36 36}
 
 test params-saff-spice-2 {saff dummies tie every terminal to their row's rail} -body {
-    regexp -all -inline -line {^X\S*dummy\S*_left.*$} [tdlib::saff::spice cell {wn_tail 3 ln_tail 0.5 wp_charge 1 wn_keep 0.6 ln_keep 2 wp_keep 0.7 lp_keep 1.5}]
-} -result {{Xndummy_tail_left VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5} {Xndummy_keep_left VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.6 l=2} {Xpdummy_charge_left VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15} {Xpdummy_keep_left VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=0.7 l=1.5}}
+    regexp -all -inline -line {^X\S*dummy\S*_left.*$} [tdlib::saff::spice cell {wn_tail 3 ln_tail 0.5 wp_charge 1 wn_inv 0.6 wp_inv 0.7 lp_inv 1.5}]
+} -result {{Xndummy_tail_left VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5} {Xpdummy_charge_left VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15} {Xpdummy_invert_left VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=0.7 l=1.5} {Xndummy_invert_left VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.6 l=0.15}}
 
 test params-saff-spice-3 {the out and x nodes each have a precharge stack on both sides} -body {
     set text [tdlib::saff::spice saff {}]
