@@ -138,8 +138,8 @@ proc tdlib::saff::blocks {} {
     } {
         lower pfet upper nfet
         columns {
-            {{pkeep_d pkeep VPWR Q QB} {nkeep_d nkeep VGND Q QB}}
-            {{pdrive_d pdrive Q VPWR out_d} {ndrive_d ndrive Q VGND won_c}}
+            {{pkeep_d pkeep VPWR Q QB} {nkeep_d nkeep Q VGND QB}}
+            {{pdrive_d pdrive Q VPWR out_d} {ndrive_c ndrive VGND QB won_d}}
             {{pinvert_d pinvert won_d VPWR out_d} {ninvert_d ninvert won_d VGND out_d}}
         }
         dummies {
@@ -168,9 +168,9 @@ proc tdlib::saff::channels {} {
     } {
         out_d x_d stack_out_d stack_x_d VPWR won_d Q
     } {
-        out_d {won_d low upper} free free {Q low lower} free
+        out_d won_d Q
     } {
-        Q won_d VGND
+        {Q low lower} free won_d VGND
     }
 }
 
@@ -400,28 +400,54 @@ proc tdlib::saff::layout {cell params} {
         }
     }
 
+    # LEVELS
+    set channels [dict create]
+    set crossed {}
+    set index 0
+    foreach items [channels] {
+        lassign [plan $items] levels used
+        dict set channels $index [dict create levels $levels used $used base 0]
+        foreach info [dict values $levels] {
+            if {[lindex $info 0] eq "cross"} {
+                lappend crossed $index
+            }
+        }
+        incr index
+    }
+
     # COLUMNS
-    # Both devices of a column are centred on it. The innermost contacts
-    # keep 0.6 um from the centre line and the innermost gate stubs 0.755 um,
-    # clear of the jumpers of the crossings there.
+    # Both devices of a column are centred on it. The innermost stubs keep
+    # 1.05 um from the centre line in a channel with a crossing, clear of
+    # its metal1 jumper by more than the few tenths of a um at which the
+    # jumper's coupling to them would differ from that of the metal3 one.
+    # Elsewhere the innermost contacts keep 0.6 um from the line.
     set columns {}
+    set index 0
     foreach block [blocks] {
         set at_list {}
         set edge ""
         foreach column [dict get $block columns] {
             set width 0
-            set reach 0
-            set stub 0
-            foreach entry $column {
-                if {[llength $entry]} {
-                    set device [dict get $kinds [lindex $entry 1]]
-                    set width [expr {max($width, [half $device])}]
-                    set reach [expr {max($reach, [centre [dict get $device drain]])}]
-                    set stub [expr {max($stub, min(0.25, [gate_half $device]))}]
+            set least 0
+            foreach entry $column place {0 1} {
+                if {![llength $entry]} {
+                    continue
+                }
+                set row [lindex $rows [expr {2 * $index + $place}]]
+                set device [dict get $kinds [lindex $entry 1]]
+                set width [expr {max($width, [half $device])}]
+                set reach [centre [dict get $device drain]]
+                if {[dict get $row contact_channel] in $crossed} {
+                    set least [expr {max($least, $reach + 0.115 + 1.05)}]
+                } else {
+                    set least [expr {max($least, $reach + 0.6)}]
+                }
+                if {[dict get $row gate_channel] in $crossed} {
+                    set least [expr {max($least, min(0.25, [gate_half $device]) + 1.05)}]
                 }
             }
             if {$edge eq ""} {
-                set at [up [expr {max($width + 0.2, $reach + 0.6, 0.755 + $stub, 1.3)}]]
+                set at [up [expr {max($width + 0.2, $least)}]]
             } else {
                 set at [up [expr {$edge + $gap + $width}]]
             }
@@ -429,6 +455,7 @@ proc tdlib::saff::layout {cell params} {
             set edge [expr {$at + $width}]
         }
         lappend columns $at_list $at_list
+        incr index
     }
 
     # Each row ends in its dummy, placed after its own outermost device.
@@ -477,15 +504,6 @@ proc tdlib::saff::layout {cell params} {
     foreach pin $pins {
         lassign $pin channel net
         dict set spans $net $channel 1
-    }
-
-    # LEVELS
-    set channels [dict create]
-    set index 0
-    foreach items [channels] {
-        lassign [plan $items] levels used
-        dict set channels $index [dict create levels $levels used $used base 0]
-        incr index
     }
 
     # HEIGHTS
@@ -542,11 +560,25 @@ proc tdlib::saff::layout {cell params} {
     # VGND label on the layers that the guard check follows.
     set inner_x [up [expr {$extent + $clearance}]]
     set strap_x [expr {$inner_x + $ring / 2.0}]
+    set sides [dict create]
+    foreach pin $pins {
+        lassign $pin channel net x
+        if {$x < 0} {
+            dict set sides $net $channel 1
+        }
+    }
+    dict for {channel data} $channels {
+        dict for {net info} [dict get $data levels] {
+            if {[lindex $info 0] eq "cross"} {
+                dict set sides $net $channel 1
+                dict set sides [mirror $net] $channel 1
+            }
+        }
+    }
     set risers {}
-    set fixed {}
     set wanted {}
-    dict for {net used} $spans {
-        if {[owner $net] ne $net || [dict size $used] < 2 || $net in {VGND VPWR}} {
+    dict for {net used} $sides {
+        if {[dict size $used] < 2 || $net in {VGND VPWR}} {
             continue
         }
         set reach [dict create]
@@ -557,7 +589,7 @@ proc tdlib::saff::layout {cell params} {
             }
         }
         foreach channel [dict keys $used] {
-            if {[lindex [dict get $channels $channel levels $net] 0] eq "cross"} {
+            if {[lindex [dict get $channels $channel levels [owner $net]] 0] eq "cross"} {
                 dict lappend reach $channel 0.485
             }
         }
@@ -565,8 +597,9 @@ proc tdlib::saff::layout {cell params} {
         lappend wanted [list $net [expr {[tcl::mathfunc::min {*}$ys] - 0.165}] \
             [expr {[tcl::mathfunc::max {*}$ys] + 0.165}] $reach]
     }
-    foreach {net x} [place_risers $wanted $fixed $extent] {
-        lappend risers [list $net -$x] [list [mirror $net] $x]
+    foreach {net x} [place_risers $wanted {} $extent] {
+        set used [dict keys [dict get $sides $net]]
+        lappend risers [list $net -$x $used] [list [mirror $net] $x $used]
     }
 
     # POSITIONS
@@ -576,8 +609,8 @@ proc tdlib::saff::layout {cell params} {
         note positions $channel $net $x
     }
     foreach riser $risers {
-        lassign $riser net x
-        foreach channel [dict keys [dict get $spans $net]] {
+        lassign $riser net x used
+        foreach channel $used {
             note positions $channel $net $x
         }
     }
@@ -674,14 +707,17 @@ proc tdlib::saff::layout {cell params} {
                     }
                 }
                 set levels [list [track $channels $channel $net -1] [track $channels $channel $net 1]]
+                set first $net
                 set second [mirror $net]
                 if {$left_level < $right_level} {
                     set levels [lreverse $levels]
                     lassign [list $left $right] right left
-                    set second $net
+                    lassign [list $first $second] second first
                 }
                 lassign [cross $levels $left $right $along $thin $second] bridges dives
-                lappend crossings {*}$bridges
+                foreach {x y} $bridges {
+                    lappend crossings [list $x $y $first]
+                }
                 lappend vias {*}$dives
                 continue
             }
@@ -705,12 +741,12 @@ proc tdlib::saff::layout {cell params} {
         tdlib::rect metal2 [expr {$x - $thin}] [tcl::mathfunc::min {*}$ys] [expr {$x + $thin}] [tcl::mathfunc::max {*}$ys]
     }
     foreach riser $risers {
-        lassign $riser net x
+        lassign $riser net x used
         set ys {}
-        foreach channel [dict keys [dict get $spans $net]] {
+        foreach channel $used {
             set y [track $channels $channel $net $x]
             lappend ys $y
-            lappend crossings $x $y
+            lappend crossings [list $x $y $net]
         }
         tdlib::rect metal3 [expr {$x - 0.165}] [expr {[tcl::mathfunc::min {*}$ys] - 0.165}] \
             [expr {$x + 0.165}] [expr {[tcl::mathfunc::max {*}$ys] + 0.165}]
@@ -752,27 +788,29 @@ proc tdlib::saff::layout {cell params} {
             }
             if {$last eq "" || $distance - $last >= 0.43} {
                 via $x $y
-                lappend drawn $x $y
+                lappend drawn $x $y $net
                 set last $distance
             }
             set previous $distance
         }
     }
-    foreach {x y} $crossings {
-        via2 $x $y
+    foreach record $crossings {
+        via2 {*}[lrange $record 0 1]
     }
 
     # The landings of the vias are wider than the thin tracks, so two of them
     # less than 0.14 um apart on one track are filled in between, to leave
     # no notch.
     set landings [dict create]
-    foreach {x y} $drawn {
-        dict lappend landings $y [list [expr {$x - 0.16}] [expr {$x + 0.16}] 0.13]
+    foreach {x y net} $drawn {
+        dict lappend landings [list $y $net] [list [expr {$x - 0.16}] [expr {$x + 0.16}] 0.13]
     }
-    foreach {x y} $crossings {
-        dict lappend landings $y [list [expr {$x - 0.185}] [expr {$x + 0.185}] 0.14]
+    foreach record $crossings {
+        lassign $record x y net
+        dict lappend landings [list $y $net] [list [expr {$x - 0.185}] [expr {$x + 0.185}] 0.14]
     }
-    dict for {y pads} $landings {
+    dict for {key pads} $landings {
+        set y [lindex $key 0]
         set last ""
         foreach pad [lsort -real -index 0 $pads] {
             lassign $pad x1 x2 height
