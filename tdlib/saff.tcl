@@ -154,17 +154,17 @@ proc tdlib::saff::blocks {} {
 # that net takes left of the line (low or high) and the level its jumpers
 # run along (lower or upper), and free is a level left empty. D runs under
 # CLK left of the line because the input and tail nfets stand under the CLK
-# pfets there. The jumpers of a crossing keep two levels from the ring bars
-# at the edges of a gate channel and from the next crossing, because the
-# li of a bar or a stub close by loads the metal1 jumper of a crossing far
-# more than its metal3 one. In the shared contact channel the nets of the
-# lower pfet row run under VPWR and those of the upper row over it, so
-# stubs from the two rows never meet.
+# pfets there. The jumpers of the input crossing keep two levels from the
+# p ring bar under the gate channel and from the out crossing, because
+# close by, the li of the bar and the metal of the other crossing load the
+# metal1 jumper of a crossing more than its metal3 one. In the shared
+# contact channel the nets of the lower pfet row run under VPWR and those
+# of the upper row over it, so stubs from the two rows never meet.
 proc tdlib::saff::channels {} {
     list {
         VGND tail x_d out_d
     } {
-        free {D low upper} free {out_d low lower} free
+        free {D low upper} free {out_d low lower}
     } {
         out_d x_d stack_out_d stack_x_d VPWR won_d Q
     } {
