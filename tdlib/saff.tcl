@@ -314,6 +314,31 @@ proc tdlib::saff::place_risers {wanted fixed extent} {
     return $result
 }
 
+# Smallest position at or past least, on the 5 nm grid, that puts every
+# device of a column either snug against its neighbour (at its snug
+# position) or 0.5 um further out at least.
+proc tdlib::saff::spread {snug least} {
+    set candidates [list [tdlib::up [expr {max($least, [tcl::mathfunc::max {*}$snug])}]]]
+    foreach position $snug {
+        lappend candidates [tdlib::up [expr {$position + 0.5}]]
+    }
+    foreach at [lsort -real $candidates] {
+        if {$at < $least - 1e-9} {
+            continue
+        }
+        set fits 1
+        foreach position $snug {
+            set apart [expr {$at - $position}]
+            if {$apart < -1e-9 || ($apart > 1e-6 && $apart < 0.5 - 1e-9)} {
+                set fits 0
+            }
+        }
+        if {$fits} {
+            return $at
+        }
+    }
+}
+
 # Height of the top track of a channel
 proc tdlib::saff::top_of {channels channel} {
     expr {[dict get $channels $channel base] + ([dict get $channels $channel used] - 1) * 0.46}
@@ -420,22 +445,25 @@ proc tdlib::saff::layout {cell params} {
     # 1.05 um from the centre line in a channel with a crossing, clear of
     # its metal1 jumper by more than the few tenths of a um at which the
     # jumper's coupling to them would differ from that of the metal3 one.
-    # Elsewhere the innermost contacts keep 0.6 um from the line.
+    # Elsewhere the innermost contacts keep 0.6 um from the line. In each
+    # row two neighbouring devices stand 0.4 um apart, so that their implants
+    # merge, or 0.9 um at least, so that the gap between the implants is
+    # wide enough for their corners too.
     set columns {}
     set index 0
     foreach block [blocks] {
         set at_list {}
-        set edge ""
+        set edges {}
         foreach column [dict get $block columns] {
-            set width 0
             set least 0
+            set snug {}
             foreach entry $column place {0 1} {
                 if {![llength $entry]} {
                     continue
                 }
                 set row [lindex $rows [expr {2 * $index + $place}]]
                 set device [dict get $kinds [lindex $entry 1]]
-                set width [expr {max($width, [half $device])}]
+                set width [half $device]
                 set reach [centre [dict get $device drain]]
                 if {[dict get $row contact_channel] in $crossed} {
                     set least [expr {max($least, $reach + 0.115 + 1.05)}]
@@ -445,14 +473,19 @@ proc tdlib::saff::layout {cell params} {
                 if {[dict get $row gate_channel] in $crossed} {
                     set least [expr {max($least, min(0.25, [gate_half $device]) + 1.05)}]
                 }
+                if {[dict exists $edges $place]} {
+                    lappend snug [expr {[dict get $edges $place] + $gap + $width}]
+                } else {
+                    lappend snug [expr {$width + $gap / 2.0}]
+                }
             }
-            if {$edge eq ""} {
-                set at [up [expr {max($width + 0.2, $least)}]]
-            } else {
-                set at [up [expr {$edge + $gap + $width}]]
-            }
+            set at [spread $snug $least]
             lappend at_list $at
-            set edge [expr {$at + $width}]
+            foreach entry $column place {0 1} {
+                if {[llength $entry]} {
+                    dict set edges $place [expr {$at + [half [dict get $kinds [lindex $entry 1]]]}]
+                }
+            }
         }
         lappend columns $at_list $at_list
         incr index
