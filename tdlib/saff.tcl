@@ -206,7 +206,7 @@ proc tdlib::saff::plan {items} {
 # second dives to metal1, along paths that are mirror images of each other,
 # so the two nets carry the same wire and differ only in its layer. A
 # single bridge in metal3, as tdlib::twist draws it, loads one net of the
-# pair with about 0.14 fF more than the other. With bar lower the jumpers
+# pair with about 0.12 fF more than the other. With bar lower the jumpers
 # run along the lower level, with bar upper along the upper one. Returns
 # the via2 centres and the via1 centres of the second net.
 proc tdlib::saff::cross {levels upper_reach lower_reach bar half second} {
@@ -235,7 +235,7 @@ proc tdlib::saff::cross {levels upper_reach lower_reach bar half second} {
 }
 
 # Height of the track of a net in a channel, at x. The side d net of a
-# twisted pair is on its left level left of the line and on its right level
+# crossing pair is on its left level left of the line and on its right level
 # right of it, and its partner the other way round.
 proc tdlib::saff::track {channels channel net x} {
     set base [dict get $channels $channel base]
@@ -252,8 +252,9 @@ proc tdlib::saff::track {channels channel net x} {
 # track it adds in each channel and its coupling to every riser beside it,
 # and each in turn takes the column that costs least until none moves.
 # Risers that overlap in height keep 0.7 um apart, and every riser keeps
-# 1.2 um from the line, clear of the metal3 of the crossings.
-proc tdlib::saff::place_risers {wanted fixed extent} {
+# 2 um from the line, because one closer to a crossing couples to its
+# metal3 jumper and not to its metal1 one.
+proc tdlib::saff::place_risers {wanted extent} {
     set columns {}
     for {set x 2.0} {$x <= max(2.0, $extent) + 1e-9} {set x [expr {$x + 0.05}]} {
         lappend columns [snap $x]
@@ -273,7 +274,7 @@ proc tdlib::saff::place_risers {wanted fixed extent} {
                     set far [tcl::mathfunc::max {*}$distances]
                     set cost [expr {$cost + 0.08 * (max($far, $x) - min($near, $x) - ($far - $near))}]
                 }
-                set others $fixed
+                set others {}
                 for {set j 0} {$j < $count} {incr j} {
                     if {$j != $i && [lindex $at $j] ne ""} {
                         lappend others [list [lindex $at $j] {*}[lrange [lindex $wanted $j] 1 2]]
@@ -630,7 +631,7 @@ proc tdlib::saff::layout {cell params} {
         lappend wanted [list $net [expr {[tcl::mathfunc::min {*}$ys] - 0.165}] \
             [expr {[tcl::mathfunc::max {*}$ys] + 0.165}] $reach]
     }
-    foreach {net x} [place_risers $wanted {} $extent] {
+    foreach {net x} [place_risers $wanted $extent] {
         set used [dict keys [dict get $sides $net]]
         lappend risers [list $net -$x $used] [list [mirror $net] $x $used]
     }
