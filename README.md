@@ -45,7 +45,7 @@ pending list, which is still work to do.
 | cells/ | one instance file a cell (`tdlib::emit CELL GENERATOR {params}`) |
 | benches/tdlib/, benches/adc4/ | ngspice decks, benches/tdlib/study/ for decks of the studies only |
 | benches/post/ | Tcl post-processing of what the decks write |
-| tools/ | emit.tcl (the Magic driver of `make`), the guard check, the random vtc_pair size draw, the vtc_pair symmetry check and the VTC study runner |
+| tools/ | emit.tcl (the Magic driver of `make`), the guard check, the random vtc_pair size draw, the vtc_pair symmetry check, the wiring capacitance report of an extracted netlist and the VTC study runner |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, tests/cases/ (our inputs), tests/faults/ (deliberate test bugs as patches) |
 | doc/ | datasheets (csinv, guard, vtc_pair, guard check), the VTC study, design review, CI time table |
