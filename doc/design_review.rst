@@ -7,8 +7,8 @@ are the first round. R9 and R10 come from a second reading of the plan and speci
 nothing was simulated. R11 comes from working the chain latency through the plan with one ngspice run
 of a line element at four corners, and R12 from twelve csinv parameter sets drawn at random (seed
 20261221) and run through DRC and LVS. R13 to R19, the review of the changed plan and its
-reference runs, are added here with the vdcell work. R20 to R22 come from the VTC study, with the
-runs it names. No limit was eased for any of them.
+reference runs, are added here with the vdcell work. R20 to R22 come from the VTC study, and R23
+and R24 from the saff bench and study, with the runs they name. No limit was eased for any of them.
 
 A fault whose part is not built yet names the step of the plan that builds it, and its case stays on
 signoff/pending until that step lands.
@@ -176,3 +176,27 @@ signoff/pending until that step lands.
        wiring (vtc_pair datasheet, Input row). The skew is now within 0.013 LSB at every corner.
      - vtc_pair_skew in signoff/tdlib.toml at 4 corners, and tools/pair_symmetry.tcl run on the
        extracted sweep
+   * - R23
+     - the flip-flop takes three times its energy line and twice its latency line
+     - After extraction a decision that changes Q takes 168 to 205 fJ against the 60 fJ that 0.9 pJ
+       gives each of 15 flip-flops, and the decision at 1 ps takes 441 ps at ss_hot against the
+       0.2 ns re-clocking delay (saff datasheet, Results). The schematic takes 80 fJ and 190 ps, and
+       the wiring of the out and x nodes doubles their capacitance. Fifteen flip-flops at ff_hot
+       draw about 3.1 pJ a conversion, half of the 6 pJ budget.
+     - high
+     - None in saff yet. The energy budget must be recounted with the td study, and the re-clocking
+       delay set from the measured decision time, or the flip-flop redrawn with folded devices and
+       shorter out and x nodes.
+     - saff_energy and saff_decision in signoff/tdlib.toml (open), the line bench of the td study
+       (step 3) and the adc4 enob bench p_active_mw (step 5)
+   * - R24
+     - the flip-flop's threshold depends on its last decision
+     - After extraction the offsets after Q = 1 and after Q = 0 lie 2.3 ps apart at ss_hot and 0.5 ps
+       apart at tt (saff datasheet, Results), while the schematic keeps them within 0.1 ps. A
+       coupling of Q to the x nodes of up to 0.7 fF, added to the schematic, does not reproduce it
+       (saff datasheet, Study), and about half goes when the capacitors on Q, QB and won are taken
+       out of the extracted netlist.
+     - medium
+     - None yet. The latch must see the out nodes through less wiring, and the line bench must find
+       the thresholds with the last decision of each tap both ways.
+     - saff_hysteresis in signoff/tdlib.toml (open), the line bench of the td study (step 3)

@@ -48,7 +48,7 @@ proc saffbench::run_all {} {
         puts $handle [deck $stub]
         close $handle
         file delete $path.done
-        exec sh -c "ngspice -b '$path.sp' > '$path.log' 2>&1; echo \$? > '$path.done'" &
+        exec sh -c "cd '$folder' && ngspice -b '$stub.sp' > '$stub.log' 2>&1; echo \$? > '$stub.done'" &
     }
     foreach stub $stubs {
         set path [file join $folder $stub]

@@ -44,7 +44,8 @@ proc saffstudy::deck {bench corner netlist seed edits} {
 
 # RUNS
 # Each case is {name deck}. At most jobs decks run at once, one ngspice thread
-# each, and every printed "name = number" line becomes a figure.
+# each, in the study's folder, where ngspice leaves its own files, and every
+# printed "name = number" line becomes a figure.
 proc saffstudy::run {cases jobs} {
     variable folder
     file mkdir $folder
@@ -58,7 +59,7 @@ proc saffstudy::run {cases jobs} {
             lassign $case name text
             set path [file join $folder $name]
             study::spit $path.sp $text
-            lappend running [list [open "|ngspice -b [list $path.sp] 2>@1"] $name]
+            lappend running [list [open "|sh -c [list "cd [list $folder] && exec ngspice -b [list $name.sp]"] 2>@1"] $name]
         }
         set running [lassign $running first]
         lassign $first pipe name
@@ -104,20 +105,20 @@ proc saffstudy::spread {values} {
 # all the same and the count stands beside it.
 proc saffstudy::forms_table {jobs} {
     variable corners
-    set forms {saff_plan plan saff_clocked clocked saff symmetric}
+    set forms {saff_plan plan saff_clocked clocked saff_open_x "open x" saff symmetric}
     set edits {{let reach =} {let reach = 102.4e-12} {let steps =} {let steps = 13}
         {if const.undecided eq 0} {if 1}}
     set cases {}
     foreach {form label} $forms {
         foreach corner $corners {
-            lappend cases [list ${label}_$corner [deck saff.sp $corner [netlist $form {}] {} $edits]]
+            lappend cases [list [string map {{ } _} $label]_$corner [deck saff.sp $corner [netlist $form {}] {} $edits]]
         }
     }
     set results [run $cases $jobs]
     set rows {}
     foreach {form label} $forms {
         foreach corner $corners {
-            set name ${label}_$corner
+            set name [string map {{ } _} $label]_$corner
             lappend rows [list $label $corner [value $results $name offset_ps 2] \
                 [value $results $name hysteresis_ps 2] [value $results $name undecided 0] \
                 [value $results $name t_decide_1ps_ps 0] [value $results $name t_decide_10ps_ps 0]]
@@ -128,8 +129,8 @@ proc saffstudy::forms_table {jobs} {
 }
 
 # SIZES
-# Figures of each size set at the four corners, and the spread of the offset
-# over seeds 1 to 30 at tt.
+# Figures of each size set at the four corners, the largest magnitude of
+# each, and the spread of the offset over seeds 1 to 30 at tt.
 proc saffstudy::sizes_table {sets jobs} {
     variable corners
     set cases {}
@@ -151,20 +152,27 @@ proc saffstudy::sizes_table {sets jobs} {
                 lappend offsets [dict get $results ${label}_seed$seed offset_ps]
             }
         }
-        set sigma [expr {[llength $offsets] > 1 ? [study::number [lindex [spread $offsets] 1] 3] : "none"}]
+        set sigma none
+        if {[llength $offsets] > 1} {
+            set sigma [study::number [lindex [spread $offsets] 1] 3]
+        }
         set worst {}
-        foreach key {t_decide_1ps_ps e_flip_fj e_hold_fj cin_d_ff hysteresis_ps} {
+        foreach key {t_decide_1ps_ps e_flip_fj e_hold_fj cin_d_ff hysteresis_ps} digits {1 1 1 1 2} {
             set values {}
             foreach corner $corners {
                 if {[dict exists $results ${label}_$corner $key]} {
                     lappend values [expr {abs([dict get $results ${label}_$corner $key])}]
                 }
             }
-            lappend worst [expr {[llength $values] == 4 ? [study::number [tcl::mathfunc::max {*}$values] 1] : "none"}]
+            if {[llength $values] == 4} {
+                lappend worst [study::number [tcl::mathfunc::max {*}$values] $digits]
+            } else {
+                lappend worst none
+            }
         }
         lassign $worst decision flip hold cin hysteresis
         lappend rows [list $label [expr {[llength $params] ? $params : "defaults"}] $sigma \
-            "[llength $offsets] of 30" $decision $flip $hold $cin [study::number $hysteresis 2]]
+            "[llength $offsets] of 30" $decision $flip $hold $cin $hysteresis]
     }
     study::table {set parameters "offset sigma (ps)" "seeds decided" "decision at 1 ps (ps)" \
         "energy, Q changes (fJ)" "energy, Q holds (fJ)" "D pin (fF)" "hysteresis (ps)"} $rows
@@ -194,11 +202,11 @@ proc saffstudy::tau_table {jobs} {
 # VOLTAGE OFFSET
 # Per seed, the time offset with ideal ramps against the voltage offset that
 # flips the decision with the ramps together, divided by the ramp's slope.
-proc saffstudy::vos_table {jobs} {
-    set netlist [netlist saff {}]
+proc saffstudy::vos_table {form jobs} {
+    set netlist [netlist $form {}]
     set cases {}
     for {set seed 1} {$seed <= 30} {incr seed} {
-        lappend cases [list vos_seed$seed [deck study/saff_vos.sp tt $netlist $seed {}]]
+        lappend cases [list vos_${form}_seed$seed [deck study/saff_vos.sp tt $netlist $seed {}]]
     }
     set results [run $cases $jobs]
     set times {}
@@ -225,6 +233,31 @@ proc saffstudy::vos_table {jobs} {
         [list "time offset, bisected in time" [study::number $time_mean 3] [study::number $time_sigma 3] -] \
         [list "voltage offset / slope" [study::number $ratio_mean 3] [study::number $ratio_sigma 3] \
             [study::number $worst 3]]]
+}
+
+# COUPLING TO THE X NODES
+# Q and QB switch after every decision. A capacitance from them to the x
+# nodes, which only the latch nfets pull up, leaves a memory of the last
+# decision unless the x nodes have precharge stacks of their own.
+proc saffstudy::coupling_table {jobs} {
+    set cases {}
+    foreach form {saff saff_open_x} {
+        foreach coupling {0 0.1 0.7} {
+            set netlist [netlist $form {}]
+            regsub -line {^\.ends saff$} $netlist "ccouple_d Q x_d ${coupling}f\nccouple_c QB x_c ${coupling}f\n.ends saff" netlist
+            lappend cases [list couple_${form}_$coupling [deck saff.sp tt $netlist {} {}]]
+        }
+    }
+    set results [run $cases $jobs]
+    set rows {}
+    foreach form {saff saff_open_x} label {symmetric "open x"} {
+        foreach coupling {0 0.1 0.7} {
+            set name couple_${form}_$coupling
+            lappend rows [list $label $coupling [value $results $name hysteresis_ps 3] \
+                [value $results $name t_decide_1ps_ps 0]]
+        }
+    }
+    study::table {form "Q to x_d, QB to x_c (fF)" "hysteresis (ps)" "decision at 1 ps (ps)"} $rows
 }
 
 # TIME STEP
@@ -259,18 +292,21 @@ proc saffstudy::main {argv} {
     set sizes {
         design {}
         small {wn_in 3 wn_latch 1.5}
-        large_input {wn_in 6 wn_latch 2.5}
-        large {wn_in 5 wn_latch 3 wp_latch 0.8}
-        strong_output {wp_inv 1.5 wn_drive 0.84 wp_drive 0.84}
+        large {wn_in 6 wn_latch 3 wp_latch 1}
     }
     foreach table $chosen {
         switch -- $table {
             forms {puts [forms_table $jobs]}
             sizes {puts [sizes_table $sizes $jobs]}
             tau {puts [tau_table $jobs]}
-            vos {puts [vos_table $jobs]}
+            vos {
+                puts [vos_table saff $jobs]
+                puts ""
+                puts [vos_table saff_open_x $jobs]
+            }
+            coupling {puts [coupling_table $jobs]}
             step {puts [step_table $jobs]}
-            default {error "saffstudy: no table $table (forms, sizes, tau, vos, step)"}
+            default {error "saffstudy: no table $table (forms, sizes, tau, vos, coupling, step)"}
         }
         puts ""
     }

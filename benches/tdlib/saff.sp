@@ -52,11 +52,19 @@ xpd 0 0 q_pd qb_pd pwr_pd 0 pb_pd saff
 op
 let i_idle = 1e9 * (abs(i(vpwr_idle)) + abs(i(vpb_idle)))
 let i_pd = 1e9 * (abs(i(vpwr_pd)) + abs(i(vpb_pd)))
+let i_idle_vpwr = -1e9 * i(vpwr_idle)
+let i_idle_vpb = -1e9 * i(vpb_idle)
+let i_pd_vpwr = -1e9 * i(vpwr_pd)
+let i_pd_vpb = -1e9 * i(vpb_pd)
 
 * Vectors that outlive a run are kept in the const plot.
 setplot const
 let i_idle_na = op1.i_idle
 let i_pd_na = op1.i_pd
+let i_idle_vpwr_na = op1.i_idle_vpwr
+let i_idle_vpb_na = op1.i_idle_vpb
+let i_pd_vpwr_na = op1.i_pd_vpwr
+let i_pd_vpb_na = op1.i_pd_vpb
 let steps = 10
 let reach = 12.8e-12
 let undecided = 0
@@ -204,5 +212,6 @@ if const.undecided eq 0
   print offset_ps hysteresis_ps
 end
 print undecided metastable t_decide_1ps_ps t_decide_10ps_ps tau_ps e_flip_fj e_hold_fj cin_d_ff cin_clk_ff i_idle_na i_pd_na
+print i_idle_vpwr_na i_idle_vpb_na i_pd_vpwr_na i_pd_vpb_na
 .endc
 .end

@@ -57,3 +57,43 @@ xkeep_pd Q QB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xkeep_nc QB Q VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
 xkeep_pc QB Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends saff_clocked
+
+
+* OPEN X FORM
+* The default cell without the precharge stacks of the x nodes, which only
+* the latch nfets then pull up.
+.subckt saff_open_x D CLK Q QB VPWR VGND VPB
+Xninput_d x_d D tail VGND sky130_fd_pr__nfet_01v8 w=4 l=0.15
+Xntail_d tail D VGND VGND sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+Xnlatch_d out_d out_c x_d VGND sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xplatch_d out_d out_c VPWR VPB sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
+Xpcharge_out1_d stack_out_d D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xpcharge_out2_d out_d CLK stack_out_d VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xninput_c x_c CLK tail VGND sky130_fd_pr__nfet_01v8 w=4 l=0.15
+Xntail_c tail CLK VGND VGND sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+Xnlatch_c out_c out_d x_c VGND sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xplatch_c out_c out_d VPWR VPB sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
+Xpcharge_out1_c stack_out_c CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xpcharge_out2_c out_c D stack_out_c VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xninvert_d won_d out_d VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xpinvert_d won_d out_d VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xpdrive_d Q out_d VPWR VPB sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
+Xndrive_d Q won_c VGND VGND sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
+Xnkeep_d Q QB VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+Xpkeep_d Q QB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xninvert_c won_c out_c VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xpinvert_c won_c out_c VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xpdrive_c QB out_c VPWR VPB sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
+Xndrive_c QB won_d VGND VGND sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
+Xnkeep_c QB Q VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+Xpkeep_c QB Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xndummy_tail_left VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+Xpdummy_charge_left VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xpdummy_invert_left VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xndummy_invert_left VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xndummy_tail_right VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+Xpdummy_charge_right VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xpdummy_invert_right VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xndummy_invert_right VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends saff_open_x
+
