@@ -159,8 +159,9 @@ let cases[2] = 10e-12
 let cases[3] = -10e-12
 let cases[4] = 10e-12
 let cases[5] = -10e-12
-* A measure that fails leaves its entry at 1 s, 1 J or 1 F, so the figure
-* built on it fails its row rather than passing.
+* A measure that fails, or a decision run that does not end with Q and QB at
+* the rails the inputs ask for, leaves its entry at 1 s, 1 J or 1 F, so the
+* figure built on it fails its row rather than passing.
 let times = vector(4) * 0 + 1
 let energies = vector(6) * 0 + 1
 let pins_d = vector(2) * 0 + 1
@@ -188,7 +189,10 @@ while const.k < 6
     else
       meas tran t_q when v(q)=$&half fall=1 td=2.2n
     end
-    let const.times[const.k] = t_q - t_clk
+    let split = (v(q)[length(v(q)) - 1] - v(qb)[length(v(qb)) - 1]) / v(vdd)[0]
+    if split * const.cases[const.k] > 0.8 * abs(const.cases[const.k])
+      let const.times[const.k] = t_q - t_clk
+    end
   end
   if const.k > 1 and const.k < 4
     meas tran charge_d integ i(vd_pin) from=2.2n to=3.2n
