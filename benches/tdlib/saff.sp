@@ -207,6 +207,8 @@ let t_decide_1ps_ps = 1e12 * vecmax(const.times[0,1])
 let t_decide_10ps_ps = 1e12 * vecmax(const.times[2,3])
 let tau_ps = 1e12 * ((const.times[0] - const.times[2]) + (const.times[1] - const.times[3])) / 2 / ln(10)
 let e_flip_fj = 1e15 * vecmax(const.energies[2,3])
+let e_decide1_fj = 1e15 * const.energies[2]
+let e_decide0_fj = 1e15 * const.energies[3]
 let e_hold_fj = 1e15 * vecmax(const.energies[4,5])
 let cin_d_ff = 1e15 * mean(const.pins_d)
 let cin_clk_ff = 1e15 * mean(const.pins_clk)
@@ -216,6 +218,6 @@ if const.undecided eq 0
   print offset_ps hysteresis_ps
 end
 print undecided metastable t_decide_1ps_ps t_decide_10ps_ps tau_ps e_flip_fj e_hold_fj cin_d_ff cin_clk_ff i_idle_na i_pd_na
-print i_idle_vpwr_na i_idle_vpb_na i_pd_vpwr_na i_pd_vpb_na
+print e_decide1_fj e_decide0_fj i_idle_vpwr_na i_idle_vpb_na i_pd_vpwr_na i_pd_vpb_na
 .endc
 .end

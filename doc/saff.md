@@ -265,11 +265,12 @@ an inverter of 0.5/1 um, which stands for the re-clocking flip-flop. Every run m
 |---|---|
 | offset_ps | delay of the CLK pin's 50 % crossing after the D pin's at which Q changes. The source delay is bisected over +-12.8 ps in 10 steps (0.025 ps) once after Q = 0 and once after Q = 1, the offset is read at the pins at both ends of the last bracket, and the two bisections are averaged |
 | hysteresis_ps | half the offset after Q = 1 less the offset after Q = 0 |
-| undecided | runs whose Q ended off the rails, or whose first bracket did not decide apart. The offset is printed only when this is 0 |
-| t_decide_1ps_ps | CLK pin to Q at 50 %, 1 ps on either side of the threshold just found, with Q changing, the slower of the two orders |
+| metastable | bisection steps that ended with Q - QB under 80 % of the supply. Such a step is still decided by the sign of Q - QB |
+| undecided | metastable steps while the bracket was still wider than 1 ps, and first brackets whose ends did not decide apart. The offset is printed only when this is 0 |
+| t_decide_1ps_ps | CLK pin to Q at 50 %, 1 ps on either side of the threshold found after the same Q, with Q changing, the slower of the two orders. A run that does not end with Q and QB at the rails the inputs ask for reads 1 s |
 | t_decide_10ps_ps | the same at 10 ps |
 | tau_ps | regeneration time constant, the decision time at 1 ps less that at 10 ps over ln 10, averaged over both orders |
-| e_flip_fj | energy from VPWR and VPB over one period of a decision that changes Q, the larger of deciding 1 and deciding 0 |
+| e_flip_fj | energy from VPWR and VPB over one period of a decision that changes Q, the larger of deciding 1 (e_decide1_fj) and deciding 0 (e_decide0_fj) |
 | e_hold_fj | the same for a decision that repeats the last one |
 | cin_d_ff, cin_clk_ff | charge into the pin over its rising edge over the supply, averaged over both orders |
 | i_idle_na | current from VPWR and VPB with D and CLK low and the cell precharged, i_idle_vpwr_na and i_idle_vpb_na each on its own |
@@ -314,6 +315,8 @@ the 30 seeds.
 | saff_idle | 5 nA | 0.18 nA (ff_hot) | met |
 
 The offset stays within 0.3 ps of zero at every corner, so the symmetric form does what it is for.
+The D and CLK pins differ by 0.02 fF, so they load the START and STOP taps alike, and deciding 1
+costs the same as deciding 0 within 0.1 fJ.
 The small negative offset is the same sign at every corner and comes from the wiring, where the
 symmetry check finds out_d to D and out_c to CLK 0.045 fF apart.
 
@@ -453,10 +456,11 @@ gm is that of the latch nfet and pfet there.
 | tt | 0.765 | 4.90 | 293 | 16.7 | 11.4 |
 | ss_hot | 0.745 | 4.85 | 201 | 24.1 | 16.5 |
 
-The hand value is 1.46 times the bench's at both corners. It leaves out the source degeneration of
-the latch nfet by the x node and the input pair, and the bench's value comes from a 10 ps case in
-which the early side has started well before the late edge, so part of that decision is no longer
-small-signal regeneration and the slope comes out low. The two agree to well within a factor of 2.
+The hand value is 1.46 times the bench's at both corners, which is within the factor of 2 that the
+comparison must hold. We take the bench's value to be the low one because of its 10 ps case. There
+the early side has discharged well before the late edge arrives, so that decision is limited by the
+slew of the nodes rather than by regeneration, takes longer than growth at the small-signal rate from
+1 ps would, and flattens the slope.
 
 ### Voltage offset
 
