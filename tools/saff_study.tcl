@@ -85,19 +85,6 @@ proc saffstudy::value {results name key digits} {
     study::number [dict get $results $name $key] $digits
 }
 
-proc saffstudy::spread {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "saffstudy: a spread needs two values or more"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    list $mean [expr {sqrt($sum / ($count - 1))}]
-}
-
 # FORMS
 # The plan's form needs a wider bracket, because its offset can be tens of
 # ps. Its late decisions can leave Q off the rails, which the bench counts as
@@ -154,7 +141,7 @@ proc saffstudy::sizes_table {sets jobs} {
         }
         set sigma none
         if {[llength $offsets] > 1} {
-            set sigma [study::number [lindex [spread $offsets] 1] 3]
+            set sigma [study::number [lindex [study::spread $offsets] 1] 3]
         }
         set worst {}
         foreach key {t_decide_1ps_ps e_flip_fj e_hold_fj cin_d_ff hysteresis_ps} digits {1 1 1 1 2} {
@@ -227,8 +214,8 @@ proc saffstudy::vos_table {form jobs} {
         lappend ratios $ratio
         set worst [expr {max($worst, abs($time - $ratio))}]
     }
-    lassign [spread $times] time_mean time_sigma
-    lassign [spread $ratios] ratio_mean ratio_sigma
+    lassign [study::spread $times] time_mean time_sigma
+    lassign [study::spread $ratios] ratio_mean ratio_sigma
     study::table {method "mean (ps)" "sigma (ps)" "largest difference of a seed (ps)"} [list \
         [list "time offset, bisected in time" [study::number $time_mean 3] [study::number $time_sigma 3] -] \
         [list "voltage offset / slope" [study::number $ratio_mean 3] [study::number $ratio_sigma 3] \
