@@ -355,9 +355,9 @@ cell saff and its bench only):
 | energy, Q changes (fJ) | 163 | 167 |
 | D pin (fF) | 15.0 | 16.1 |
 
-At ss, -40 C and 1.71 V one step of the bisections, with the bracket still wider than 1 ps, ended
-with Q between the rails, so the bench prints no offset there. The cell decides every input it was
-given, but too slowly for the 0.95 ns left in the run. At ff, 85 C and 1.71 V the figures lie between
+At ss, -40 C and 1.71 V one step of the bisections, with the bracket still wider than 1 ps, had not
+brought Q and QB to the rails when the run ended, 0.95 ns after the CLK edge, so the bench prints no
+offset there. Both decisions at 1 ps did resolve, in 467 ps at the most. At ff, 85 C and 1.71 V the figures lie between
 those of ff_hot and tt.
 
 ## Study
