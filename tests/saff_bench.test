@@ -41,7 +41,6 @@ proc saffbench::run_all {} {
     variable stubs
     variable figures
     set folder [makeDirectory saff_bench]
-    set ::env(OMP_NUM_THREADS) 1
     foreach stub $stubs {
         set path [file join $folder $stub]
         set handle [open $path.sp w]

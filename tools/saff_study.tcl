@@ -49,7 +49,6 @@ proc saffstudy::deck {bench corner netlist seed edits} {
 proc saffstudy::run {cases jobs} {
     variable folder
     file mkdir $folder
-    set ::env(OMP_NUM_THREADS) 1
     set results [dict create]
     set waiting $cases
     set running {}

@@ -31,6 +31,8 @@ xidle_low idle_low out_low 0 pwr_low pwr_low 0 pwr_low csinv_both
 xidle_high idle_high out_high 0 pwr_high pwr_high 0 pwr_high csinv_both
 
 .control
+* One simulator thread a run; ngspice starts two by default.
+set num_threads=1
 op
 let i_low = -i(vpwr_low)
 let i_high = -i(vpwr_high)

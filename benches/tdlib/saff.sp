@@ -49,6 +49,8 @@ xpd 0 0 q_pd qb_pd pwr_pd 0 pb_pd saff
 .nodeset v(q_idle)=0 v(qb_idle)=1.8
 
 .control
+* One simulator thread a run; ngspice starts two by default.
+set num_threads=1
 op
 let i_idle = 1e9 * (abs(i(vpwr_idle)) + abs(i(vpb_idle)))
 let i_pd = 1e9 * (abs(i(vpwr_pd)) + abs(i(vpb_pd)))

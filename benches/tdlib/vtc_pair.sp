@@ -34,6 +34,8 @@ vpwr_idle pwr_idle 0 {vdd}
 xidle inp inn pwr_idle 0 0 idle_start idle_stop pwr_idle 0 pwr_idle vtc_pair
 
 .control
+* One simulator thread a run; ngspice starts two by default.
+set num_threads=1
 op
 let i_idle = -1e9 * i(vpwr_idle)
 

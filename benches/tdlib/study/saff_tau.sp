@@ -6,6 +6,8 @@ vdd vdd 0 {vdd}
 xdut vdd vdd q qb vdd 0 vdd saff
 
 .control
+* One simulator thread a run; ngspice starts two by default.
+set num_threads=1
 op
 let gm_n = @m.xdut.xnlatch_d.msky130_fd_pr__nfet_01v8[gm]
 let gm_p = @m.xdut.xplatch_d.msky130_fd_pr__pfet_01v8[gm]

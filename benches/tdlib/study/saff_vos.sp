@@ -16,6 +16,8 @@ vc clk 0 pwl(0 0 {0.3n+tfirst} 0 {0.34n+tfirst} {vdd} 1.3n {vdd} 1.34n 0
 xdut d clk q qb pwr 0 pb saff
 
 .control
+* One simulator thread a run; ngspice starts two by default.
+set num_threads=1
 setplot const
 let toffset = 0
 let vos = 0

@@ -34,6 +34,8 @@ xsweep_n sweep sweep_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2
 xsweep_p sweep sweep_in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
 
 .control
+* One simulator thread a run; ngspice starts two by default.
+set num_threads=1
 op
 print i(vsense_low) i(vsense_high)
 print @m.xsharp_n.msky130_fd_pr__nfet_01v8[cgg] @m.xsharp_p.msky130_fd_pr__pfet_01v8[cgg]
