@@ -28,9 +28,13 @@ set nets $arguments
 if {![llength $nets]} {
     set nets [lsort [dict keys $totals]]
 }
+# A net that is not in the netlist is an error, never a zero.
 foreach net $nets {
-    set total [expr {[dict exists $totals $net] ? [dict get $totals $net] : 0.0}]
-    puts [format "%-14s %7.3f" $net $total]
+    if {![dict exists $totals $net]} {
+        puts stderr "net_caps: no capacitor touches $net in $path"
+        exit 1
+    }
+    puts [format "%-14s %7.3f" $net [dict get $totals $net]]
 }
 
 # COUPLINGS

@@ -8,7 +8,7 @@ clone with an empty HOME. Lines are added as configurations grow.
 |---|---|---|
 | `signoff run signoff/tdlib.toml` (csinv_both and csinv_n with 2 benches at 4 corners, 9 csinv sweep cells, vtc_pair and saff each with its bench at 4 corners and 30 mismatch samples at tt, 7 vtc_pair and 5 saff sweep cells, DRC, LVS and extraction of all 25, the guard_ring_removed fault) | 119.9 s | 407.9 s |
 | `signoff run signoff/adc4.toml` (every row open, nothing simulated) | 0.3 s | 0.3 s |
-| tcltest suites (`tclsh tests/all.tcl`, 204 cases with 2 listed misses, 9 of them running Magic and 6 ngspice runs of the saff bench) | 34.9 s | 74.8 s |
+| tcltest suites (`tclsh tests/all.tcl`, 206 cases with 2 listed misses, 9 of them running Magic and 6 ngspice runs of the saff bench) | 34.9 s | 74.8 s |
 | whole `.ci/run`, apt-get included | 153 s | 536 s |
 
 The saff bench takes most of the tdlib line: 34 runs of 26 transients each on the extracted netlist,
