@@ -39,8 +39,9 @@ proc tdlib::saff::spice {cell params} {
     # Side d belongs to D and side c to CLK. Each precharge stack has the
     # device of its own side's input at the supply, so that the two sides are
     # mirror images with D and CLK exchanged. The x nodes have stacks of
-    # their own, because an x node left floating during precharge keeps a
-    # memory of the last decision that Q and QB couple into it.
+    # their own, because an x node that only the latch nfet pulls up keeps a
+    # memory of the last decision: 1.4 ps of hysteresis on an extracted
+    # layout without them.
     foreach side {d c} input {D CLK} other {CLK D} {
         set out out_$side
         set x x_$side
