@@ -113,4 +113,33 @@ test saffbench-2.4 {20 fF on QB adds to the energy of deciding 0} -constraints n
     expr {[saffbench::figure skew_qb e_flip_fj] > [saffbench::figure plain e_flip_fj] + 40}
 } -result 1
 
+# DECISION FROM THE STOP TAP
+test saffbench-3.1 {the decision from the STOP tap is printed and measured} -constraints ngspice -body {
+    set time [saffbench::figure plain t_decide_5ps_tap_ps]
+    expr {[string is double -strict $time] && $time > 0 && $time < 1e6}
+} -result 1
+
+test saffbench-3.2 {the decision from the STOP tap adds the tap buffer to the pin's decision at 10 ps} -constraints ngspice -body {
+    set extra [expr {[saffbench::figure plain t_decide_5ps_tap_ps] - [saffbench::figure plain t_decide_10ps_ps]}]
+    expr {$extra > 0 && $extra < 200}
+} -result 1
+
+test saffbench-3.3 {outputs that never reach a rail read as 1 s from the STOP tap} -constraints ngspice -body {
+    expr {[saffbench::figure stuck t_decide_5ps_tap_ps] == 1e12}
+} -result 1
+
+test saffbench-3.4 {a slow Q edge on either side slows the decision from the STOP tap} -constraints ngspice -body {
+    set plain [saffbench::figure plain t_decide_5ps_tap_ps]
+    list [expr {[saffbench::figure skew_q t_decide_5ps_tap_ps] > $plain + 40}] \
+        [expr {[saffbench::figure skew_qb t_decide_5ps_tap_ps] > $plain + 40}]
+} -result {1 1}
+
+# The fast order of skew_q decides at 10 ps from the pin well before its slow
+# order does, so only the slow order can bring the figure from the tap above it.
+test saffbench-3.5 {the decision from the STOP tap takes the slower order} -constraints ngspice -body {
+    lmap stub {skew_q skew_qb} {
+        expr {[saffbench::figure $stub t_decide_5ps_tap_ps] > [saffbench::figure $stub t_decide_10ps_ps]}
+    }
+} -result {1 1}
+
 cleanupTests

@@ -153,24 +153,30 @@ let hysteresis_ps = 1e12 * (const.offsets[1] - const.offsets[0]) / 2
 * Each run flips Q, at 1 ps and 10 ps on either side of the threshold found
 * after the same Q: D first after Q = 0, CLK first after Q = 1. Two more runs repeat the
 * first decision to give the energy of a decision that holds Q. The energy is
-* drawn from VPWR and VPB over one period of the second conversion.
-let cases = vector(6)
+* drawn from VPWR and VPB over one period of the second conversion. The last
+* two runs flip Q at 5 ps in the same way and are timed from clk_src, the STOP
+* tap node ahead of the CLK buffer, because the re-clocking rank takes its
+* clock from that node.
+let cases = vector(8)
 let cases[0] = 1e-12
 let cases[1] = -1e-12
 let cases[2] = 10e-12
 let cases[3] = -10e-12
 let cases[4] = 10e-12
 let cases[5] = -10e-12
+let cases[6] = 5e-12
+let cases[7] = -5e-12
 * A measure that fails, or a decision run that does not end with Q and QB at
 * the rails the inputs ask for, leaves its entry at 1 s, 1 J or 1 F, so the
 * figure built on it fails its row rather than passing.
 let times = vector(4) * 0 + 1
+let taps = vector(2) * 0 + 1
 let energies = vector(6) * 0 + 1
 let pins_d = vector(2) * 0 + 1
 let pins_clk = vector(2) * 0 + 1
 let k = 0
-while const.k < 6
-  if (const.cases[const.k] > 0) eq (const.k < 4)
+while const.k < 8
+  if (const.cases[const.k] > 0) eq (const.k < 4 or const.k > 5)
     alterparam tfirst = -100e-12
     let at = const.thresholds[0] + const.cases[const.k]
   else
@@ -182,10 +188,12 @@ while const.k < 6
   tran 1p 4.4n 0 2p
   let half = v(vdd)[0] / 2
   meas tran t_clk when v(clk)=$&half rise=1 td=2.2n
-  meas tran charge integ i(vpwr) from=2.2n to=4.2n
-  meas tran charge_pb integ i(vpb) from=2.2n to=4.2n
-  let const.energies[const.k] = -(charge + charge_pb) * v(vdd)[0]
-  if const.k < 4
+  if const.k < 6
+    meas tran charge integ i(vpwr) from=2.2n to=4.2n
+    meas tran charge_pb integ i(vpb) from=2.2n to=4.2n
+    let const.energies[const.k] = -(charge + charge_pb) * v(vdd)[0]
+  end
+  if const.k < 4 or const.k > 5
     if const.cases[const.k] > 0
       meas tran t_q when v(q)=$&half rise=1 td=2.2n
     else
@@ -193,7 +201,12 @@ while const.k < 6
     end
     let split = (v(q)[length(v(q)) - 1] - v(qb)[length(v(qb)) - 1]) / v(vdd)[0]
     if split * const.cases[const.k] > 0.8 * abs(const.cases[const.k])
-      let const.times[const.k] = t_q - t_clk
+      if const.k < 4
+        let const.times[const.k] = t_q - t_clk
+      else
+        meas tran t_tap when v(clk_src)=$&half rise=1 td=2.2n
+        let const.taps[const.k - 6] = t_q - t_tap
+      end
     end
   end
   if const.k > 1 and const.k < 4
@@ -207,6 +220,7 @@ end
 setplot const
 let t_decide_1ps_ps = 1e12 * vecmax(const.times[0,1])
 let t_decide_10ps_ps = 1e12 * vecmax(const.times[2,3])
+let t_decide_5ps_tap_ps = 1e12 * vecmax(const.taps)
 let tau_ps = 1e12 * ((const.times[0] - const.times[2]) + (const.times[1] - const.times[3])) / 2 / ln(10)
 let e_flip_fj = 1e15 * vecmax(const.energies[2,3])
 let e_decide1_fj = 1e15 * const.energies[2]
@@ -219,7 +233,7 @@ let cin_clk_ff = 1e15 * mean(const.pins_clk)
 if const.undecided eq 0
   print offset_ps hysteresis_ps
 end
-print undecided metastable t_decide_1ps_ps t_decide_10ps_ps tau_ps e_flip_fj e_hold_fj cin_d_ff cin_clk_ff i_idle_na i_pd_na
+print undecided metastable t_decide_1ps_ps t_decide_10ps_ps t_decide_5ps_tap_ps tau_ps e_flip_fj e_hold_fj cin_d_ff cin_clk_ff i_idle_na i_pd_na
 print e_decide1_fj e_decide0_fj i_idle_vpwr_na i_idle_vpb_na i_pd_vpwr_na i_pd_vpb_na
 .endc
 .end
