@@ -1,1 +1,1 @@
-tdlib::emit saff_long_input saff {ln_in 1 ln_tail 2}
+tdlib::emit saff_long_input saff {ln_in 1 lp_keep 2}

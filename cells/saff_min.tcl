@@ -1,1 +1,1 @@
-tdlib::emit saff_min saff {wn_in 0.42 ln_in 0.15 wn_tail 0.42 ln_tail 0.15 wn_latch 0.42 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42 wp_inv 0.42 lp_inv 0.15 wn_drive 0.42 wp_drive 0.42 lp_drive 0.15 wn_keep 0.42 ln_keep 0.15 wp_keep 0.42 lp_keep 0.15}
+tdlib::emit saff_min saff {wn_in 0.42 ln_in 0.15 wn_latch 0.42 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42 wp_inv 0.42 lp_inv 0.15 wn_drive 0.42 wp_drive 0.42 lp_drive 0.15 wn_keep 0.42 ln_keep 0.15 wp_keep 0.42 lp_keep 0.15}

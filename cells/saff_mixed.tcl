@@ -1,1 +1,1 @@
-tdlib::emit saff_mixed saff {wn_in 3.37 ln_in 0.23 wn_tail 1.14 ln_tail 0.62 wn_latch 2.71 wp_latch 0.93 wp_charge 1.68 wn_inv 0.77 wp_inv 2.06 lp_inv 0.18 wn_drive 4.45 wp_drive 7.9 lp_drive 0.41 wn_keep 0.56 ln_keep 1.73 wp_keep 0.61 lp_keep 3.06}
+tdlib::emit saff_mixed saff {wn_in 3.37 ln_in 0.23 wn_latch 2.71 wp_latch 0.93 wp_charge 1.68 wn_inv 0.77 wp_inv 2.06 lp_inv 0.18 wn_drive 4.45 wp_drive 7.9 lp_drive 0.41 wn_keep 0.56 ln_keep 1.73 wp_keep 0.61 lp_keep 3.06}

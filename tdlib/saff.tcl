@@ -3,22 +3,21 @@ namespace eval tdlib::saff {
 }
 
 # Sense-amplifier decision flip-flop, symmetric in time. D and CLK each drive
-# one device of the input pair, one of the two tail devices and one device of
-# every precharge stack, so the circuit is the same seen from either input and
-# the earlier rising edge wins. Q goes high when D rose first.
+# one device of the input pair and one device of each precharge stack, so the
+# circuit is the same seen from either input and the earlier rising edge
+# wins. Q goes high when D rose first.
 proc tdlib::saff::defaults {} {
     dict create \
-        wn_in 4 ln_in 0.15 wn_tail 1.5 ln_tail 0.15 \
-        wn_latch 2 wp_latch 0.6 wp_charge 0.84 \
-        wn_inv 0.42 wp_inv 0.84 lp_inv 0.15 \
-        wn_drive 0.6 wp_drive 0.6 lp_drive 0.15 \
-        wn_keep 0.42 ln_keep 0.3 wp_keep 0.42 lp_keep 0.15 \
+        wn_in 3 ln_in 0.15 wn_latch 2 wp_latch 0.42 wp_charge 0.84 \
+        wn_inv 0.6 wp_inv 1.2 lp_inv 0.15 \
+        wn_drive 1.2 wp_drive 1.2 lp_drive 0.15 \
+        wn_keep 0.42 ln_keep 0.15 wp_keep 0.42 lp_keep 0.15 \
         guard both kit sky130A
 }
 
 proc tdlib::saff::rules {} {
     dict create \
-        wn_in {width nfet} ln_in {length nfet} wn_tail {width nfet} ln_tail {length nfet} \
+        wn_in {width nfet} ln_in {length nfet} \
         wn_latch {width nfet} wp_latch {width pfet} wp_charge {width pfet} \
         wn_inv {width nfet} wp_inv {width pfet} lp_inv {length pfet} \
         wn_drive {width nfet} wp_drive {width pfet} lp_drive {length pfet} \
@@ -36,24 +35,23 @@ proc tdlib::saff::spice {cell params} {
     set lines {}
 
     # STRONGARM
-    # Side d belongs to D and side c to CLK. Each precharge stack has the
-    # device of its own side's input at the supply, so that the two sides are
-    # mirror images with D and CLK exchanged. The x nodes have stacks of
-    # their own, because an x node that only the latch nfet pulls up keeps a
-    # memory of the last decision: 1.4 ps of hysteresis on an extracted
-    # layout without them.
+    # Side d belongs to D and side c to CLK. The input devices go straight to
+    # VGND, with no tail. Each out node is precharged through a stack of two
+    # pfets, so it is pulled up only while D and CLK are both low: a node
+    # precharged by its own input alone would be pulled up again when that
+    # input falls first, and the other side, whose input is still high, would
+    # then discharge and flip the latch at the end of every such conversion.
+    # The device of the side's own input sits next to the out node, so the
+    # stack node is cut off from it by the first edge of that side.
     foreach side {d c} input {D CLK} other {CLK D} {
         set out out_$side
         set x x_$side
         set cross [expr {$side eq "d" ? "out_c" : "out_d"}]
-        lappend lines [tdlib::mos ninput_$side $x $input tail VGND nfet $wn_in $ln_in $kit]
-        lappend lines [tdlib::mos ntail_$side tail $input VGND VGND nfet $wn_tail $ln_tail $kit]
+        lappend lines [tdlib::mos ninput_$side $x $input VGND VGND nfet $wn_in $ln_in $kit]
         lappend lines [tdlib::mos nlatch_$side $out $cross $x VGND nfet $wn_latch 0.15 $kit]
         lappend lines [tdlib::mos platch_$side $out $cross VPWR VPB pfet $wp_latch 0.15 $kit]
-        foreach node [list $out $x] stack [list stack_out_$side stack_x_$side] name {out x} {
-            lappend lines [tdlib::mos pcharge_${name}1_$side $stack $input VPWR VPB pfet $wp_charge 0.15 $kit]
-            lappend lines [tdlib::mos pcharge_${name}2_$side $node $other $stack VPB pfet $wp_charge 0.15 $kit]
-        }
+        lappend lines [tdlib::mos pcharge_$side $out $input stack_$side VPB pfet $wp_charge 0.15 $kit]
+        lappend lines [tdlib::mos pstack_$side stack_$side $other VPWR VPB pfet $wp_charge 0.15 $kit]
     }
 
     # SR LATCH
@@ -72,7 +70,7 @@ proc tdlib::saff::spice {cell params} {
 
     # DUMMIES
     foreach end {left right} {
-        lappend lines [tdlib::mos ndummy_tail_$end VGND VGND VGND VGND nfet $wn_tail $ln_tail $kit]
+        lappend lines [tdlib::mos ndummy_input_$end VGND VGND VGND VGND nfet $wn_in $ln_in $kit]
         lappend lines [tdlib::mos pdummy_charge_$end VPWR VPWR VPWR VPB pfet $wp_charge 0.15 $kit]
         lappend lines [tdlib::mos pdummy_invert_$end VPWR VPWR VPWR VPB pfet $wp_inv $lp_inv $kit]
         lappend lines [tdlib::mos ndummy_invert_$end VGND VGND VGND VGND nfet $wn_inv 0.15 $kit]
@@ -127,13 +125,11 @@ proc tdlib::saff::blocks {} {
         lower nfet upper pfet
         columns {
             {{nlatch_d nlatch out_d x_d out_c} {platch_d platch VPWR out_d out_c}}
-            {{ninput_d ninput x_d tail D} {pcharge_out2_d pcharge out_d stack_out_d CLK}}
-            {{ntail_d ntail tail VGND D} {pcharge_x2_d pcharge x_d stack_x_d CLK}}
-            {{} {pcharge_out1_d pcharge stack_out_d VPWR D}}
-            {{} {pcharge_x1_d pcharge stack_x_d VPWR D}}
+            {{ninput_d ninput x_d VGND D} {pcharge_d pcharge out_d stack_d D}}
+            {{} {pstack_c pcharge stack_c VPWR D}}
         }
         dummies {
-            {ndummy_tail_left ntail VGND VGND {}}
+            {ndummy_input_left ninput VGND VGND {}}
             {pdummy_charge_left pcharge VPWR VPWR {}}
         }
     } {
@@ -163,11 +159,11 @@ proc tdlib::saff::blocks {} {
 # of the upper row over it, so stubs from the two rows never meet.
 proc tdlib::saff::channels {} {
     list {
-        VGND tail x_d out_d
+        VGND x_d out_d
     } {
-        free {D low upper} free {out_d low lower}
+        D free {out_d low lower}
     } {
-        out_d x_d stack_out_d stack_x_d VPWR won_d Q
+        out_d {stack_d low lower} VPWR won_d Q
     } {
         out_d won_d Q
     } {
@@ -377,7 +373,7 @@ proc tdlib::saff::layout {cell params} {
     set thin 0.07
     set apart 0.7
     set sizes [dict create \
-        ninput [list nfet $wn_in $ln_in] ntail [list nfet $wn_tail $ln_tail] \
+        ninput [list nfet $wn_in $ln_in] \
         nlatch [list nfet $wn_latch 0.15] ninvert [list nfet $wn_inv 0.15] \
         ndrive [list nfet $wn_drive 0.15] nkeep [list nfet $wn_keep $ln_keep] \
         platch [list pfet $wp_latch 0.15] pcharge [list pfet $wp_charge 0.15] \
@@ -869,7 +865,7 @@ proc tdlib::saff::layout {cell params} {
     # NET NAMES
     # The internal nets keep their names in the extracted netlist, because
     # the benches probe them.
-    foreach net {out_d x_d won_d tail} {
+    foreach net {out_d x_d won_d} {
         foreach record $vias {
             lassign $record x y name
             if {$name eq $net && $x < 0} {
@@ -900,9 +896,9 @@ proc tdlib::saff::layout {cell params} {
         dict set shapes $net [list -0.2 [expr {$y - 0.13}] 0.2 [expr {$y + 0.13}]]
     }
     if {$guard eq "both"} {
-        dict set shapes VPB [tdlib::guard::pad [list -$inner_x $n_bottom $inner_x $bar] $ring top 0]
+        dict set shapes VPB [tdlib::guard::pad [list -$inner_x [expr {$bar + $ring}] $inner_x $n_top] $ring top 0]
     } else {
-        dict set shapes VPB [list -0.145 [expr {$bar - 0.06}] 0.145 [expr {$bar + 0.23}]]
+        dict set shapes VPB [list -0.145 [expr {$n_top - 0.06}] 0.145 [expr {$n_top + 0.23}]]
     }
     set index 0
     foreach name [ports] {

@@ -337,8 +337,8 @@ test params-vtc-implant-2 {the step repeats while either row of a column is at 0
 } -result 2.010
 
 # SAFF
-set saff_widths {wn_in wn_tail wn_latch wp_latch wp_charge wn_inv wp_inv wn_drive wp_drive wn_keep wp_keep}
-set saff_lengths {ln_in ln_tail lp_inv lp_drive ln_keep lp_keep}
+set saff_widths {wn_in wn_latch wp_latch wp_charge wn_inv wp_inv wn_drive wp_drive wn_keep wp_keep}
+set saff_lengths {ln_in lp_inv lp_drive ln_keep lp_keep}
 
 test params-saff-1 {every saff size is accepted at both kit limits} -body {
     set smallest {}
@@ -353,31 +353,35 @@ test params-saff-2 {a saff width one grid step under the minimum is refused} -bo
 } -result {{tdlib: saff: wn_in 0.41 is under the nfet minimum of 0.42 um} {tdlib: saff: wp_charge 0.41 is under the pfet minimum of 0.42 um}}
 
 test params-saff-3 {a saff size one grid step over its maximum is refused} -body {
-    list [reason saff {wp_drive 20.01}] [reason saff {ln_tail 5.01}] [reason saff {lp_keep 5.01}]
-} -result {{tdlib: saff: wp_drive 20.01 is over the pfet maximum of 20 um} {tdlib: saff: ln_tail 5.01 is over the nfet maximum of 5 um} {tdlib: saff: lp_keep 5.01 is over the pfet maximum of 5 um}}
+    list [reason saff {wp_drive 20.01}] [reason saff {ln_in 5.01}] [reason saff {lp_keep 5.01}] [reason saff {wn_tail 1}]
+} -result {{tdlib: saff: wp_drive 20.01 is over the pfet maximum of 20 um} {tdlib: saff: ln_in 5.01 is over the nfet maximum of 5 um} {tdlib: saff: lp_keep 5.01 is over the pfet maximum of 5 um} {tdlib: saff: unknown parameter wn_tail}}
 
-test params-saff-spice-1 {the saff view has its seven ports in order and 36 devices} -body {
+test params-saff-spice-1 {the saff view has its seven ports in order and 30 devices} -body {
     set text [tdlib::saff::spice saff {}]
     set names [regexp -all -inline -line {^X\S+} $text]
     list [lindex [split $text \n] 0] [llength $names] [llength [lsort -unique $names]]
-} -result {{.subckt saff D CLK Q QB VPWR VGND VPB} 36 36}
+} -result {{.subckt saff D CLK Q QB VPWR VGND VPB} 30 30}
 
 test params-saff-spice-2 {saff dummies tie every terminal to their row's rail} -body {
-    regexp -all -inline -line {^X\S*dummy\S*_left.*$} [tdlib::saff::spice cell {wn_tail 3 ln_tail 0.5 wp_charge 1 wn_inv 0.6 wp_inv 0.7 lp_inv 1.5}]
-} -result {{Xndummy_tail_left VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5} {Xpdummy_charge_left VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15} {Xpdummy_invert_left VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=0.7 l=1.5} {Xndummy_invert_left VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.6 l=0.15}}
+    regexp -all -inline -line {^X\S*dummy\S*_left.*$} [tdlib::saff::spice cell {wn_in 3 ln_in 0.5 wp_charge 1 wn_inv 0.6 wp_inv 0.7 lp_inv 1.5}]
+} -result {{Xndummy_input_left VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5} {Xpdummy_charge_left VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15} {Xpdummy_invert_left VPWR VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=0.7 l=1.5} {Xndummy_invert_left VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.6 l=0.15}}
 
-test params-saff-spice-3 {the out and x nodes each have a precharge stack on both sides} -body {
+test params-saff-spice-3 {each out node has one precharge stack and the x nodes have none} -body {
     set text [tdlib::saff::spice saff {}]
-    list [regexp -all -inline -line {^Xpcharge\S*} $text] \
+    list [regexp -all -inline -line {^Xp(?:charge|stack)\S*} $text] \
         [lsort -unique [regexp -all -inline {stack_\w+} $text]]
-} -result {{Xpcharge_out1_d Xpcharge_out2_d Xpcharge_x1_d Xpcharge_x2_d Xpcharge_out1_c Xpcharge_out2_c Xpcharge_x1_c Xpcharge_x2_c} {stack_out_c stack_out_d stack_x_c stack_x_d}}
+} -result {{Xpcharge_d Xpstack_d Xpcharge_c Xpstack_c} {stack_c stack_d}}
 
-test params-saff-spice-4 {each stack has its own side's input at the supply and the other input at its node} -body {
-    regexp -all -inline -line {^Xpcharge\S*_d.*$} [tdlib::saff::spice saff {wp_charge 0.84}]
-} -result {{Xpcharge_out1_d stack_out_d D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15} {Xpcharge_out2_d out_d CLK stack_out_d VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15} {Xpcharge_x1_d stack_x_d D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15} {Xpcharge_x2_d x_d CLK stack_x_d VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15}}
+test params-saff-spice-4 {each stack has its own side's input at the out node and the other input at the supply} -body {
+    regexp -all -inline -line {^Xp(?:charge|stack)_d.*$} [tdlib::saff::spice saff {wp_charge 0.84}]
+} -result {{Xpcharge_d out_d D stack_d VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15} {Xpstack_d stack_d CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15}}
+
+test params-saff-spice-5 {the input devices go to VGND, with no tail} -body {
+    regexp -all -inline -line {^Xninput_\S+ .*$} [tdlib::saff::spice saff {}]
+} -result {{Xninput_d x_d D VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.15} {Xninput_c x_c CLK VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.15}}
 
 test params-saff-mirror-1 {side c has the names of side d} -body {
-    lmap name {D Q out_d stack_out_d ndummy_tail_left won_c QB VGND tail} {tdlib::saff::mirror $name}
-} -result {CLK QB out_c stack_out_c ndummy_tail_right won_d Q VGND tail}
+    lmap name {D Q out_d stack_d pstack_c ndummy_input_left won_c QB VGND VPWR} {tdlib::saff::mirror $name}
+} -result {CLK QB out_c stack_c pstack_d ndummy_input_right won_d Q VGND VPWR}
 
 cleanupTests

@@ -16,7 +16,7 @@ namespace eval pairsym {
             suffixes {_d _c}
             ports {D CLK Q QB VPWR VGND VPB}
             fixed {D CLK Q QB}
-            required {out_d x_d won_d stack_out_d stack_x_d D Q}
+            required {out_d x_d won_d stack_d D Q}
         }
     }
     variable table [dict get $tables vtc_pair]

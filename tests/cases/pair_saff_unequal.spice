@@ -19,9 +19,9 @@ Cw13 x_d tail 0.33e-15
 Cw14 x_c tail 0.33e-15
 Cw15 won_d out_d 0.38e-15
 Cw16 won_c out_c 0.38e-15
-Cw17 stack_out_d VPWR 0.41e-15
-Cw18 stack_out_c VPWR 0.41e-15
+Cw17 stack_d VPWR 0.41e-15
+Cw18 stack_c VPWR 0.41e-15
 Cw19 tail VGND 1.2e-15
-Cw20 stack_x_d VPWR 0.41e-15
-Cw21 stack_x_c VPWR 0.41e-15
+Cw20 stackx_d VPWR 0.41e-15
+Cw21 stackx_c VPWR 0.41e-15
 .ends saff
