@@ -124,7 +124,7 @@ proc tdlib::saff::blocks {} {
     list {
         lower nfet upper pfet
         columns {
-            {{nlatch_d nlatch out_d x_d out_c} {platch_d platch VPWR out_d out_c}}
+            {{nlatch_d nlatch out_d x_d out_c} {platch_d platch out_d VPWR out_c}}
             {{ninput_d ninput x_d VGND D} {pcharge_d pcharge out_d stack_d D}}
             {{} {pstack_c pcharge stack_c VPWR D}}
         }
@@ -161,13 +161,13 @@ proc tdlib::saff::channels {} {
     list {
         VGND x_d out_d
     } {
-        D free {out_d low lower}
+        D free {out_d low lower} free
     } {
-        out_d {stack_d low lower} VPWR won_d Q
+        out_d free {stack_d low upper} free VPWR won_d Q
     } {
         out_d won_d Q
     } {
-        {Q low lower} free won_d VGND
+        {Q high lower} free won_d VGND
     }
 }
 
