@@ -8,7 +8,9 @@ nothing was simulated. R11 comes from working the chain latency through the plan
 of a line element at four corners, and R12 from twelve csinv parameter sets drawn at random (seed
 20261221) and run through DRC and LVS. R13 to R19, the review of the changed plan and its
 reference runs, are added here with the vdcell work. R20 to R22 come from the VTC study, and R23
-and R24 from the saff bench and study, with the runs they name. No limit was eased for any of them.
+and R24 from the saff bench and study, with the runs they name. R25, R26 and R28 come from reading
+the extracted vtc_pair and saff figures against the budgets, with ngspice runs of a tap buffer into
+the flip-flop's pins. No limit was eased for any of them.
 
 A fault whose part is not built yet names the step of the plan that builds it, and its case stays on
 signoff/pending until that step lands.
@@ -184,9 +186,10 @@ signoff/pending until that step lands.
        the wiring of the out and x nodes doubles their capacitance. Fifteen flip-flops at ff_hot
        draw about 3.1 pJ a conversion, half of the 6 pJ budget.
      - high
-     - None in saff yet. The energy budget must be recounted with the td study, and the re-clocking
-       delay set from the measured decision time, or the flip-flop redrawn with folded devices and
-       shorter out and x nodes.
+     - The flip-flop is redrawn in a lean form with no tail, a precharge stack on each out node
+       and a latch sized for the extracted loads (saff datasheet, Attempts). The sign-off run gives
+       140 to 181 fJ and 172 to 320 ps, so both rows stay open, and the td study splits the tap
+       with these figures (R25).
      - saff_energy and saff_decision in signoff/tdlib.toml (open), the line bench of the td study
        (step 3) and the adc4 enob bench p_active_mw (step 5)
    * - R24
@@ -197,6 +200,45 @@ signoff/pending until that step lands.
        (saff datasheet, Study), and about half goes when the capacitors on Q, QB and won are taken
        out of the extracted netlist.
      - medium
-     - None yet. The latch must see the out nodes through less wiring, and the line bench must find
-       the thresholds with the last decision of each tap both ways.
-     - saff_hysteresis in signoff/tdlib.toml (open), the line bench of the td study (step 3)
+     - The lean form has no tail and no x stacks, and its precharge stacks finish within the low
+       phase at ss_hot. The sign-off run gives 0.18 to 0.46 ps of hysteresis, within the 1 ps row at
+       every corner, and what remains comes from the x nodes, which the latch nfets pull up only to a
+       threshold below the supply (saff datasheet, Results). The line bench must still find the
+       thresholds with the last decision of each tap both ways.
+     - saff_hysteresis in signoff/tdlib.toml (met), the line bench of the td study (step 3)
+   * - R25
+     - the flip-flop and its pins take more than the whole tap
+     - At ff_hot the extracted flip-flop took 205 fJ a decision that changes Q, and the tap buffers
+       charge its two 16 fF pins every conversion (another 115 fJ): 320 fJ a tap and 4.8 pJ for 15
+       taps, against 6 pJ for the whole converter. A first recount gave the taps 3.45 pJ and the
+       budget then summed to 6.05 pJ.
+     - high
+     - The taps get 3.4 pJ, 227 fJ a tap. Three 2/4 um elements take about 135 fJ, which leaves a
+       flip-flop near 40 fJ with pins near 5 fF. The flip-flop is redrawn lean and its forms and
+       sizes are tabled (saff datasheet, Study). The lean cell takes 140 to 181 fJ with 7.4 to
+       8.0 fF pins in the sign-off run, so the row stays open and the td study must split the tap
+       from these figures.
+     - saff_energy (open) and the form and size table of the saff datasheet, the line bench energy
+       (step 3), the adc4 enob bench p_active_mw (step 5)
+   * - R26
+     - the enable time has no room for the measured VTC and flip-flop
+     - The VTC's latest edge comes 0.601 ns after CLK at ss_hot against 0.45 ns, and the extracted
+       flip-flop decided 10 ps in 339 ps against the 0.2 ns re-clocking delay. The chain came to
+       about 2.6 ns and the enable time to 5.0 ns.
+     - high
+     - The chain is recounted at 2.47 ns with the measured VTC and encoder, and the wake-up is cut to
+       0.3 ns at ss_hot. The flip-flop's share is the decision at 5 ps from the tap node (R28),
+       277 ps at ss_hot in the sign-off run against 250.
+     - saff_decision_tap (open), the line bench latency (step 3), the adc4 enable bench (step 5)
+   * - R28
+     - the re-clocking delay left out the tap buffer and a second undecided tap
+     - A 1/2 um buffer into 16 fF takes 71 ps at ss_hot. At the centre of a code two taps lie td/2
+       from their thresholds, so a delay that covers only a decision at 1 ps or at one td lets both
+       be undecided, and two wrong decisions make a bubble that a boundary-reading encoder turns into
+       a large error.
+     - high
+     - The re-clocking delay runs from the last STOP tap node and covers the tap buffer, the decision
+       at 5 ps (the smallest td/2) and the set-up, 0.28 ns. The saff bench times the decision at
+       5 ps from the STOP tap node ahead of its CLK buffer, against 0.25 ns at ss_hot.
+     - saff_decision_tap in signoff/tdlib.toml (open), the encoder bench with a mid-level boundary
+       bit (step 4)

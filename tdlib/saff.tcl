@@ -149,14 +149,14 @@ proc tdlib::saff::blocks {} {
 # Track levels of the five channels from the bottom, each listed upwards. A
 # pair that crosses the centre line is given by its side d net, the level
 # that net takes left of the line (low or high) and the level its jumpers
-# run along (lower or upper), and free is a level left empty. D runs under
-# CLK left of the line because the input and tail nfets stand under the CLK
-# pfets there. The jumpers of the input crossing keep two levels from the
-# p ring bar under the gate channel and from the out crossing, because
-# close by, the li of the bar and the metal of the other crossing load the
-# metal1 jumper of a crossing more than its metal3 one. In the shared
-# contact channel the nets of the lower pfet row run under VPWR and those
-# of the upper row over it, so stubs from the two rows never meet.
+# run along (lower or upper), and free is a level left empty. D and CLK
+# never cross: the stack device that an input shares with the other side
+# stands on its own side, and the two stack nodes cross instead. Every
+# crossing keeps a free level from the ring bars and from VPWR, because close
+# by, the li of a bar and the metal of a track load the metal1 jumper of a
+# crossing more than its metal3 one. In the shared contact channel the nets
+# of the lower pfet row run under VPWR and those of the upper row over it,
+# so stubs from the two rows never meet.
 proc tdlib::saff::channels {} {
     list {
         VGND x_d out_d

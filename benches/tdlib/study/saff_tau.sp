@@ -1,6 +1,6 @@
 * saff regeneration time constant from the latch nodes at the balance point
 
-* D and CLK held high keep both tails on with no precharge, and the operating
+* D and CLK held high keep both input devices on with no precharge, and the operating
 * point is the balance point where out_d and out_c are equal.
 vdd vdd 0 {vdd}
 xdut vdd vdd q qb vdd 0 vdd saff
@@ -17,7 +17,7 @@ let gm_p = @m.xdut.xplatch_d.msky130_fd_pr__pfet_01v8[gm]
 * capacitance of the gates on it.
 let c_drain = @m.xdut.xnlatch_d.msky130_fd_pr__nfet_01v8[capbd] + @m.xdut.xnlatch_d.msky130_fd_pr__nfet_01v8[cgdo]
 let c_drain = c_drain + @m.xdut.xplatch_d.msky130_fd_pr__pfet_01v8[capbd] + @m.xdut.xplatch_d.msky130_fd_pr__pfet_01v8[cgdo]
-let c_drain = c_drain + @m.xdut.xpcharge_out2_d.msky130_fd_pr__pfet_01v8[capbd] + @m.xdut.xpcharge_out2_d.msky130_fd_pr__pfet_01v8[cgdo]
+let c_drain = c_drain + @m.xdut.xpcharge_d.msky130_fd_pr__pfet_01v8[capbd] + @m.xdut.xpcharge_d.msky130_fd_pr__pfet_01v8[cgdo]
 let c_gate = @m.xdut.xnlatch_c.msky130_fd_pr__nfet_01v8[cgg] + @m.xdut.xplatch_c.msky130_fd_pr__pfet_01v8[cgg]
 let c_gate = c_gate + @m.xdut.xninvert_d.msky130_fd_pr__nfet_01v8[cgg] + @m.xdut.xpinvert_d.msky130_fd_pr__pfet_01v8[cgg]
 let c_gate = c_gate + @m.xdut.xpdrive_d.msky130_fd_pr__pfet_01v8[cgg]

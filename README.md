@@ -10,7 +10,7 @@ a 4-bit 500 MS/s time-based ADC built only from tdlib cells.
 | csinv, current-starved inverter (starved on both sides or one) | built, signed off with a sweep of 9 more sizes |
 | guard, closed p+ or n+ tap ring with contacts and li strap | built, judged through the csinv, vtc_pair and saff rings |
 | vtc_pair, matched voltage-to-time converter pair | built and signed off with a sweep of 7 more sizes and its bench at 4 corners; the skew under mismatch is open (three sigma 1.0 LSB against 0.5) |
-| saff, sense-amplifier decision flip-flop, symmetric in time | built with a sweep of 5 more sizes, DRC and LVS clean, its bench at 4 corners; spread, decision time, energy and hysteresis are open after extraction |
+| saff, sense-amplifier decision flip-flop, symmetric in time, lean form without a tail | built with a sweep of 6 more sizes, DRC and LVS clean, its bench at 4 corners; spread, both decision times and energy are open after extraction |
 | vdcell, mirror, logic | not built yet |
 | adc4 | not built yet, every row open |
 
@@ -46,7 +46,7 @@ pending list, which is still work to do.
 | cells/ | one instance file a cell (`tdlib::emit CELL GENERATOR {params}`) |
 | benches/tdlib/, benches/adc4/ | ngspice decks, benches/tdlib/study/ for decks of the studies only |
 | benches/post/ | Tcl post-processing of what the decks write |
-| tools/ | emit.tcl (the Magic driver of `make`), the guard check, the random size draws, the symmetry check of extracted pairs, the cell size and wiring capacitance reports, and the VTC and saff study runners |
+| tools/ | emit.tcl (the Magic driver of `make`), the guard check, the random size draws, the symmetry check of extracted pairs, the cell size, wiring capacitance and device floor reports, and the VTC and saff study runners |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, tests/cases/ (our inputs), tests/faults/ (deliberate test bugs as patches) |
 | doc/ | datasheets (csinv, guard, vtc_pair, saff with its study, guard check), the VTC study, design review, CI time table |
