@@ -148,7 +148,7 @@ test emit-ports-3 {every saff port is labelled exactly once, as in the SPICE vie
     list $code [expr {$labelled eq [lsort $ports]}] [lsort [lmap text $texts {expr {$text in $ports ? [continue] : $text}}]]
 } -cleanup {
     removeDirectory emit_saff
-} -result {0 1 {out_c out_d tail won_c won_d x_c x_d}}
+} -result {0 1 {out_c out_d won_c won_d x_c x_d}}
 
 test emit-devices-2 {the saff layout draws every device of its SPICE view} -constraints magic -body {
     lassign [emit_case emit_saff] code log folder
@@ -157,7 +157,7 @@ test emit-devices-2 {the saff layout draws every device of its SPICE view} -cons
         [regexp -all -line {^X.*nfet_01v8} $spice] [regexp -all -line {^X.*pfet_01v8} $spice]
 } -cleanup {
     removeDirectory emit_saff
-} -result {0 {nfet 16 pfet 20} 16 20}
+} -result {0 {nfet 14 pfet 16} 14 16}
 
 test emit-mirror-1 {side c of saff is the mirror image of side d, apart from the crossings on the centre line} -constraints magic -body {
     lassign [emit_case emit_saff] code log folder
