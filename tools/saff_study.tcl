@@ -45,36 +45,53 @@ proc saffstudy::deck {bench corner netlist seed edits} {
 # RUNS
 # Each case is {name deck}. At most jobs decks run at once, one ngspice thread
 # each, in the study's folder, where ngspice leaves its own files, and every
-# printed "name = number" line becomes a figure.
+# printed "name = number" line becomes a figure. ngspice writes its log to a
+# file and not to the pipe, because a run whose pipe is not being read stalls
+# once the pipe is full. The pipe only signals the end of a run.
 proc saffstudy::run {cases jobs} {
     variable folder
+    variable finished
     file mkdir $folder
     set results [dict create]
     set waiting $cases
-    set running {}
-    while {[llength $waiting] || [llength $running]} {
-        while {[llength $running] < $jobs && [llength $waiting]} {
+    set running 0
+    set finished {}
+    while {[llength $waiting] || $running} {
+        while {$running < $jobs && [llength $waiting]} {
             set waiting [lassign $waiting case]
             lassign $case name text
-            set path [file join $folder $name]
-            study::spit $path.sp $text
-            lappend running [list [open "|sh -c [list "cd [list $folder] && exec ngspice -b [list $name.sp]"] 2>@1"] $name]
+            study::spit [file join $folder $name.sp] $text
+            set pipe [open "|sh -c [list "cd [list $folder] && exec ngspice -b [list $name.sp] > [list $name.log] 2>&1"]"]
+            fileevent $pipe readable [list saffstudy::mark_finished $pipe $name]
+            incr running
         }
-        set running [lassign $running first]
-        lassign $first pipe name
-        fconfigure $pipe -blocking 1
-        set log [read $pipe]
-        study::spit [file join $folder $name.log] $log
-        if {[catch {close $pipe} message]} {
-            error "saffstudy: ngspice failed in case $name: $message"
+        if {![llength $finished]} {
+            vwait ::saffstudy::finished
         }
-        set figures [dict create]
-        foreach {line key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
-            dict set figures $key $value
+        set done $finished
+        set finished {}
+        foreach {pipe name} $done {
+            incr running -1
+            fconfigure $pipe -blocking 1
+            read $pipe
+            if {[catch {close $pipe} message]} {
+                error "saffstudy: ngspice failed in case $name: $message"
+            }
+            set log [study::slurp [file join $folder $name.log]]
+            set figures [dict create]
+            foreach {line key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
+                dict set figures $key $value
+            }
+            dict set results $name $figures
         }
-        dict set results $name $figures
     }
     return $results
+}
+
+proc saffstudy::mark_finished {pipe name} {
+    variable finished
+    fileevent $pipe readable {}
+    lappend finished $pipe $name
 }
 
 proc saffstudy::value {results name key digits} {
@@ -265,6 +282,238 @@ proc saffstudy::step_table {jobs} {
     study::table {figure "tmax 2 ps" "tmax 0.5 ps"} $rows
 }
 
+# LEAN FORM
+# The earlier forms, then the generator's form at five sizes, each on the
+# schematic and extracted. small has every width and length at the kit's least.
+proc saffstudy::lean_points {} {
+    set small {}
+    dict for {key rule} [tdlib::saff::rules] {
+        switch -- [lindex $rule 0] {
+            width {dict set small $key 0.42}
+            length {dict set small $key 0.15}
+        }
+    }
+    set sizes [list \
+        small $small \
+        medium {wn_in 1 wn_latch 1} \
+        default {} \
+        wide {wn_in 3 wn_latch 2 wp_latch 0.6 wp_charge 0.6} \
+        "present sizes" {wn_in 4 wn_latch 2 wp_latch 0.6 wp_charge 0.84 wn_inv 0.42 wp_inv 0.84
+            wn_drive 0.6 wp_drive 0.6 wn_keep 0.42 ln_keep 0.3 wp_keep 0.42 lp_keep 0.15}]
+    set points {
+        {present saff_present schematic {}}
+        {"open x" saff_open_x schematic {}}
+        {"own input" saff_own schematic {}}
+        {"NAND arbiter" saff_nand schematic {}}
+        {lean saff schematic {}}
+    }
+    foreach {label params} $sizes {
+        foreach view {schematic extracted} {
+            lappend points [list $label saff $view $params]
+        }
+    }
+    return $points
+}
+
+# The bench wires the cell by position, so the extracted ports must come in
+# the schematic's order, and a device lost by the extraction must not pass.
+proc saffstudy::extracted {folder params} {
+    set text [study::extract $folder saff $params]
+    regexp -line {^\.subckt saff (.*)$} $text -> ports
+    if {$ports ne [join [tdlib::saff::ports]]} {
+        error "saffstudy: the extracted cell in $folder has the ports $ports"
+    }
+    set found [regexp -all -line {^X} $text]
+    set wanted [regexp -all -line {^X} [tdlib::saff::spice saff $params]]
+    if {$found != $wanted} {
+        error "saffstudy: the extracted cell in $folder has $found devices, the schematic $wanted"
+    }
+    return $text
+}
+
+# The signed value of largest magnitude over the corners, with its corner,
+# or none when a corner lacks it.
+proc saffstudy::largest {values digits} {
+    variable corners
+    set best {}
+    foreach corner $corners {
+        if {![dict exists $values $corner]} {
+            return none
+        }
+        set value [dict get $values $corner]
+        if {$best eq "" || abs($value) > abs([lindex $best 0])} {
+            set best [list $value $corner]
+        }
+    }
+    lassign $best value corner
+    return "[study::number $value $digits] ($corner)"
+}
+
+proc saffstudy::lean_row {label view run results} {
+    variable corners
+    set offsets {}
+    set hysteresis {}
+    set undecided 0
+    foreach corner $corners {
+        set figures [expr {[dict exists $results ${run}_$corner] ? [dict get $results ${run}_$corner] : {}}]
+        foreach key {offset_ps hysteresis_ps} name {offsets hysteresis} {
+            if {[dict exists $figures $key]} {
+                dict set $name $corner [dict get $figures $key]
+            }
+        }
+        if {![dict exists $figures undecided]} {
+            set undecided none
+        } elseif {$undecided ne "none" && [dict get $figures undecided] > 0} {
+            incr undecided
+        }
+    }
+
+    set seeds {}
+    for {set seed 1} {$seed <= 30} {incr seed} {
+        if {[dict exists $results ${run}_seed$seed offset_ps]} {
+            lappend seeds [dict get $results ${run}_seed$seed offset_ps]
+        }
+    }
+    set sigma none
+    if {[llength $seeds] > 1} {
+        set sigma [study::number [lindex [study::spread $seeds] 1] 3]
+    }
+
+    list $label $view \
+        [value $results ${run}_ff_hot e_flip_fj 1] [value $results ${run}_ff_hot e_hold_fj 1] \
+        [value $results ${run}_ff_hot cin_d_ff 2] [value $results ${run}_ff_hot cin_clk_ff 2] \
+        [value $results ${run}_ss_hot t_decide_5ps_tap_ps 0] [value $results ${run}_ss_hot t_decide_10ps_ps 0] \
+        [value $results ${run}_ss_hot tau_ps 1] [largest $offsets 2] [largest $hysteresis 2] \
+        $undecided $sigma "[llength $seeds] of 30"
+}
+
+# Points with the same netlist share their runs. Drawings of an earlier run
+# of the table are deleted first, so the extracted netlists always follow the
+# layout generator as it stands.
+proc saffstudy::lean_table {jobs} {
+    variable corners
+    variable folder
+    set drawings [file join $folder drawn]
+    file delete -force $drawings
+
+    # CASES
+    # Every point gets the edge the bench's tap buffers give at its own pin load.
+    set points [lean_points]
+    set shared [dict create]
+    set runs {}
+    set cases {}
+    foreach point $points {
+        lassign $point label form view params
+        set name lean_[string map {{ } _} $label]
+        if {$view eq "extracted"} {
+            append name _extracted
+            set netlist [extracted [file join $drawings $name] $params]
+        } else {
+            set netlist [netlist $form $params]
+        }
+        if {![dict exists $shared $netlist]} {
+            dict set shared $netlist $name
+            foreach corner $corners {
+                lappend cases [list ${name}_$corner [deck saff.sp $corner $netlist {} {}]]
+            }
+            for {set seed 1} {$seed <= 30} {incr seed} {
+                lappend cases [list ${name}_seed$seed [deck saff.sp tt $netlist $seed {}]]
+            }
+        }
+        lappend runs [dict get $shared $netlist]
+    }
+
+    # ROWS
+    set results [run $cases $jobs]
+    set rows {}
+    foreach point $points run $runs {
+        lassign $point label form view
+        lappend rows [lean_row $label $view $run $results]
+    }
+    study::table {point netlist "energy, Q changes (fJ)" "energy, Q holds (fJ)" "D pin (fF)" \
+        "CLK pin (fF)" "decision at 5 ps from tap (ps)" "decision at 10 ps (ps)" "tau (ps)" \
+        "offset, largest (ps)" "hysteresis, largest (ps)" "undecided corners" \
+        "offset sigma (ps)" "seeds decided"} $rows
+}
+
+# OFFSET SENSITIVITY
+# The generator's schematic at its defaults and tt, with 20 mV in series with
+# the gate of one device at a time. The bisection takes four more steps than
+# the bench, to 1.6 fs, because a small device moves the offset by less than
+# the bench's 25 fs bracket.
+proc saffstudy::sensitivity_table {jobs} {
+    set volts 0.02
+    set netlist [netlist saff {}]
+    set edits {{let steps =} {let steps = 14}}
+
+    # DEVICES
+    set rails {VPWR VGND VPB}
+    set devices [dict create]
+    foreach line [split $netlist \n] {
+        if {![regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+__(\w)fet_\S+\s+w=(\S+)\s+l=(\S+)} $line \
+                -> name drain gate source kind w l]} {
+            continue
+        }
+        if {$drain in $rails && $gate in $rails && $source in $rails} {
+            continue
+        }
+        dict set devices $name [dict create type ${kind}fet w $w l $l]
+    }
+    set chosen {}
+    foreach name [dict keys $devices] {
+        if {[string match *_d $name]} {
+            lappend chosen $name
+        }
+    }
+    lappend chosen Xninput_c Xnlatch_c
+
+    set cases [list [list sens_base [deck saff.sp tt $netlist {} $edits]]]
+    foreach name $chosen {
+        lappend cases [list sens_$name [deck saff.sp tt [study::offset_gate $netlist $name $volts] {} $edits]]
+    }
+    set results [run $cases $jobs]
+    sensitivity_rows $devices $chosen $results $volts
+}
+
+proc saffstudy::offset_of {results name} {
+    if {![dict exists $results $name offset_ps]} {
+        error "saffstudy: $name printed no offset"
+    }
+    set value [dict get $results $name offset_ps]
+    if {![regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value]} {
+        error "saffstudy: $name printed the offset $value"
+    }
+    return $value
+}
+
+# Side c counts as measured where it was, and as the mirror of side d
+# elsewhere.
+proc saffstudy::sensitivity_rows {devices chosen results volts} {
+    set base [offset_of $results sens_base]
+    set parts [dict create]
+    set rows {}
+    foreach name $chosen {
+        dict with devices $name {}
+        set slope [expr {([offset_of $results sens_$name] - $base) / $volts}]
+        set sigma [expr {[study::avt $type] / sqrt($w * $l) * [study::vth_factor $type $w $l]}]
+        set part [expr {abs($slope * $sigma)}]
+        dict set parts $name $part
+        lappend rows [list [string range $name 1 end] $type "$w / $l" [study::number $slope 2] \
+            [study::number [expr {1000 * $sigma}] 2] [study::number $part 4]]
+    }
+    set variance 0
+    foreach name $chosen {
+        if {[string match *_d $name]} {
+            set mirror [tdlib::saff::mirror $name]
+            set other [expr {[dict exists $parts $mirror] ? [dict get $parts $mirror] : [dict get $parts $name]}]
+            set variance [expr {$variance + [dict get $parts $name] ** 2 + $other ** 2}]
+        }
+    }
+    lappend rows [list "both sides" - - - - [study::number [expr {sqrt($variance)}] 3]]
+    study::table {device type "W / L (um)" "offset per volt (ps/V)" "threshold sigma (mV)" \
+        "offset sigma (ps)"} $rows
+}
+
 proc saffstudy::main {argv} {
     set jobs 2
     set chosen {}
@@ -292,7 +541,9 @@ proc saffstudy::main {argv} {
             }
             coupling {puts [coupling_table $jobs]}
             step {puts [step_table $jobs]}
-            default {error "saffstudy: no table $table (forms, sizes, tau, vos, coupling, step)"}
+            lean {puts [lean_table $jobs]}
+            sensitivity {puts [sensitivity_table $jobs]}
+            default {error "saffstudy: no table $table (forms, sizes, tau, vos, coupling, step, lean, sensitivity)"}
         }
         puts ""
     }

@@ -62,34 +62,45 @@ proc study::spit {path text} {
 # mismatch table always extracts, and the ramp table never does, because it
 # probes inner nodes by their schematic names.
 proc study::netlist {folder params} {
-    variable root
     variable extracted
     if {!$extracted} {
         return [tdlib::vtc_pair::spice vtc_pair $params]
     }
-    set path [file join $folder vtc_pair_extracted.spice]
+    extract $folder vtc_pair $params
+}
+
+# Draws a parameter set as a cell named after its generator and extracts it
+# flat in folder. A folder that already holds the extracted netlist is reused.
+proc study::extract {folder generator params} {
+    variable root
+    set path [file join $folder ${generator}_extracted.spice]
     if {[file exists $path]} {
         return [slurp $path]
     }
     file mkdir $folder
-    spit [file join $folder cell.tcl] [list tdlib::emit vtc_pair vtc_pair $params]
-    spit [file join $folder extract.tcl] [join {
-        "crashbackups stop" "drc off" "gds read build/gds/vtc_pair.gds" "load vtc_pair"
-        "select top cell" "flatten flat" "load flat" "select top cell" "extract do local"
-        "ext2spice lvs" "ext2spice hierarchy off" "ext2spice subcircuit top on"
-        "ext2spice cthresh 0" "extract no resistance" "extract do aliases" "extract all"
-        "ext2spice -o flat.spice" "quit -noprompt"
-    } \n]
+    spit [file join $folder cell.tcl] [list tdlib::emit $generator $generator $params]
+    spit [file join $folder extract.tcl] [join [list \
+        "crashbackups stop" "drc off" "gds read build/gds/$generator.gds" "load $generator" \
+        "select top cell" "flatten flat" "load flat" "select top cell" "extract do local" \
+        "ext2spice lvs" "ext2spice hierarchy off" "ext2spice subcircuit top on" \
+        "ext2spice cthresh 0" "extract no resistance" "extract do aliases" "extract all" \
+        "ext2spice -o flat.spice" "quit -noprompt" \
+    ] \n]
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set magic [list magic -dnull -noconsole -rcfile $rc]
     exec sh -c "cd [list $folder] && TDLIB_INSTANCE=cell.tcl [join $magic] [list [file join $root tools emit.tcl]] > emit.log 2>&1"
     exec sh -c "cd [list $folder] && [join $magic] extract.tcl > extract.log 2>&1"
-    set text [slurp [file join $folder flat.spice]]
-    if {![regsub -line {^\.subckt flat } $text {.subckt vtc_pair } text]} {
+    set text [rename_extracted [slurp [file join $folder flat.spice]] $generator $folder]
+    spit $path $text
+    return $text
+}
+
+# Magic names the flattened cell flat.
+proc study::rename_extracted {text cell folder} {
+    if {![regsub -line {^\.subckt flat } $text ".subckt $cell " text]} {
         error "study: no extracted subcircuit in $folder"
     }
-    regsub -line {^\.ends.*$} $text {.ends vtc_pair} text
-    spit $path $text
+    regsub -line {^\.ends.*$} $text ".ends $cell" text
     return $text
 }
 
@@ -106,8 +117,8 @@ proc study::scale_wiring {netlist factor} {
     join $lines \n
 }
 
-# Puts a 2 mV source in series with the gate of one device.
-proc study::offset_gate {netlist device} {
+# Puts a source in series with the gate of one device, 2 mV unless given.
+proc study::offset_gate {netlist device {volts 0.002}} {
     set lines {}
     set done 0
     foreach line [split $netlist \n] {
@@ -115,7 +126,7 @@ proc study::offset_gate {netlist device} {
             set fields [split [regsub -all {\s+} $line " "] " "]
             set gate [lindex $fields 2]
             lset fields 2 offset_$device
-            set line "[join $fields]\nVoffset_$device offset_$device $gate 0.002"
+            set line "[join $fields]\nVoffset_$device offset_$device $gate $volts"
             set done 1
         }
         lappend lines $line
@@ -353,6 +364,27 @@ proc study::avt {type} {
         error "study: no threshold mismatch of $type in $path"
     }
     return $value
+}
+
+# The factor by which the kit scales the nfet's threshold mismatch for its
+# geometry, read from the model. The kit adds the pfet's mismatch outside its
+# own geometry factor, so a pfet gets 1.
+proc study::vth_factor {type w l} {
+    if {$type eq "pfet"} {
+        return 1.0
+    }
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_fet.spice]
+    set inside 0
+    foreach line [split [slurp $path] \n] {
+        if {[regexp "^\\.subckt\\s+sky130_fd_pr__${type}_01v8\\s" $line]} {
+            set inside 1
+        } elseif {$inside && [string match .ends* $line]} {
+            break
+        } elseif {$inside && [regexp {^\+\s*delvto\s*=\s*\{swx_vth\*([-+*/().0-9lw]+)\}\s*$} $line -> factor]} {
+            return [expr [string map [list l "($l)" w "($w)"] $factor]]
+        }
+    }
+    error "study: no geometry factor of the threshold of $type in $path"
 }
 
 # Skew against a 2 mV gate offset on each device in turn, times the device's
