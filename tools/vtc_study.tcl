@@ -95,13 +95,35 @@ proc study::extract {folder generator params} {
     return $text
 }
 
-# Magic names the flattened cell flat.
+# Magic names the flattened cell flat. It writes the capacitors in an order
+# that changes from run to run, so they are sorted by nodes and value and
+# numbered again, and one layout always gives the same netlist.
 proc study::rename_extracted {text cell folder} {
     if {![regsub -line {^\.subckt flat } $text ".subckt $cell " text]} {
         error "study: no extracted subcircuit in $folder"
     }
     regsub -line {^\.ends.*$} $text ".ends $cell" text
-    return $text
+    set lines {}
+    set capacitors {}
+    foreach line [split $text \n] {
+        if {[regexp {^C\S*\s+(.*)$} $line -> rest]} {
+            if {![llength $capacitors]} {
+                lappend lines @capacitors
+            }
+            lappend capacitors $rest
+        } else {
+            lappend lines $line
+        }
+    }
+    set numbered {}
+    foreach rest [lsort $capacitors] {
+        lappend numbered "C[llength $numbered] $rest"
+    }
+    set at [lsearch -exact $lines @capacitors]
+    if {$at >= 0} {
+        set lines [lreplace $lines $at $at {*}$numbered]
+    }
+    join $lines \n
 }
 
 # Multiplies every extracted capacitor, which the RC setting of a corner leaves
