@@ -149,16 +149,16 @@ test saffstudy-4.3 {a figure a run did not print is none, never 0} -body {
     dict unset results p_ff_cold offset_ps
     dict set results p_seed1 {offset_ps 0.2}
     saffstudy::lean_row p schematic p $results
-} -result {p schematic none none none none none 120 20.0 none {0.10 (tt)} 0 none {1 of 30}}
+} -result {p schematic none none none none none none 120 none none {0.10 (tt)} 0 none {1 of 30}}
 
 test saffstudy-4.4 {a corner that printed no undecided count makes the count none} -body {
     set results [dict create]
     foreach corner {tt ss_hot ff_cold ff_hot} value {1 0 2 0} {
         dict set results p_$corner [dict create undecided $value]
     }
-    set counted [lindex [saffstudy::lean_row p schematic p $results] 11]
+    set counted [lindex [saffstudy::lean_row p schematic p $results] 12]
     dict unset results p_ff_hot undecided
-    list $counted [lindex [saffstudy::lean_row p schematic p $results] 11]
+    list $counted [lindex [saffstudy::lean_row p schematic p $results] 12]
 } -result {2 none}
 
 test saffstudy-4.5 {the largest magnitude and its corner, whichever order the values come in} -body {
@@ -179,6 +179,60 @@ test saffstudy-4.7 {a netlist with no extracted subcircuit fails} -body {
 test saffstudy-4.8 {the extracted subcircuit takes the cell's name} -body {
     split [study::rename_extracted "* x\n.subckt flat D CLK\nX0 a D VGND VGND m w=1 l=0.15\n.ends" saff here] \n
 } -result {{* x} {.subckt saff D CLK} {X0 a D VGND VGND m w=1 l=0.15} {.ends saff}}
+
+test saffstudy-4.9 {a decision the bench read as 1 s is not decided, and its tau is none} -body {
+    set results [dict create p_ss_hot {t_decide_1ps_ps 1e12 t_decide_5ps_tap_ps 300 t_decide_10ps_ps 200 tau_ps 4.3e11}]
+    set row [saffstudy::lean_row p extracted p $results]
+    dict set results p_ss_hot {t_decide_1ps_ps 999999999 t_decide_5ps_tap_ps 300 t_decide_10ps_ps 200 tau_ps 20}
+    list [lrange $row 6 9] [lrange [saffstudy::lean_row p extracted p $results] 6 9]
+} -result {{{not decided} 300 200 none} {999999999 300 200 20.0}}
+
+# A deck that ngspice runs in a moment and that prints rerun = 1.
+set saffstudytest::quick "v1 a 0 1\nr1 a 0 1\n.op\n.control\nrun\nlet rerun = 1\nprint rerun\n.endc\n.end"
+
+test saffstudy-4.10 {with -reuse, a deck left as it was is read from its log, any other deck runs again} -setup {
+    set keep $saffstudy::folder
+    set saffstudy::folder [makeDirectory reuse]
+    study::spit [file join $saffstudy::folder same.sp] "* same\n$saffstudytest::quick"
+    study::spit [file join $saffstudy::folder changed.sp] "* before\n$saffstudytest::quick"
+    foreach name {same changed} {
+        study::spit [file join $saffstudy::folder $name.log] "offset_ps = 0.5"
+        file mtime [file join $saffstudy::folder $name.log] [expr {[clock seconds] + 10}]
+    }
+    set saffstudy::reuse 1
+} -body {
+    saffstudy::run [list [list same "* same\n$saffstudytest::quick"] [list changed "* after\n$saffstudytest::quick"]] 1
+} -cleanup {
+    set saffstudy::reuse 0
+    removeDirectory reuse
+    set saffstudy::folder $keep
+} -result {same {offset_ps 0.5} changed {rerun 1.000000e+00}}
+
+test saffstudy-4.11 {without -reuse every deck runs again} -setup {
+    set keep $saffstudy::folder
+    set saffstudy::folder [makeDirectory reuse]
+    study::spit [file join $saffstudy::folder same.sp] "* same\n$saffstudytest::quick"
+    study::spit [file join $saffstudy::folder same.log] "offset_ps = 0.5"
+} -body {
+    saffstudy::run [list [list same "* same\n$saffstudytest::quick"]] 1
+} -cleanup {
+    removeDirectory reuse
+    set saffstudy::folder $keep
+} -result {same {rerun 1.000000e+00}}
+
+test saffstudy-4.12 {capacitors in either order give the same netlist, numbered again in sorted order} -body {
+    set first [study::rename_extracted ".subckt flat D CLK\nX0 a D VGND VGND m w=1 l=0.15\nC0 D a 0.2f\nC1 CLK a 0.1f\n.ends" saff here]
+    set second [study::rename_extracted ".subckt flat D CLK\nX0 a D VGND VGND m w=1 l=0.15\nC0 CLK a 0.1f\nC1 D a 0.2f\n.ends" saff here]
+    list [expr {$first eq $second}] [split $first \n]
+} -result {1 {{.subckt saff D CLK} {X0 a D VGND VGND m w=1 l=0.15} {C0 CLK a 0.1f} {C1 D a 0.2f} {.ends saff}}}
+
+test saffstudy-4.13 {the slope from 0.1 to 1 ps is read with its sign turned, and a run without it gives none} -body {
+    set figures [dict create tau_small_tt {tau_ps -20.55} tau_bench_tt {tau_ps 12.8} tau_bench_ss_hot {tau_ps 18.8}]
+    saffstudytest::with_figures $figures {
+        set lines [split [saffstudy::tau_table 1] \n]
+    }
+    list [lindex $lines 2] [lindex $lines 3]
+} -result {{| tt | none | none | none | none | 12.8 | 20.6 |} {| ss_hot | none | none | none | none | 18.8 | none |}}
 
 # SENSITIVITY TABLE
 test saffstudy-5.1 {the kit's geometry factor of a 1 / 0.15 nfet is the hand value} -body {
@@ -231,5 +285,58 @@ test saffstudy-5.5 {a garbled offset fails the table} -body {
         saffstudy::sensitivity_table 1
     }
 } -returnCodes error -result {saffstudy: sens_base printed the offset nan}
+
+# ATTEMPTS AND RESET ORDER
+test saffstudy-6.1 {every attempt is an extracted size set that the generator takes, the kept one last} -body {
+    set points [saffstudy::attempt_points]
+    list [llength $points] [lsort -unique [lmap point $points {lrange $point 1 2}]] \
+        [lmap point $points {catch {tdlib::check saff [lindex $point 3]}}] [lindex $points end] \
+        [llength [lsort -unique [lmap point $points {lindex $point 0}]]]
+} -result {9 {{saff extracted}} {0 0 0 0 0 0 0 0 0} {default saff extracted {}} 9}
+
+test saffstudy-6.2 {Q that keeps its decision holds, Q that took the other one flips} -body {
+    list [saffstudy::reset_state {q_decided_v 1.8 q_after_v 1.8 qb_after_v 0}] \
+        [saffstudy::reset_state {q_decided_v 1.8 q_after_v 0 qb_after_v 1.8}] \
+        [saffstudy::reset_state {q_decided_v 1.8 q_after_v 0.9 qb_after_v 0.9}]
+} -result {holds flips undecided}
+
+test saffstudy-6.3 {just past each level the state is undecided} -body {
+    list [saffstudy::reset_state {q_decided_v 1.8 q_after_v 1.21 qb_after_v 0.59}] \
+        [saffstudy::reset_state {q_decided_v 1.8 q_after_v 1.19 qb_after_v 0.59}] \
+        [saffstudy::reset_state {q_decided_v 1.8 q_after_v 1.21 qb_after_v 0.61}] \
+        [saffstudy::reset_state {q_decided_v 1.8 q_after_v 0.59 qb_after_v 1.19}]
+} -result {holds undecided undecided undecided}
+
+test saffstudy-6.4 {a run that did not decide 1 first fails} -body {
+    saffstudy::reset_state {q_decided_v 1.19 q_after_v 1.8 qb_after_v 0}
+} -returnCodes error -result {saffstudy: the reset run did not decide 1 first (Q at 1.19 V)}
+
+test saffstudy-6.5 {a missing or garbled level fails} -body {
+    list [catch {saffstudy::reset_state {q_decided_v 1.8 qb_after_v 0}} a] $a \
+        [catch {saffstudy::reset_state {q_decided_v 1.8 q_after_v 1.8e qb_after_v 0}} b] $b
+} -result {1 {saffstudy: the reset run printed no q_after_v} 1 {saffstudy: the reset run printed q_after_v 1.8e}}
+
+test saffstudy-6.6 {the reset table states each form, corner and lead in order} -body {
+    set figures [dict create]
+    foreach form {saff_own saff} {
+        foreach corner {tt ss_hot ff_hot} {
+            foreach lead {60 150 300} {
+                dict set figures reset_${form}_${corner}_$lead \
+                    {q_decided_v 1.8 q_after_v 1.8 qb_after_v 0 e_reset_fj 20}
+            }
+        }
+    }
+    dict set figures reset_saff_own_ff_hot_150 {q_decided_v 1.8 q_after_v 0 qb_after_v 1.8 e_reset_fj 70}
+    saffstudytest::with_figures $figures {
+        set lines [split [saffstudy::reset_table 1] \n]
+    }
+    list [llength $lines] [lindex $lines 2] [lindex $lines 9]
+} -result {20 {| own input | tt | 60 | holds | 20.0 |} {| own input | ff_hot | 150 | flips | 70.0 |}}
+
+test saffstudy-6.7 {a reset run that printed nothing fails the table} -body {
+    saffstudytest::with_figures {} {
+        saffstudy::reset_table 1
+    }
+} -returnCodes error -result {saffstudy: the reset run printed no q_decided_v}
 
 cleanupTests

@@ -5,6 +5,7 @@ namespace eval saffstudy {
     variable root $::root
     variable corners {tt ss_hot ff_cold ff_hot}
     variable folder [file join $::root build study saff]
+    variable reuse 0
 }
 
 # NETLISTS
@@ -48,18 +49,33 @@ proc saffstudy::deck {bench corner netlist seed edits} {
 # printed "name = number" line becomes a figure. ngspice writes its log to a
 # file and not to the pipe, because a run whose pipe is not being read stalls
 # once the pipe is full. The pipe only signals the end of a run.
+# With -reuse, a case whose deck is the same text as the one in the folder and
+# whose run ended with a log is read from that log and not run again.
 proc saffstudy::run {cases jobs} {
     variable folder
     variable finished
+    variable reuse
     file mkdir $folder
     set results [dict create]
-    set waiting $cases
+    set waiting {}
+    foreach case $cases {
+        lassign $case name text
+        set deck [file join $folder $name.sp]
+        set log [file join $folder $name.log]
+        if {$reuse && [file exists $deck] && [file exists $log] && [file mtime $log] >= [file mtime $deck]
+                && [study::slurp $deck] eq "$text\n"} {
+            dict set results $name [figures [study::slurp $log]]
+        } else {
+            lappend waiting $case
+        }
+    }
     set running 0
     set finished {}
     while {[llength $waiting] || $running} {
         while {$running < $jobs && [llength $waiting]} {
             set waiting [lassign $waiting case]
             lassign $case name text
+            file delete [file join $folder $name.log]
             study::spit [file join $folder $name.sp] $text
             set pipe [open "|sh -c [list "cd [list $folder] && exec ngspice -b [list $name.sp] > [list $name.log] 2>&1"]"]
             fileevent $pipe readable [list saffstudy::mark_finished $pipe $name]
@@ -77,15 +93,18 @@ proc saffstudy::run {cases jobs} {
             if {[catch {close $pipe} message]} {
                 error "saffstudy: ngspice failed in case $name: $message"
             }
-            set log [study::slurp [file join $folder $name.log]]
-            set figures [dict create]
-            foreach {line key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
-                dict set figures $key $value
-            }
-            dict set results $name $figures
+            dict set results $name [figures [study::slurp [file join $folder $name.log]]]
         }
     }
     return $results
+}
+
+proc saffstudy::figures {log} {
+    set figures [dict create]
+    foreach {line key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
+        dict set figures $key $value
+    }
+    return $figures
 }
 
 proc saffstudy::mark_finished {pipe name} {
@@ -108,7 +127,7 @@ proc saffstudy::value {results name key digits} {
 # all the same and the count stands beside it.
 proc saffstudy::forms_table {jobs} {
     variable corners
-    set forms {saff_plan plan saff_clocked clocked saff_open_x "open x" saff symmetric}
+    set forms {saff_plan plan saff_clocked clocked saff_present present saff_open_x "open x" saff lean}
     set edits {{let reach =} {let reach = 102.4e-12} {let steps =} {let steps = 13}
         {if const.undecided eq 0} {if 1}}
     set cases {}
@@ -183,23 +202,31 @@ proc saffstudy::sizes_table {sets jobs} {
 
 # TIME CONSTANT
 # The hand value C / gm of the out node at the balance point against the
-# value from the bench's decision times at 1 and 10 ps.
+# value from the bench's decision times at 1 and 10 ps, and from a copy of the
+# bench whose 10 ps runs are made at 0.1 ps, where the slope is read from 0.1
+# to 1 ps and comes out negative.
 proc saffstudy::tau_table {jobs} {
     set netlist [netlist saff {}]
+    set small [list {let cases\[2\] =} {let cases[2] = 0.1e-12} {let cases\[3\] =} {let cases[3] = -0.1e-12}]
     set cases {}
     foreach corner {tt ss_hot} {
         lappend cases [list tau_hand_$corner [deck study/saff_tau.sp $corner $netlist {} {}]]
         lappend cases [list tau_bench_$corner [deck saff.sp $corner $netlist {} {}]]
+        lappend cases [list tau_small_$corner [deck saff.sp $corner $netlist {} $small]]
     }
     set results [run $cases $jobs]
     set rows {}
     foreach corner {tt ss_hot} {
+        set below none
+        if {[dict exists $results tau_small_$corner tau_ps]} {
+            set below [study::number [expr {-[dict get $results tau_small_$corner tau_ps]}] 1]
+        }
         lappend rows [list $corner [value $results tau_hand_$corner v_balance 3] \
             [value $results tau_hand_$corner c_out_ff 2] [value $results tau_hand_$corner gm_us 0] \
-            [value $results tau_hand_$corner tau_hand_ps 1] [value $results tau_bench_$corner tau_ps 1]]
+            [value $results tau_hand_$corner tau_hand_ps 1] [value $results tau_bench_$corner tau_ps 1] $below]
     }
     study::table {corner "balance point (V)" "out node, devices (fF)" "gm n + p (uS)" \
-        "C / gm (ps)" "from decision times (ps)"} $rows
+        "C / gm (ps)" "from decisions at 1 and 10 ps (ps)" "from decisions at 0.1 and 1 ps (ps)"} $rows
 }
 
 # VOLTAGE OFFSET
@@ -243,8 +270,9 @@ proc saffstudy::vos_table {form jobs} {
 # nodes, which only the latch nfets pull up, leaves a memory of the last
 # decision unless the x nodes have precharge stacks of their own.
 proc saffstudy::coupling_table {jobs} {
+    set forms {saff_present present saff_open_x "open x" saff lean}
     set cases {}
-    foreach form {saff saff_open_x} {
+    foreach {form label} $forms {
         foreach coupling {0 0.1 0.7} {
             set netlist [netlist $form {}]
             regsub -line {^\.ends saff$} $netlist "ccouple_d Q x_d ${coupling}f\nccouple_c QB x_c ${coupling}f\n.ends saff" netlist
@@ -253,7 +281,7 @@ proc saffstudy::coupling_table {jobs} {
     }
     set results [run $cases $jobs]
     set rows {}
-    foreach form {saff saff_open_x} label {symmetric "open x"} {
+    foreach {form label} $forms {
         foreach coupling {0 0.1 0.7} {
             set name couple_${form}_$coupling
             lappend rows [list $label $coupling [value $results $name hysteresis_ps 3] \
@@ -382,29 +410,51 @@ proc saffstudy::lean_row {label view run results} {
     list $label $view \
         [value $results ${run}_ff_hot e_flip_fj 1] [value $results ${run}_ff_hot e_hold_fj 1] \
         [value $results ${run}_ff_hot cin_d_ff 2] [value $results ${run}_ff_hot cin_clk_ff 2] \
-        [value $results ${run}_ss_hot t_decide_5ps_tap_ps 0] [value $results ${run}_ss_hot t_decide_10ps_ps 0] \
-        [value $results ${run}_ss_hot tau_ps 1] [largest $offsets 2] [largest $hysteresis 2] \
-        $undecided $sigma "[llength $seeds] of 30"
+        [decision $results ${run}_ss_hot t_decide_1ps_ps] [decision $results ${run}_ss_hot t_decide_5ps_tap_ps] \
+        [decision $results ${run}_ss_hot t_decide_10ps_ps] [tau $results ${run}_ss_hot] \
+        [largest $offsets 2] [largest $hysteresis 2] $undecided $sigma "[llength $seeds] of 30"
+}
+
+# The bench reads 1 s for a decision that never reached the rails, and its
+# tau is then no figure at all.
+proc saffstudy::decision {results name key} {
+    set text [value $results $name $key 0]
+    if {$text ne "none" && $text >= 1e9} {
+        return "not decided"
+    }
+    return $text
+}
+
+proc saffstudy::tau {results name} {
+    foreach key {t_decide_1ps_ps t_decide_10ps_ps} {
+        if {[decision $results $name $key] in {none "not decided"}} {
+            return none
+        }
+    }
+    value $results $name tau_ps 1
+}
+
+proc saffstudy::lean_table {jobs} {
+    points_table lean [lean_points] $jobs
 }
 
 # Points with the same netlist share their runs. Drawings of an earlier run
 # of the table are deleted first, so the extracted netlists always follow the
 # layout generator as it stands.
-proc saffstudy::lean_table {jobs} {
+proc saffstudy::points_table {table points jobs} {
     variable corners
     variable folder
-    set drawings [file join $folder drawn]
+    set drawings [file join $folder drawn_$table]
     file delete -force $drawings
 
     # CASES
     # Every point gets the edge the bench's tap buffers give at its own pin load.
-    set points [lean_points]
     set shared [dict create]
     set runs {}
     set cases {}
     foreach point $points {
         lassign $point label form view params
-        set name lean_[string map {{ } _} $label]
+        set name ${table}_[string map {{ } _} $label]
         if {$view eq "extracted"} {
             append name _extracted
             set netlist [extracted [file join $drawings $name] $params]
@@ -431,9 +481,93 @@ proc saffstudy::lean_table {jobs} {
         lappend rows [lean_row $label $view $run $results]
     }
     study::table {point netlist "energy, Q changes (fJ)" "energy, Q holds (fJ)" "D pin (fF)" \
-        "CLK pin (fF)" "decision at 5 ps from tap (ps)" "decision at 10 ps (ps)" "tau (ps)" \
+        "CLK pin (fF)" "decision at 1 ps (ps)" "decision at 5 ps from tap (ps)" "decision at 10 ps (ps)" "tau (ps)" \
         "offset, largest (ps)" "hysteresis, largest (ps)" "undecided corners" \
         "offset sigma (ps)" "seeds decided"} $rows
+}
+
+# ATTEMPTS
+# The size sets that the design attempts on the open rows tried, each on the
+# extracted cell as the generator draws it now. first is the lean form's first
+# sizes; the others change the precharge, the latch and the input pair from
+# there, and attempt_default is the instance that was kept.
+proc saffstudy::attempt_points {} {
+    set first {wn_in 2 wn_latch 1.5 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42 wp_inv 0.42
+        wn_drive 0.6 wp_drive 0.42}
+    set sets [list \
+        first $first \
+        "first, precharge 0.84" [dict replace $first wp_charge 0.84] \
+        "input 2, latch 1.5, drive 1.2" {wn_in 2 wn_latch 1.5 wp_latch 0.42 wn_inv 0.6 wp_inv 1.2
+            wn_drive 1.2 wp_drive 1.2} \
+        "the same, latch pfet 0.84" {wn_in 2 wn_latch 1.5 wp_latch 0.84 wn_inv 0.6 wp_inv 1.2
+            wn_drive 1.2 wp_drive 1.2} \
+        "inverter and drivers 0.42 to 0.84" {wn_inv 0.42 wp_inv 0.84 wn_drive 0.84 wp_drive 0.84} \
+        "default, precharge 0.6" {wp_charge 0.6} \
+        "latch 3, latch pfet 0.84" {wn_latch 3 wp_latch 0.84} \
+        "default, keepers 1 um long" {ln_keep 1 lp_keep 1} \
+        default {}]
+    set points {}
+    foreach {label params} $sets {
+        lappend points [list $label saff extracted $params]
+    }
+    return $points
+}
+
+# RESET ORDER
+# At the end of a conversion the START line may reset before STOP, so D falls
+# while CLK is still high. The study deck decides 1 (D first), then lets D fall
+# tlead before CLK, and reads whether Q still holds the decision once both are
+# low. A form whose input pair sees D alone at the out node may decide again.
+proc saffstudy::reset_state {figures} {
+    foreach key {q_decided_v q_after_v qb_after_v} {
+        if {![dict exists $figures $key]} {
+            error "saffstudy: the reset run printed no $key"
+        }
+        set value [dict get $figures $key]
+        if {![string is double -strict $value]} {
+            error "saffstudy: the reset run printed $key $value"
+        }
+    }
+    dict with figures {}
+    if {$q_decided_v < 1.2} {
+        error "saffstudy: the reset run did not decide 1 first (Q at $q_decided_v V)"
+    }
+    if {$q_after_v > 1.2 && $qb_after_v < 0.6} {
+        return holds
+    }
+    if {$q_after_v < 0.6 && $qb_after_v > 1.2} {
+        return flips
+    }
+    return undecided
+}
+
+proc saffstudy::reset_table {jobs} {
+    set forms {saff_own "own input" saff "lean (default)"}
+    set cases {}
+    foreach {form label} $forms {
+        set netlist [netlist $form {}]
+        foreach corner {tt ss_hot ff_hot} {
+            foreach lead {60 150 300} {
+                set edits [list {.param tlead=} ".param tlead=${lead}p"]
+                lappend cases [list reset_${form}_${corner}_$lead \
+                    [deck study/saff_reset.sp $corner $netlist {} $edits]]
+            }
+        }
+    }
+    set results [run $cases $jobs]
+    set rows {}
+    foreach {form label} $forms {
+        foreach corner {tt ss_hot ff_hot} {
+            foreach lead {60 150 300} {
+                set name reset_${form}_${corner}_$lead
+                set figures [dict get $results $name]
+                lappend rows [list $label $corner $lead [reset_state $figures] \
+                    [value $results $name e_reset_fj 1]]
+            }
+        }
+    }
+    study::table {form corner "D falls before CLK (ps)" "Q after both fall" \
+        "energy of the falling edges (fJ)"} $rows
 }
 
 # OFFSET SENSITIVITY
@@ -521,6 +655,7 @@ proc saffstudy::main {argv} {
         set argv [lassign $argv word]
         switch -- $word {
             -jobs {set argv [lassign $argv jobs]}
+            -reuse {set saffstudy::reuse 1}
             default {lappend chosen $word}
         }
     }
@@ -543,7 +678,9 @@ proc saffstudy::main {argv} {
             step {puts [step_table $jobs]}
             lean {puts [lean_table $jobs]}
             sensitivity {puts [sensitivity_table $jobs]}
-            default {error "saffstudy: no table $table (forms, sizes, tau, vos, coupling, step, lean, sensitivity)"}
+            attempts {puts [points_table attempt [attempt_points] $jobs]}
+            reset {puts [reset_table $jobs]}
+            default {error "saffstudy: no table $table (forms, sizes, tau, vos, coupling, step, lean, sensitivity, attempts, reset)"}
         }
         puts ""
     }
