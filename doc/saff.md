@@ -4,20 +4,28 @@ saff tells which of two rising edges came first. It ends each of the 15 taps of 
 with the START edge on D and the STOP edge on CLK, and Q goes high when D rose first. A StrongARM
 stage makes the decision and an SR latch holds it for the re-clocking rank.
 
-The StrongARM is symmetric in time. D and CLK each drive one device of the input pair, one of two
-tail devices in parallel and one device of every precharge stack. Seen from either input the circuit
-is the same, so the decision threshold sits at zero time difference at every corner, and only
-mismatch and layout move it. The out and x nodes are precharged while D and CLK are both low. The
-first input to rise turns on its tail half and its input device and starts discharging its own side,
-and the cross-coupled pairs regenerate from there. A late second edge finds the losing out node held
-high by its latch pfet, so both decisions end at the rails.
+The StrongARM is symmetric in time and lean. D drives the input nfet of side d and one pfet of each
+of the two precharge stacks, and CLK does the same for side c, so the circuit is the same seen from
+either input and the decision threshold sits at zero time difference at every corner. The input nfets
+go straight to VGND, with no tail. The first input to rise discharges its out node through its input
+nfet and the latch nfet above it, and the cross-coupled pairs regenerate from there. A late second edge
+finds the losing out node held high by its latch pfet, so both decisions end at the rails.
+
+Each out node is precharged through a stack of two pfets, the one of its own input next to the out
+node and the one of the other input at the supply, so it is pulled up only while D and CLK are both
+low. An out node precharged by its own input alone would be pulled up again when that input falls
+first, and the other side, whose input is still high, would then discharge and flip the latch at the
+end of the conversion. The x nodes have no precharge of their own. They are pulled up through the
+latch nfets while both out nodes are high and discharged by both inputs in every decision, so they
+keep no memory of the last one.
 
 The latch sees the StrongARM only through gates. A falling out_d pulls Q up through pdrive_d and,
 through the inverter won_d, pulls QB down. A falling out_c does the same the other way. Weak
 cross-coupled inverters hold Q and QB while both out nodes are precharged. Every nfet body is VGND and
 every pfet body is VPB.
 
-Both views come from `tdlib::saff`. The sizes were chosen in the study at the end of this sheet.
+Both views come from `tdlib::saff`. The form and the sizes were chosen in the study at the end of this
+sheet, which also holds the former form for comparison.
 
 ## Ports
 
@@ -39,14 +47,13 @@ until the next one.
 
 | parameter | default | device |
 |---|---|---|
-| wn_in, ln_in | 4, 0.15 um | each device of the input pair |
-| wn_tail, ln_tail | 1.5, 0.15 um | each of the two tail devices |
+| wn_in, ln_in | 3, 0.15 um | each input nfet |
 | wn_latch | 2 um | latch nfets, L 0.15 um |
-| wp_latch | 0.6 um | latch pfets, L 0.15 um |
-| wp_charge | 0.84 um | every precharge pfet, L 0.15 um |
-| wn_inv, wp_inv, lp_inv | 0.42, 0.84, 0.15 um | inverters won_d and won_c, nfet L 0.15 um |
-| wn_drive, wp_drive, lp_drive | 0.6, 0.6, 0.15 um | latch drivers, nfet L 0.15 um |
-| wn_keep, ln_keep | 0.42, 0.3 um | keeper nfets |
+| wp_latch | 0.42 um | latch pfets, L 0.15 um |
+| wp_charge | 0.84 um | the four precharge pfets, L 0.15 um |
+| wn_inv, wp_inv, lp_inv | 0.6, 1.2, 0.15 um | inverters won_d and won_c, nfet L 0.15 um |
+| wn_drive, wp_drive, lp_drive | 1.2, 1.2, 0.15 um | latch drivers, nfet L 0.15 um |
+| wn_keep, ln_keep | 0.42, 0.15 um | keeper nfets |
 | wp_keep, lp_keep | 0.42, 0.15 um | keeper pfets |
 | guard | both | both, or none for a block that draws its own rings |
 | kit | sky130A | |
@@ -68,23 +75,33 @@ accepted size fits without folding.
 
 | row, from the bottom | gate contacts | side d, from the centre line outwards | ring |
 |---|---|---|---|
-| StrongARM nfets | top | nlatch_d, ninput_d, ntail_d, ndummy_tail_left | p, VGND |
-| StrongARM pfets | bottom | platch_d, pcharge_out2_d, pcharge_x2_d, pcharge_out1_d, pcharge_x1_d, pdummy_charge_left | n, VPB |
+| StrongARM nfets | top | nlatch_d, ninput_d, ndummy_input_left | p, VGND |
+| StrongARM pfets | bottom | platch_d, pcharge_d, pstack_c, pdummy_charge_left | n, VPB |
 | latch pfets | top | pkeep_d, pdrive_d, pinvert_d, pdummy_invert_left | n, VPB |
 | latch nfets | bottom | nkeep_d, ndrive_c, ninvert_d, ndummy_invert_left | p, VGND |
 
 - The two rows of a block share columns. A column holds a device of one row, of the other or of both,
   and both are centred on it, so that their gate stubs meet on one track. nlatch_d stands under
-  platch_d (gate out_c) and nkeep_d over pkeep_d (gate QB).
-- ninput_d and ntail_d (gate D) stand under pcharge_out2_d and pcharge_x2_d (gate CLK). Their stubs
-  are kept apart by the levels of the gate channel, where D runs under CLK left of the line.
+  platch_d (gate out_c), ninput_d under pcharge_d (gate D), and nkeep_d over pkeep_d (gate QB).
+- pstack_c, the stack device that D drives in the precharge stack of out_c, stands on side d beside
+  pcharge_d. D therefore reaches three gates on its own side and never crosses the line. The stack
+  nodes cross it instead, in the contact channel between the pfet rows.
+- platch_d has its out contact on the inner side and its VPWR contact on the outer one, so no VPWR
+  stub stands near the metal1 jumper of the stack crossing. With VPWR inside, stack_d had 0.066 fF
+  more than stack_c on VPWR in every cell of the sweep.
 - ndrive_c, the driver of QB, stands on side d next to the inverter whose output won_d drives its
-  gate, so won stays on its own side and Q and QB cross instead, in the top channel. pdrive_d (gate
-  out_d) stands under it, which the level of out_d under won_d allows.
+  gate, so won stays on its own side and Q and QB cross instead, in the top channel.
 - In a row, neighbouring devices stand 0.4 um apart, so their implants merge, or 0.9 um at least. A
-  gap between the two left a sliver of implant spacing in random draws.
+  gap between the two left a sliver of implant spacing in random draws of the former form.
 - In a channel with a crossing, the innermost stubs keep 1.05 um from the line. Elsewhere the
   innermost contacts keep 0.6 um.
+
+The input and latch nfets, which are in series on x, and the two pfets of a stack do not share their
+diffusion. The kit's generator draws every contact with its own gate pad beside it, so two devices can
+only share a contact if their widths are equal and their gate pads face opposite channels. That would
+send one gate of each pair into the contact channel and one contact into the gate channel, and the
+pstack device could no longer stand on its own input's side. x and the stack nodes are short stubs
+into one channel instead (see Wiring capacitance).
 
 ### Channels
 
@@ -95,9 +112,9 @@ error if a size ever breaks it.
 
 | channel, from the bottom | levels, upwards |
 |---|---|
-| under the StrongARM nfets | VGND, tail, x, out |
-| StrongARM gates | free, D and CLK crossing, free, out crossing |
-| between the pfet rows | out, x, stack_out, stack_x, VPWR, won, Q |
+| under the StrongARM nfets | VGND, x, out |
+| StrongARM gates | D, free, out crossing, free |
+| between the pfet rows | out, free, stack crossing, free, VPWR, won, Q |
 | latch gates | out, won, Q and QB |
 | over the latch nfets | Q and QB crossing, free, won, VGND |
 
@@ -117,38 +134,32 @@ follows.
 
 ### Crossings
 
-Four pairs cross the line: D and CLK (the precharge stacks), out (the latch gates), and Q and QB (the
-keepers and the drivers) each once. won does not cross. In a crossing the first net climbs to metal3
-and the second dives to metal1, along paths that are mirror images of each other, so the two nets
-carry the same wire and differ only in its layer. The single metal3 bridge of tdlib::twist, which the
-earlier layout used, loads the bridged net with about 0.12 fF more than its partner, and was only
-balanced by a second twist of each pair in another channel.
+Three pairs cross the line: out (the latch gates), the stack nodes (the precharge stacks), and Q and
+QB (the keepers and the drivers) each once. In a crossing the first net climbs to metal3 and the second
+dives to metal1, along paths that are mirror images of each other, so the two nets carry the same wire
+and differ only in its layer.
 
-The metal1 jumper is close to whatever lies under the channel, so we keep it away from the li of the
-ring bars and from the other crossing:
-
-- A jumper along the level next to the p ring bar left D 0.057 fF more than CLK on VGND in every cell.
-- Two crossings on neighbouring levels, or with one free level between their jumpers in the latch gate
-  channel, left Q to won_d and QB to won_c 0.054 fF apart. With the jumpers two levels apart the
-  StrongARM channel holds out_d to D and out_c to CLK 0.045 fF apart in every cell, the largest
-  difference of the symmetry check.
-- Innermost stubs within a few tenths of a um of the metal1 jumper, and risers within 2 um of the
-  metal3 one, each added up to 0.09 fF to one net of a pair.
+The metal1 jumper is close to whatever lies under the channel, so every crossing keeps a free level
+from the ring bars and from VPWR. Without them, out_d had 0.051 fF more than out_c on VPB and stack_d
+0.065 fF more than stack_c on VPB, against the 0.05 fF of the symmetry check. The Q and QB crossing
+takes the upper level left of the line, where the lower one left Q 0.051 fF over QB on VGND.
 
 ### Dummies
 
 Each row ends in a dummy on either side, the size of the row's outermost device, placed against that
-device: the tail nfet, the precharge pfet, the inverter pfet and the inverter nfet. An nfet dummy has
+device: the input nfet, the precharge pfet, the inverter pfet and the inverter nfet. An nfet dummy has
 all its terminals on VGND. A pfet dummy has gate, source and drain on VPWR and its body on VPB. They are
-in the netlist as ndummy_tail, pdummy_charge, pdummy_invert and ndummy_invert, each left and right.
+in the netlist as ndummy_input, pdummy_charge, pdummy_invert and ndummy_invert, each left and right.
 
 ### Rings
 
 Each row has a ring of its own, and the two n rings share the bar between them inside one n-well. This
 keeps every diffusion within the 15 um of a tap that the latch-up rules allow, also at 20 um widths.
 The rings clear every device by 0.3 um, and the n-well is 0.5 um from the p rings. VGND meets both side
-bars of each p ring on its track, through a via1 and an mcon. The n rings are tied to VPB through the
-pad on their shared bar. VPWR is a switched supply in adc4 and is never tied to a ring or to the n-well.
+bars of each p ring on its track, through a via1 and an mcon. The n rings are tied to VPB through a
+pad on the top bar of the upper one, on the centre line, because the stack crossing now holds the
+line in the channel over the shared bar. VPWR is a switched supply in adc4 and is never tied to a ring
+or to the n-well.
 
 With guard none no ring is drawn. The n-well stays, and the VPB pad is not joined to it, as in csinv
 and vtc_pair, so such a cell fails the n-well and latch-up rules and LVS on its own. No guard none
@@ -164,38 +175,54 @@ instance stands in the library list.
 | QB | metal2 | mirror image of Q |
 | VPWR | metal2 | its track between the pfet rows, on the centre line |
 | VGND | metal2 | its track in the bottom channel, on the centre line |
-| VPB | metal1 | pad on the bar shared by the n rings, on the centre line |
+| VPB | metal1 | pad on the top bar of the upper n ring, on the centre line |
 
-The internal nets out_d, out_c, x_d, x_c, won_d, won_c and tail carry plain labels on metal2, so the
+The internal nets out_d, out_c, x_d, x_c, won_d and won_c carry plain labels on metal2, so the
 extracted netlist keeps their names for the benches.
 
 ## Wiring capacitance
 
-The figures are the sum of every extracted capacitor touching a net, in fF, from
-`signoff run signoff/tdlib.toml --only pex` and `tclsh tools/net_caps.tcl build/signoff/tdlib/netlists/saff.spice`.
-The first column is the layout of four rows with full-width tracks, before the x stacks came back, and
-the second the same layout with them. The floor is what the kit's devices of the default cell carry on
-their own: their full-height li and metal1 contact strips and their gate pads, extracted one device at
-a time in a p or n ring and added up by net. The dummies are left out of it.
+The totals are the sum of every extracted capacitor touching a net, in fF, from
+`signoff run signoff/tdlib.toml` and `tclsh tools/net_caps.tcl build/signoff/tdlib/netlists/saff.spice`.
+The device floor is what the kit's devices of the cell carry on their own, their full-height li and
+metal1 contact strips and their gate pads. `tools/device_floor.tcl` draws each device of the SPICE
+view alone with the kit's generator, extracts it with the commands of the sign-off extraction, and adds
+the capacitors on each terminal by net, leaving out the dummies:
 
-| net | earlier layout | with x stacks | now | device floor |
-|---|---|---|---|---|
-| D, CLK | 8.10, 8.10 | 10.27, 10.28 | 4.52, 4.52 | 1.66 |
-| out_d, out_c | 8.18, 8.22 | 8.82, 8.85 | 6.86, 6.86 | 2.45 |
-| won_d, won_c | 8.31, 8.31 | 8.59, 8.59 | 2.60, 2.60 | 0.71 |
-| Q, QB | 10.92, 10.89 | 11.51, 11.48 | 4.59, 4.55 | 1.26 |
-| x_d, x_c | 4.62, 4.63 | 7.57, 7.58 | 4.14, 4.14 | 2.09 |
-| tail | 4.07 | 4.07 | 4.79 | 3.31 |
+```
+FLOOR_NETLIST=build/spice/saff.spice magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tools/device_floor.tcl
+```
 
-The floor of x and tail is over what we aimed at for the wiring alone (2 fF each), because of the
-ninput strips at 4 um, and out has 0.55 fF left above its floor for a net of eight pins in three rows.
-tail grew because the x stacks sit in the StrongARM pfet row now and push the tail nfets outwards.
+The wiring is the total less the floor, and the issue asks it to be no more than the floor on out, x,
+D and CLK.
 
-Q, QB, won_d and won_c couple to none of x, tail, D and CLK (below 1 aF), because the latch is a block
-of its own. Their couplings to out remain: won_d to out_d 0.40 fF, Q to out_d 0.34 fF and Q to out_c
-0.12 fF, almost all of it in the latch block, where out_d reaches the gates of the inverter and the
-pull-up driver. Between the nets of a pair we have out_d to out_c 1.15 fF, D to CLK 1.04 fF and Q to QB
-1.36 fF.
+| net | former form | total | device floor | wiring | wiring within the floor |
+|---|---|---|---|---|---|
+| D, CLK | 4.52 | 1.41, 1.41 | 0.74 | 0.67 | yes |
+| out_d, out_c | 6.86 | 6.56, 6.54 | 2.15 | 4.41 | no, 2.1 times the floor |
+| x_d, x_c | 4.14 | 1.64, 1.64 | 1.37 | 0.27 | yes |
+| won_d, won_c | 2.60 | 3.22, 3.22 | 0.79 | 2.43 | not asked |
+| Q, QB | 4.59 | 5.46, 5.46 | 1.45 | 4.01 | not asked |
+| stack_d, stack_c | | 2.47, 2.47 | 0.52 | 1.95 | not asked |
+
+The former form's column is its own total (it had a tail of 4.79 fF as well), with floors of 1.66 fF on
+D and 2.45 fF on out. D and CLK dropped to a third because they no longer cross the line and drive
+three gates where they drove four larger ones.
+
+out misses by a factor of two. Its eight pins sit in four channels: the latch nfet's drain under the
+StrongARM, the cross-coupled gates in the StrongARM gate channel, the latch and precharge pfets'
+drains between the pfet rows, and the inverter and driver gates in the latch gate channel. Its riser
+climbs from the bottom channel to the latch gate channel, past both StrongARM rows and the latch pfet
+row. Its largest couplings are to VGND (1.42 fF), to out_c (1.21 fF) and to VPB (1.14 fF). The two
+arrangements tried to shorten it are in Attempts.
+
+The floor is compared once with a hand calculation. The drain strip of the 3 um input nfet carries
+0.267 fF to the substrate by the tool. Its metal1 of 0.23 um by 3.0 um gives 0.69 um² x 25.78 aF/um²
++ 6.46 um x 40.57 aF/um = 0.280 fF by the area and perimeter coefficients of metal1 in the kit's
+extraction rules, 5 % more. Its coupling to the source strip, 0.497 fF by the tool, comes to only
+0.20 fF by the sidewall coefficients of metal1 and li at their spacing, so the hand value holds the
+substrate part and not the coupling. We have not found where the extraction takes the rest of that
+coupling from (the contact cuts and the diffusion under them are the likely part).
 
 ## Symmetry
 
@@ -204,8 +231,8 @@ metal3 within 0.7 um of the centre line, where the crossings are. The unit test 
 default cell to that.
 
 We checked the extracted netlists with the symmetry check of vtc_pair (vtc_pair datasheet, Symmetry
-check), given the pair table of saff with `-pairs saff`. It compares x, out, won, stack_out and stack_x
-of sides d and c, D with CLK and Q with QB.
+check), given the pair table of saff with `-pairs saff`. It compares x, out, won and stack of sides d
+and c, D with CLK and Q with QB.
 
 ```
 make
@@ -213,10 +240,10 @@ signoff run signoff/tdlib.toml --only pex
 tclsh tools/pair_symmetry.tcl -pairs saff build/signoff/tdlib/netlists/saff.spice
 ```
 
-Every comparison is within the limits of the check (2 % or 0.05 fF) in the six cells below and in the
-60 cells of the random draws. The largest difference is out_d to D against out_c to CLK, 0.304 fF and
-0.349 fF (0.045 fF apart, 90 % of the limit), the same in every cell. Next come out_d and out_c to VPB,
-0.045 fF apart in the default cell.
+Every comparison is within the limits of the check (2 % or 0.05 fF) in the seven cells below and in
+the cells of the random draws. The largest differences in the default cell are out_d to stack_d against
+out_c to stack_c (0.328 and 0.374 fF, 0.046 fF apart, 93 % of the limit) and stack_d and stack_c to VPB
+(0.046 fF apart). Both are on the stack nodes, which carry no signal of their own.
 
 ## Cells
 
@@ -226,33 +253,33 @@ check takes them as kind saff.
 
 | cell | parameters (other sizes at their defaults) | size (um) | area (um²) |
 |---|---|---|---|
-| saff | defaults | 15.72 x 21.12 | 332.0 |
-| saff_min | every W 0.42 um, every L 0.15 um | 15.72 x 16.52 | 259.7 |
-| saff_max | every W 20 um, every L 5 um | 50.38 x 94.84 | 4778.0 |
-| saff_unequal | wn_in 6, wn_latch 0.5, wp_latch 3, wp_charge 0.42 | 15.72 x 25.28 | 397.4 |
-| saff_long_input | ln_in 1, ln_tail 2 | 21.30 x 21.12 | 449.9 |
-| saff_mixed | input 3.37/0.23, tail 1.14/0.62, wn_latch 2.71, wp_latch 0.93, wp_charge 1.68, inverter 0.77 and 2.06/0.18, driver 4.45 and 7.9/0.41, keeper 0.56/1.73 and 0.61/3.06 | 18.40 x 32.24 | 593.2 |
+| saff | defaults | 11.58 x 20.62 | 238.8 |
+| saff_min | every W 0.42 um, every L 0.15 um | 11.58 x 16.06 | 186.0 |
+| saff_max | every W 20 um, every L 5 um | 50.38 x 94.38 | 4754.9 |
+| saff_unequal | wn_in 6, wn_latch 0.5, wp_latch 3, wp_charge 0.42 | 11.58 x 25.78 | 298.5 |
+| saff_long_input | ln_in 1, lp_keep 2 | 15.28 x 20.62 | 315.1 |
+| saff_mixed | input 3.37/0.23, wn_latch 2.71, wp_latch 0.93, wp_charge 1.68, inverter 0.77 and 2.06/0.18, driver 4.45 and 7.9/0.41, keeper 0.56/1.73 and 0.61/3.06 | 19.04 x 31.78 | 605.1 |
+| saff_former | the former default sizes: input 4, wn_latch 2, wp_latch 0.6, wp_charge 0.84, inverter 0.42 and 0.84, driver 0.6 and 0.6, keeper 0.42/0.3 and 0.42/0.15 | 12.88 x 20.66 | 266.1 |
 
 Sizes are W/L in um, with an nfet before a pfet. The size is the bounding box of the top cell in
 build/gds/CELL.gds after `make`, as `tclsh tools/cell_size.tcl build/gds/saff*.gds` prints it. The
-area is also the CELL.area_um2 figure of `signoff run`. The StrongARM pfet row, five devices a side,
-sets the width.
+area is also the CELL.area_um2 figure of `signoff run`.
 
-| net (fF) | saff_min | saff_max | saff_unequal | saff_long_input | saff_mixed |
-|---|---|---|---|---|---|
-| D | 4.05 | 20.59 | 5.58 | 6.49 | 5.09 |
-| out_d | 5.43 | 41.34 | 7.94 | 6.61 | 9.55 |
-| won_d | 2.60 | 17.11 | 2.60 | 2.59 | 4.09 |
-| Q | 4.59 | 36.94 | 4.59 | 4.59 | 11.24 |
-| x_d | 2.29 | 18.90 | 4.90 | 3.75 | 4.10 |
-| tail | 2.46 | 12.30 | 5.93 | 3.99 | 4.24 |
+| net (fF) | saff_min | saff_max | saff_unequal | saff_long_input | saff_mixed | saff_former |
+|---|---|---|---|---|---|---|
+| D | 1.32 | 8.00 | 1.87 | 1.80 | 1.43 | 1.43 |
+| out_d | 5.27 | 42.29 | 7.83 | 6.55 | 9.56 | 6.70 |
+| won_d | 2.62 | 17.08 | 3.21 | 2.80 | 4.07 | 2.61 |
+| Q | 4.48 | 36.63 | 5.46 | 5.72 | 11.24 | 4.52 |
+| x_d | 0.72 | 6.86 | 2.31 | 1.46 | 1.85 | 1.92 |
+| stack_d | 2.22 | 14.69 | 2.21 | 2.71 | 3.12 | 2.47 |
 
 Two random draws of 30 sets each were taken outside CI with `tclsh tools/draw_sizes.tcl saff SEED 30
 FOLDER`. One took every W and L log-uniformly within its range (seed 2718) and one put every size at
-either end of its range (seed 3141, option ends). The 60 cells were built in a scratch folder and
-judged by `signoff run --only drc,lvs,pex` on a configuration that listed only them, and by
-`tclsh tools/guardcheck.tcl -cells FOLDER -gds FOLDER`. All were clean, and all passed the symmetry
-check.
+either end of its range (seed 3141, option ends). The 60 cells were built in a scratch clone and
+judged by `signoff run --only drc,lvs,pex` on a configuration that listed only them, by
+`tclsh tools/guardcheck.tcl -cells FOLDER -gds FOLDER` and by the symmetry check. All 60 were clean in
+DRC and LVS, extracted, passed the guard check, and held every comparison of the symmetry check.
 
 ## Bench
 
@@ -269,6 +296,7 @@ an inverter of 0.5/1 um, which stands for the re-clocking flip-flop. Every run m
 | undecided | metastable steps while the bracket was still wider than 1 ps, and first brackets whose ends did not decide apart. The offset is printed only when this is 0 |
 | t_decide_1ps_ps | CLK pin to Q at 50 %, 1 ps on either side of the threshold found after the same Q, with Q changing, the slower of the two orders. A run that does not end with Q and QB at the rails the inputs ask for reads 1 s |
 | t_decide_10ps_ps | the same at 10 ps |
+| t_decide_5ps_tap_ps | the same at 5 ps, but timed from the 50 % crossing of clk_src, the STOP tap node ahead of the bench's CLK buffer, because the re-clocking rank takes its clock from that node |
 | tau_ps | regeneration time constant, the decision time at 1 ps less that at 10 ps over ln 10, averaged over both orders |
 | e_flip_fj | energy from VPWR and VPB over one period of a decision that changes Q, the larger of deciding 1 (e_decide1_fj) and deciding 0 (e_decide0_fj) |
 | e_hold_fj | the same for a decision that repeats the last one |
@@ -279,8 +307,9 @@ an inverter of 0.5/1 um, which stands for the re-clocking flip-flop. Every run m
 The bench's own logic is tested in tests/saff_bench.test, which runs it on stub cells built around
 the schematic: a core that sees D or CLK raised by 100 mV (the offsets must come out equal and
 opposite), outputs held at half the supply (no offset may be printed), and outputs slowed on one
-edge with 20 fF on one side (the decision time and the energy must follow the slow order and the
-loaded side, whichever it is).
+edge with 20 fF on one side (the decision times and the energy must follow the slow order and the
+loaded side, whichever it is). The decision from the tap node must include the buffer's delay, and
+read 1 s when the outputs never reach the rails.
 
 ## Results
 
@@ -289,91 +318,168 @@ seeds at tt.
 
 | figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
-| offset (ps) | -0.21 | -0.28 | -0.16 | -0.18 |
-| hysteresis (ps) | -0.25 | -1.15 | -0.08 | -0.08 |
-| metastable steps of the bisections | 0 | 2 | 0 | 0 |
-| decision at 1 ps (ps) | 322 | 441 | 237 | 246 |
-| decision at 10 ps (ps) | 254 | 339 | 192 | 197 |
-| regeneration time constant (ps) | 27.5 | 41.2 | 17.6 | 19.1 |
-| energy, Q changes (fJ) | 182 | 168 | 194 | 205 |
-| energy, Q holds (fJ) | 133 | 125 | 139 | 150 |
-| D pin (fF) | 15.7 | 15.5 | 15.9 | 16.3 |
-| CLK pin (fF) | 15.8 | 15.5 | 16.0 | 16.4 |
-| precharged, on the supply (nA) | 0.61 | 2.04 | 0.10 | 79.2 |
-| power-down, VPWR at VGND (nA) | 0.13 | 0.16 | 0.13 | 0.18 |
+| offset (ps) | 0.02 | 0.01 | 0.03 | 0.02 |
+| hysteresis (ps) | 0.46 | 0.41 | 0.18 | 0.25 |
+| metastable steps of the bisections | 0 | 4 | 0 | 0 |
+| decision at 1 ps (ps) | 230 | 320 | 172 | 171 |
+| decision at 10 ps (ps) | 143 | 185 | 117 | 116 |
+| decision at 5 ps from the STOP tap node (ps) | 213 | 277 | 173 | 175 |
+| regeneration time constant (ps) | 33.0 | 51.0 | 21.1 | 20.1 |
+| energy, Q changes (fJ) | 154 | 140 | 167 | 181 |
+| energy, Q holds (fJ) | 100 | 93 | 106 | 121 |
+| D pin (fF) | 7.63 | 7.44 | 7.77 | 8.02 |
+| precharged, on the supply (nA) | 1.05 | 3.05 | 0.19 | 158 |
+| power-down, VPWR at VGND (nA) | 0.10 | 0.13 | 0.10 | 0.15 |
 
-Under mismatch the offset has a mean of -0.22 ps and a sigma of 0.92 ps, from -2.58 to +1.73 ps over
+Under mismatch the offset has a mean of 0.13 ps and a sigma of 0.77 ps, from -1.56 to +1.54 ps over
 the 30 seeds.
 
 | row | limit | worst | state |
 |---|---|---|---|
-| saff_offset | -1 to 1 ps | -0.28 ps (ss_hot) | met |
-| saff_offset_mismatch | sigma 0.5 ps | 0.92 ps | open |
-| saff_decision | 200 ps | 441 ps (ss_hot) | open |
-| saff_energy | 60 fJ | 205 fJ (ff_hot) | open |
-| saff_hysteresis | -1 to 1 ps | -1.15 ps (ss_hot) | open |
-| saff_idle | 5 nA | 0.18 nA (ff_hot) | met |
+| saff_offset | -1 to 1 ps | 0.03 ps (ff_cold) | met |
+| saff_offset_mismatch | sigma 0.5 ps | 0.77 ps | open |
+| saff_decision | 200 ps | 320 ps (ss_hot) | open |
+| saff_decision_tap | 250 ps | 277 ps (ss_hot) | open |
+| saff_energy | 60 fJ | 181 fJ (ff_hot) | open |
+| saff_hysteresis | -1 to 1 ps | 0.46 ps (tt) | met |
+| saff_idle | 5 nA | 0.15 nA (ff_hot) | met |
 
-The offset stays within 0.3 ps of zero at every corner, so the symmetric form does what it is for.
-The D and CLK pins differ by 0.02 fF, so they load the START and STOP taps alike, and deciding 1
-costs the same as deciding 0 within 0.1 fJ.
-The small negative offset is the same sign at every corner and comes from the wiring, where the
-symmetry check finds out_d to D and out_c to CLK 0.045 fF apart.
+Against the former form, the lean cell takes 12 % less energy a decision, decides 1 ps in 320 ps
+where the former took 441 ps at ss_hot, spreads by 0.77 ps against 0.92 ps, and halves the pin
+charge (7.4 to 8.0 fF against 15.5 to 16.4 fF). The offset stays within 0.03 ps of zero at every
+corner, and the hysteresis row, open for the former form at -1.15 ps, is met at every corner.
 
-Every other figure suffers from the wiring. The out and x nodes carry about as much wiring
-capacitance as device capacitance, so the StrongARM regenerates with a time constant about twice the
-schematic's (27.5 against 11.4 ps at tt), and the decision at 1 ps takes 237 to 441 ps. The
-energy at tt is 2.3 times the schematic's (182 against 80 fJ). Hysteresis is the largest fault. At
-ss_hot the threshold after Q = 1 lies 2.3 ps from the one after Q = 0, so every tap's threshold depends on its last decision. Taking
-every capacitor on Q, QB, won_d and won_c out of the extracted netlist halves it, so about half comes
-from the couplings of the latch to the out nodes (won_d to out_d 0.40 fF, Q to out_d 0.34 fF, Q to
-out_c 0.12 fF), and the rest from the slow regeneration, which gives the latch longer to act on the
-out nodes. Driving the pull-up drivers from a second inverter instead of from out, tried on a copy
-of the extracted netlist, changed it little (-0.98 against -1.15 ps at ss_hot).
+The hysteresis went with the tail and the x stacks. The former tail tied the two sides together while
+the latch regenerated, and the stacks on D and CLK let go of the x and out nodes on each input's own
+edge. The 0.41 to 0.46 ps that remain at tt and ss_hot come from the x nodes. They are pulled up only
+through the latch nfets, to a threshold below the supply, and the side that discharged first in the
+last decision starts the next one from a different level. Taking every extracted capacitor off x_d and
+x_c in a copy of the netlist brings the hysteresis at tt from 0.46 to 0.08 ps, while taking those
+between Q or QB and the out nodes leaves it at 0.50 ps, and those of Q, QB and won at 0.46 ps.
 
-The precharged current on the supply is 79 nA at ff_hot, almost all of it from VPWR, through the pfets
-that are off with the full supply across them at L = 0.15 um. In power-down 0.1 nA flows from VPB
-into the n-well and about as much returns through VPWR. adc4 puts the flip-flops on the virtual supply, which the clamp
-holds at VGND in power-down, so the row holds the power-down state, where 0.18 nA flows.
+The decision is slow after extraction because of the latch path, not the StrongARM. At ss_hot and 5 ps
+of input difference, out_d crosses half the supply 52 ps after the CLK pin, won_d 132 ps, QB 190 ps
+and Q 211 ps (one run of the bench's deck with its probes on the extracted netlist). On the schematic
+the same cell decides 1 ps in 122 ps at ss_hot. The out, won and Q nodes each carry 3 to 6.6 fF of
+strips and wiring, two to four times their device floor. At tt, a copy of the extracted netlist without
+the capacitors of Q, QB, won_d and won_c decides 1 ps in 153 ps instead of 230 ps, and one without
+those of the out nodes in 155 ps.
 
-The smallest cell of the sweep does no better. saff_min, extracted and run through the same bench,
-takes 575 ps at ff_hot and 119 to 154 fJ, and stays undecided at tt and ss_hot.
+The precharged current on the supply is 158 nA at ff_hot, almost all of it from VPWR through the
+drivers and the pfets that are off with the full supply across them at L = 0.15 um. adc4 puts the
+flip-flops on the virtual supply, which the clamp holds at VGND in power-down, where 0.15 nA flows.
+
+## Attempts
+
+Three attempts were made on the open rows after the lean form was chosen on the schematic.
+
+1. The lean form at its first sizes (input 2 um, latch nfet 1.5 um, every pfet of the StrongARM and
+   the inverters 0.42 um, drivers 0.6 and 0.42 um), drawn in the four rows of Layout.
+2. The same sizes with the latch beside the StrongARM, in two rows instead of four, to shorten out
+   and Q. The bench on that drawing gave 171 fJ and a decision at 1 ps of 300 ps at ff_hot, with
+   5.3 fF on out and 8.8 fF on Q, and left ss_hot undecided. Q grew by more than out shrank, so the
+   four rows were kept. That generator revision was not committed, so these figures cannot be made
+   again from the repository.
+3. The precharge, the latch and the input pair resized on the four-row layout, one change at a time
+   from the first sizes, until the default.
+
+The first and third attempts are the rows of the table below, from
+`tclsh tools/saff_study.tcl -jobs 6 attempts`. Each point is drawn by the generator as it stands
+now, extracted with the commands of the sign-off extraction and run through the bench of this sheet
+at the four corners and under the study's own mismatch seeds 1 to 30 at tt. Energy and pins are at
+ff_hot, decisions and tau at ss_hot, and offset and hysteresis are the largest magnitude over the four
+corners. Parameters not named are at the defaults of Parameters, except in the two rows that start
+from the first sizes.
+
+| point | changed | energy, Q changes (fJ) | D pin (fF) | decision at 1 ps (ps) | decision at 5 ps from tap (ps) | tau (ps) | hysteresis, largest (ps) | undecided corners | offset sigma (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| first | first sizes | 144.7 | 5.43 | not decided | not decided | none | none | 1 | 1.025 |
+| first, precharge 0.84 | wp_charge 0.84 | 146.6 | 6.49 | 502 | 452 | 58.3 | 0.84 (ss_hot) | 0 | 0.928 |
+| input 2, latch 1.5, drive 1.2 | inverter 0.6/1.2, drivers 1.2/1.2, precharge 0.84 | 170.8 | 6.49 | 367 | 304 | 60.6 | 0.47 (ss_hot) | 0 | 0.806 |
+| the same, latch pfet 0.84 | wp_latch 0.84 | 174.4 | 6.49 | 351 | 307 | 54.4 | 0.35 (tt) | 0 | 0.780 |
+| inverter and drivers 0.42 to 0.84 | input 3, latch 2, inverter 0.42/0.84, drivers 0.84/0.84 | 166.1 | 8.02 | 343 | 306 | 49.0 | none | 1 | 0.786 |
+| default, precharge 0.6 | wp_charge 0.6 | 181.5 | 7.40 | 332 | 284 | 52.1 | -7.85 (ss_hot) | 0 | 0.630 |
+| latch 3, latch pfet 0.84 | wn_latch 3, wp_latch 0.84 | 195.6 | 8.03 | 288 | 268 | 41.5 | -1.19 (ss_hot) | 0 | 0.454 |
+| default, keepers 1 um long | ln_keep 1, lp_keep 1 | 189.8 | 8.01 | 339 | 294 | 50.4 | 0.47 (tt) | 0 | 0.740 |
+| default | the instance kept | 180.9 | 8.02 | 320 | 276 | 51.0 | 0.46 (tt) | 0 | 0.615 |
+
+"not decided" is a decision that never reached the rails (the bench reads 1 s), and a corner counts as
+undecided when the bisection found no offset there. The study's seeds are not those of the sign-off
+run's mismatch samples: the default spreads by 0.615 ps here and by 0.77 ps in the sign-off run.
+
+What each change gave:
+
+- At the first sizes the 0.42 um precharge pfets, two in series, do not pull out back up within the
+  low phase at ss_hot, so the next decision there starts from a low out node and never ends. 0.84 um
+  precharge pfets fix that for 2 fJ, and the D pin grows from 5.4 to 6.5 fF.
+- The first sizes decide 1 ps in 502 ps at ss_hot. Stronger inverters and drivers (1.2 um) take that
+  to 367 ps for 24 fJ more. A 0.84 um latch pfet gains 16 ps more and spends 4 fJ.
+- The 3 um input pair and 2 um latch nfet of the default cut the spread from 0.78 to 0.62 ps and the
+  decision to 320 ps, at 8.0 fF of pin charge and 181 fJ. With the inverter and drivers back at 0.42
+  to 0.84 um one corner is undecided, so the larger latch drive stays.
+- A 0.6 um precharge pfet is 0.6 fF lighter on the pins but leaves a hysteresis of -7.85 ps at
+  ss_hot, because the stacks no longer finish the precharge there.
+- A 3 um latch nfet with 0.84 um latch pfets is the best point for the spread (0.454 ps) and both
+  decisions (288 and 268 ps), but its hysteresis at ss_hot is -1.19 ps, outside the 1 ps row, and it
+  takes the most energy, 196 fJ.
+- Keepers 1 um long, weaker against the drivers, added 9 fJ and 19 ps, because their larger gates
+  load Q and QB.
+
+The default is the point that keeps the offset and hysteresis rows met and decides at every corner,
+with the least spread and decision time among such points. Its best figures against the open
+rows, with the best of any attempt beside them:
+
+| row | limit | default, sign-off run | best attempt | at the cost of |
+|---|---|---|---|---|
+| saff_energy | 60 fJ | 181 fJ | 146.6 fJ (first, precharge 0.84) | a decision at 1 ps of 502 ps |
+| saff_decision | 200 ps | 320 ps | 288 ps (latch 3, latch pfet 0.84) | hysteresis -1.19 ps, 196 fJ |
+| saff_decision_tap | 250 ps | 277 ps | 268 ps (latch 3, latch pfet 0.84) | the same |
+| saff_offset_mismatch | 0.5 ps | 0.77 ps | 0.454 ps on the study's seeds (latch 3, latch pfet 0.84) | the same |
+
+No attempt comes near the energy row. The schematic of the default sizes takes 80 fJ at ff_hot and
+98 fJ with the junction areas of its drawn diffusions, so a layout without any wiring would still miss
+it at sizes that decide 1 ps within 200 ps on the schematic.
 
 ## Crossing runs
 
 The bench was run once, outside CI, at the crossings of the specification's ranges, with
-`signoff sim` on a configuration of its own that holds those corners (build/cross/saff.toml, the
-cell saff and its bench only):
+`signoff sim signoff/cross/saff.toml saff --corner NAME` on the extracted default cell.
 
 | figure | ss, -40 C, 1.71 V | ff, 85 C, 1.71 V |
 |---|---|---|
-| offset (ps) | not printed, 1 undecided run | -0.23 |
-| hysteresis (ps) | not printed | -0.17 |
+| offset (ps) | 0.00 | 0.03 |
+| hysteresis (ps) | -0.52 | 0.40 |
 | metastable steps | 6 | 0 |
-| decision at 1 ps (ps) | 467 | 296 |
-| regeneration time constant (ps) | 46.7 | 25.4 |
-| energy, Q changes (fJ) | 163 | 167 |
-| D pin (fF) | 15.0 | 16.1 |
+| decision at 1 ps (ps) | 359 | 210 |
+| decision at 5 ps from the STOP tap node (ps) | 285 | 204 |
+| regeneration time constant (ps) | 66.3 | 27.3 |
+| energy, Q changes (fJ) | 133 | 145 |
+| D pin (fF) | 7.1 | 7.9 |
 
-At ss, -40 C and 1.71 V one step of the bisections, with the bracket still wider than 1 ps, had not
-brought Q and QB to the rails when the run ended, 0.95 ns after the CLK edge, so the bench prints no
-offset there. Both decisions at 1 ps did resolve, in 467 ps at the most. At ff, 85 C and 1.71 V the figures lie between
-those of ff_hot and tt.
+Both crossings decide every step of the bisections, and the offset and hysteresis hold their rows. At
+ss, -40 C and 1.71 V the decision at 1 ps takes 359 ps and the one at 5 ps from the tap node 285 ps,
+the slowest figures of the cell, as the chain latency budget expects of that crossing. The RC corners
+are not crossed here, because the extracted netlist has no resistance and its capacitance is the same
+at every corner.
 
 ## Study
 
-The sizes were chosen on the schematic with `tclsh tools/saff_study.tcl -jobs 3 forms coupling tau
-vos step` and `-jobs 8 sizes`, which run the bench of this sheet, or one of the study decks in
-benches/tdlib/study/, on netlists at the four corners and with seeds 1 to 30 at tt. The tables below
-are its output. All of it is schematic: the wiring of the layout comes in only under Results.
+The form and the sizes were chosen with `tclsh tools/saff_study.tcl`, which runs the bench of this
+sheet, or one of the study decks in benches/tdlib/study/, on the generator's schematic, on the
+earlier forms in benches/tdlib/study/saff_forms.spice, or on cells that it draws and extracts with the
+commands of the sign-off extraction. Mismatch uses the study's own seeds 1 to 30 at tt. The tables
+below are its output, from the runs `-jobs 2 reset`, `-jobs 2 tau step sensitivity`, `-jobs 2 forms
+vos`, `-jobs 2 coupling`, `-jobs 1 tau` (once more, after the slope from 0.1 ps was added) and
+`-jobs 7 lean`, in this issue's work.
 
 ### Form
 
-Four forms were run through the bench with a bracket of +-102.4 ps and 13 steps. The plan's form
-has D and its inverse on the input pair and CLK on the tail and the precharge devices. The clocked
-form has D and CLK on the input pair, CLK also on one tail and on the precharge devices, and balance
-devices on D that give both pins the same capacitance. Open x is the present cell without the
-precharge stacks of the x nodes, and symmetric is the present cell.
+Five forms were run through the bench with a bracket of +-102.4 ps and 13 steps. The plan's form has
+D and its inverse on the input pair and CLK on the tail and the precharge devices. The clocked form has
+D and CLK on the input pair, CLK also on one tail and on the precharge devices, and balance devices on
+D that give both pins the same capacitance. Present is the former cell of this sheet, with a tail of
+two devices and precharge stacks on the out and x nodes, and open x is that cell without the x stacks.
+Lean is the cell of this sheet.
 
 | form | corner | offset (ps) | hysteresis (ps) | undecided runs | decision at 1 ps (ps) | decision at 10 ps (ps) |
 |---|---|---|---|---|---|---|
@@ -385,82 +491,122 @@ precharge stacks of the x nodes, and symmetric is the present cell.
 | clocked | ss_hot | 0.50 | -0.01 | 0 | 177 | 138 |
 | clocked | ff_cold | 0.21 | -0.04 | 0 | 99 | 81 |
 | clocked | ff_hot | 0.17 | -0.03 | 0 | 107 | 87 |
+| present | tt | -0.00 | -0.03 | 0 | 142 | 111 |
+| present | ss_hot | 0.00 | -0.01 | 0 | 190 | 147 |
+| present | ff_cold | 0.00 | -0.05 | 0 | 105 | 84 |
+| present | ff_hot | 0.00 | -0.04 | 0 | 114 | 89 |
 | open x | tt | -0.00 | -0.01 | 0 | 128 | 100 |
 | open x | ss_hot | 0.00 | 0.03 | 0 | 171 | 131 |
 | open x | ff_cold | 0.00 | -0.03 | 0 | 95 | 76 |
 | open x | ff_hot | 0.00 | -0.03 | 0 | 104 | 81 |
-| symmetric | tt | -0.00 | -0.03 | 0 | 142 | 111 |
-| symmetric | ss_hot | 0.00 | -0.01 | 0 | 190 | 147 |
-| symmetric | ff_cold | 0.00 | -0.05 | 0 | 105 | 84 |
-| symmetric | ff_hot | 0.00 | -0.04 | 0 | 114 | 89 |
+| lean | tt | -0.00 | -0.06 | 0 | 90 | 58 |
+| lean | ss_hot | 0.00 | 0.04 | 0 | 122 | 75 |
+| lean | ff_cold | 0.00 | -0.15 | 0 | 69 | 45 |
+| lean | ff_hot | 0.00 | -0.07 | 0 | 70 | 49 |
 
 The plan's form is 15 to 24 ps off, several LSB, as review R18 found. The clocked form comes within
-0.5 ps, but its offset moves with the corner by 0.3 ps. CLK alone drives the tail and the precharge
-devices, and the balance devices on D match their load at one operating point only. The symmetric forms sit at zero at every
-corner by construction. We took the symmetric form and made the flip-flop symmetric in time, so
-vdcell needs no structure of its own to cancel the flip-flop's offset.
+0.5 ps, but its offset moves with the corner by 0.3 ps: CLK alone drives the tail and the precharge
+devices, and the balance devices on D match their load at one operating point only. The symmetric
+forms sit at zero at every corner by construction. The flip-flop is therefore made symmetric in time,
+and vdcell needs no structure of its own to cancel its offset. The lean form decides 1 ps in 70 to
+122 ps on the schematic, against 105 to 190 ps for the present one.
 
-Open x is 10 to 19 ps faster and spreads less (see Voltage offset below), but its x nodes are pulled
-up only through the latch nfets and keep a memory of the last decision. On the first layout, which had
-no x stacks, that memory gave a hysteresis of 1.4 ps at tt in the sign-off run, and a run of the
-bench on a copy of that extracted netlist with every capacitor on x_d and x_c taken out gave
-0.07 ps. On the schematic a coupling of the latch outputs to the x nodes does not
-reproduce it:
+The x nodes of open x and of the lean form are pulled up only through the latch nfets. A coupling of
+the latch outputs to them, added to the schematic, gives little memory of the last decision:
 
 | form | Q to x_d, QB to x_c (fF) | hysteresis (ps) | decision at 1 ps (ps) |
 |---|---|---|---|
-| symmetric | 0 | -0.030 | 142 |
-| symmetric | 0.1 | -0.030 | 143 |
-| symmetric | 0.7 | -0.127 | 148 |
+| present | 0 | -0.030 | 142 |
+| present | 0.1 | -0.030 | 143 |
+| present | 0.7 | -0.127 | 148 |
 | open x | 0 | -0.010 | 128 |
 | open x | 0.1 | -0.030 | 129 |
 | open x | 0.7 | -0.038 | 134 |
+| lean | 0 | -0.064 | 90 |
+| lean | 0.1 | -0.062 | 91 |
+| lean | 0.7 | -0.125 | 93 |
 
-The stacks were put back because the extracted cell needed them, at a cost in spread and speed.
+After extraction the memory is larger (Results: 0.46 ps at tt), and it comes from the whole extracted
+load of the x nodes, not from Q alone.
 
-### Sizes
+### Forms and sizes after extraction
 
-| set | parameters | offset sigma (ps) | seeds decided | decision at 1 ps (ps) | energy, Q changes (fJ) | energy, Q holds (fJ) | D pin (fF) | hysteresis (ps) |
-|---|---|---|---|---|---|---|---|---|
-| design | defaults | 0.770 | 30 of 30 | 190.3 | 94.0 | 70.8 | 12.1 | 0.05 |
-| small | wn_in 3 wn_latch 1.5 | 0.942 | 30 of 30 | 190.7 | 82.8 | 59.6 | 10.5 | 0.06 |
-| large | wn_in 6 wn_latch 3 wp_latch 1 | 0.679 | 30 of 30 | 206.9 | 119.5 | 96.2 | 15.1 | 0.05 |
+Each point was run on the schematic and, for the sizes of the lean form, also extracted. Energy and
+pins are at ff_hot, decisions and tau at ss_hot, offset and hysteresis the largest magnitude over the
+four corners. Each point is driven by the bench's tap buffers, so the edge at its pins is the one its
+own pin load gives. Own input is the lean cell with each out node precharged by its own input alone,
+so D and CLK drive two devices each. The NAND arbiter is two cross-coupled NAND2 gates on the rising
+edges with an SR latch, as a reference point. small has every width at 0.42 um and every length at
+0.15 um, medium a 1 um input pair and latch nfet, wide a 3 um input pair with 0.6 um latch and
+precharge pfets, and present sizes the former default sizes drawn in the lean form.
 
-Each figure but the spread is the largest magnitude over the four corners. The table was run with
-`-jobs 8 sizes` and, after a fix to the rounding of its last column, printed again from the logs of
-that run.
+| point | netlist | energy, Q changes (fJ) | energy, Q holds (fJ) | D pin (fF) | CLK pin (fF) | decision at 1 ps (ps) | decision at 5 ps from tap (ps) | decision at 10 ps (ps) | tau (ps) | offset, largest (ps) | hysteresis, largest (ps) | undecided corners | offset sigma (ps) | seeds decided |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| present | schematic | 94.0 | 70.8 | 12.09 | 12.09 | 190 | 221 | 147 | 16.5 | -0.00 (tt) | -0.05 (ff_cold) | 0 | 0.770 | 30 of 30 |
+| open x | schematic | 85.3 | 62.1 | 9.68 | 9.68 | 171 | 198 | 131 | 15.4 | -0.00 (tt) | -0.03 (ff_hot) | 0 | 0.576 | 30 of 30 |
+| own input | schematic | 55.1 | 32.3 | 3.50 | 3.50 | 171 | 178 | 119 | 20.1 | 0.00 (ss_hot) | 0.11 (ss_hot) | 0 | 0.457 | 30 of 30 |
+| NAND arbiter | schematic | 32.8 | 17.6 | 1.43 | 1.43 | 279 | 263 | 206 | 33.4 | -0.00 (ss_hot) | -1.33 (ss_hot) | 0 | 0.962 | 30 of 30 |
+| lean | schematic | 80.0 | 57.0 | 6.50 | 6.50 | 122 | 138 | 75 | 18.8 | 0.00 (ss_hot) | -0.15 (ff_cold) | 0 | 0.486 | 30 of 30 |
+| small | schematic | 43.1 | 19.9 | 1.61 | 1.61 | 266 | 237 | 169 | 39.2 | -0.00 (ff_hot) | 0.10 (ss_hot) | 0 | 2.258 | 30 of 30 |
+| small | extracted | 131.8 | 67.9 | 3.06 | 3.06 | 865 | 801 | 682 | 76.6 | none | none | 2 | 6.388 | 13 of 30 |
+| medium | schematic | 66.9 | 43.6 | 3.49 | 3.49 | 172 | 162 | 95 | 29.5 | 0.00 (ff_hot) | -0.21 (ff_cold) | 0 | 0.876 | 30 of 30 |
+| medium | extracted | 163.4 | 102.1 | 4.96 | 4.96 | 498 | 391 | 279 | 83.2 | 0.04 (ff_hot) | 0.48 (ss_hot) | 0 | 1.669 | 29 of 30 |
+| default | schematic | 80.0 | 57.0 | 6.50 | 6.50 | 122 | 138 | 75 | 18.8 | 0.00 (ss_hot) | -0.15 (ff_cold) | 0 | 0.486 | 30 of 30 |
+| default | extracted | 180.9 | 121.1 | 8.02 | 8.02 | 320 | 276 | 185 | 51.0 | 0.03 (ff_cold) | 0.46 (tt) | 0 | 0.615 | 30 of 30 |
+| wide | schematic | 81.8 | 58.8 | 5.92 | 5.92 | 124 | 138 | 76 | 19.1 | -0.00 (ss_hot) | 0.20 (ss_hot) | 0 | 0.483 | 30 of 30 |
+| wide | extracted | 182.7 | 122.7 | 7.40 | 7.40 | 325 | 285 | 198 | 49.4 | -0.34 (ss_hot) | -9.18 (ss_hot) | 0 | 0.596 | 30 of 30 |
+| present sizes | schematic | 73.0 | 50.1 | 8.00 | 8.00 | 135 | 163 | 94 | 15.2 | -0.00 (ff_hot) | 0.09 (ss_hot) | 0 | 0.478 | 30 of 30 |
+| present sizes | extracted | 165.0 | 110.8 | 9.54 | 9.54 | 354 | 336 | 246 | 42.9 | 0.03 (ff_cold) | 0.90 (ss_hot) | 0 | 0.693 | 30 of 30 |
 
-On the schematic no set meets the 0.5 ps row of the spread, and the spread falls slowly with size.
-Twice the input pair and latch of the small set takes it from 0.94 to 0.68 ps and the energy of a
-decision from 83 to 120 fJ, so every set misses the 60 fJ row before any wiring. The decision at
-1 ps, at ss_hot in every set, grows with the large set's own capacitance and goes over its 200 ps row
-(207 ps).
-We kept the middle set. It meets the decision row on the schematic and spreads by 0.77 ps, where
-the small set spends 11 fJ less and spreads by 0.94 ps.
+On the schematic the lean form takes 80 fJ with 6.5 fF pins, decides 1 ps in 122 ps at ss_hot and
+spreads by 0.49 ps, where the present form takes 94 fJ with 12.1 fF pins, 190 ps and 0.77 ps. It
+starts regenerating as soon as the first input nfet pulls its out node down, with no tail to turn on
+first, and its x nodes carry no stacks. Three points go under 60 fJ on the schematic, and each misses
+elsewhere: own input (55 fJ, 3.5 fF pins, 0.46 ps) changes Q at the end of a conversion when START
+resets first (Reset order below); the NAND arbiter (33 fJ, 1.4 fF) spreads by 0.96 ps, decides 1 ps in
+279 ps and keeps a hysteresis of -1.33 ps at ss_hot; and the small set (43 fJ) spreads by 2.3 ps.
 
-The x stacks cost spread. With ideal ramps the present cell spreads by 0.72 ps and the open x form
-by 0.49 ps (Voltage offset), so without the memory of the open x nodes the defaults would come
-close to the row.
+The size family runs from small to the present sizes in the lean form. On the schematic the spread
+falls from 2.26 ps (small) to 0.88 ps (medium) and about 0.48 ps from the default up, while the energy
+rises from 43 to 80 fJ. Extraction multiplies the energy by 2.2 to 3.1 and the decision time by 2.6 to 3.3
+at every size, which is the wiring of Wiring capacitance, and the spread by 1.2 to 2.8. After
+extraction the small set decides at two corners only and 13 of 30 seeds, medium spreads by 1.67 ps,
+wide leaves a hysteresis of -9.18 ps at ss_hot (its 0.6 um precharge pfets do not finish within the
+low phase there), and the present sizes decide 1 ps in 354 ps with 0.90 ps of hysteresis at ss_hot.
 
-### Regeneration time constant
+The default is the point that best meets energy, spread and decision together after extraction: it
+has the least decision time (320 ps) and, among the points that keep their hysteresis within the 1 ps
+row, the least spread (0.615 ps), for 16 fJ more than the present sizes. No point of the table meets
+the 60 fJ, 0.5 ps and 200 ps rows together after extraction, and the energy row is out of reach of
+every extracted point.
 
-The time constant from the bench, the decision time at 1 ps less that at 10 ps over ln 10, is
-compared with C / gm of the out node at the balance point. The study deck
-benches/tdlib/study/saff_tau.sp holds D and CLK high, so both tails conduct and no precharge device
-does, and the operating point sits where out_d and out_c are equal. C is the junction and overlap
-capacitance of the three drains on out_d and the whole gate capacitance of the five gates on it, and
-gm is that of the latch nfet and pfet there.
+### Offset sensitivity by device
 
-| corner | balance point (V) | out node, devices (fF) | gm n + p (uS) | C / gm (ps) | from decision times (ps) |
+The schematic at its defaults at tt, with 20 mV in series with the gate of one device at a time and
+four more bisection steps than the bench (1.6 fs). Each device's share of the offset sigma is its
+slope times the threshold sigma that the kit's mismatch model gives its size.
+
+| device | type | W / L (um) | offset per volt (ps/V) | threshold sigma (mV) | offset sigma (ps) |
 |---|---|---|---|---|---|
-| tt | 0.765 | 4.90 | 293 | 16.7 | 11.4 |
-| ss_hot | 0.745 | 4.85 | 201 | 24.1 | 16.5 |
+| ninput_d | nfet | 3 / 0.15 | -29.02 | 8.35 | 0.2422 |
+| nlatch_d | nfet | 2 / 0.15 | -13.89 | 11.21 | 0.1557 |
+| platch_d | pfet | 0.42 / 0.15 | -0.56 | 23.33 | 0.0131 |
+| pcharge_d | pfet | 0.84 / 0.15 | -2.69 | 16.50 | 0.0443 |
+| pstack_d | pfet | 0.84 / 0.15 | 0.94 | 16.50 | 0.0155 |
+| ninvert_d | nfet | 0.6 / 0.15 | 0.12 | 35.33 | 0.0044 |
+| pinvert_d | pfet | 1.2 / 0.15 | -0.92 | 13.80 | 0.0128 |
+| pdrive_d | pfet | 1.2 / 0.15 | -0.83 | 13.80 | 0.0114 |
+| ndrive_d | nfet | 1.2 / 0.15 | 0.00 | 17.19 | 0.0000 |
+| nkeep_d | nfet | 0.42 / 0.15 | 0.00 | 55.45 | 0.0000 |
+| pkeep_d | pfet | 0.42 / 0.15 | 0.00 | 23.33 | 0.0000 |
+| ninput_c | nfet | 3 / 0.15 | 29.05 | 8.35 | 0.2424 |
+| nlatch_c | nfet | 2 / 0.15 | 13.96 | 11.21 | 0.1565 |
+| both sides | - | - | - | - | 0.414 |
 
-The hand value is 1.46 times the bench's at both corners, which is within the factor of 2 that the
-comparison must hold. We take the bench's value to be the low one because of its 10 ps case. There
-the early side has discharged well before the late edge arrives, so that decision is limited by the
-slew of the nodes rather than by regeneration, takes longer than growth at the small-signal rate from
-1 ps would, and flattens the slope.
+The input nfets carry 0.24 ps each and the latch nfets 0.16 ps, and every other device less than
+0.05 ps. Summed over both sides the hand value is 0.414 ps, against the 0.486 ps that
+the 30 seeds of the lean form give on the schematic (table above). The latch and input nfets are
+therefore where size buys spread, and both load out, x and the pins.
 
 ### Voltage offset
 
@@ -469,12 +615,12 @@ sampling instant is VDD / 40 ps whenever that instant falls. For each seed it bi
 with the ramps apart, and then the voltage vx in series with D that flips the decision with the ramps
 together. vx divided by the slope must then equal the time offset.
 
-The present cell, with x stacks:
+The lean cell:
 
 | method | mean (ps) | sigma (ps) | largest difference of a seed (ps) |
 |---|---|---|---|
-| time offset, bisected in time | -0.016 | 0.717 | - |
-| voltage offset / slope | -0.020 | 0.597 | 0.501 |
+| time offset, bisected in time | 0.092 | 0.366 | - |
+| voltage offset / slope | 0.087 | 0.339 | 0.082 |
 
 The open x form:
 
@@ -483,11 +629,31 @@ The open x form:
 | time offset, bisected in time | -0.017 | 0.492 | - |
 | voltage offset / slope | -0.014 | 0.439 | 0.131 |
 
-For the open x form the two agree within 11 % in sigma and 0.13 ps on any seed. With the x stacks
-the voltage figure is 17 % low and single seeds differ by up to 0.5 ps. The stacks on D turn off on
-D's own edge, so a step of vx on D also moves the moment they let go of the x and out nodes, which a
-shift in time does not. Either way the spread of the time offset is the input-referred voltage
-offset, 20 to 27 mV in sigma, over a slope of 45 mV/ps.
+For the lean cell the two agree within 8 % in sigma and 0.08 ps on any seed, so the spread of the
+time offset is its input-referred voltage offset over the slope of the input edge. With ideal 40 ps
+ramps the schematic spreads by 0.37 ps. The bench's tap buffers give slower edges than that, which is
+why the same cell spreads by more under the bench.
+
+### Regeneration time constant
+
+The time constant from the bench, the decision time at 1 ps less that at 10 ps over ln 10, is
+compared with C / gm of the out node at the balance point. The study deck
+benches/tdlib/study/saff_tau.sp holds D and CLK high, so both input nfets conduct and no precharge
+device does, and the operating point sits where out_d and out_c are equal. C is the junction and
+overlap capacitance of the three drains on out_d and the whole gate capacitance of the gates on it,
+and gm is that of the latch nfet and pfet there. A copy of the bench with its 10 ps runs made at
+0.1 ps gives the slope between 0.1 and 1 ps as well.
+
+| corner | balance point (V) | out node, devices (fF) | gm n + p (uS) | C / gm (ps) | from decisions at 1 and 10 ps (ps) | from decisions at 0.1 and 1 ps (ps) |
+|---|---|---|---|---|---|---|
+| tt | 0.735 | 5.78 | 227 | 25.5 | 12.8 | 20.6 |
+| ss_hot | 0.713 | 5.73 | 150 | 38.1 | 18.8 | 32.4 |
+
+The hand value is twice the bench's figure from 1 and 10 ps, and within 24 % of the figure from 0.1
+and 1 ps. At 10 ps the early side of the lean cell has discharged before the late edge arrives, so
+that decision is limited by the slew of the nodes rather than by regeneration, and the slope from 1 to
+10 ps is flatter than the regeneration rate. The bench's tau_ps, and the tau of the tables above,
+are this flatter figure.
 
 ### Time step
 
@@ -496,18 +662,53 @@ changes the figures by no more than this:
 
 | figure | tmax 2 ps | tmax 0.5 ps |
 |---|---|---|
-| offset_ps | -0.185 | -0.189 |
-| hysteresis_ps | -0.030 | -0.030 |
-| t_decide_1ps_ps | 144.609 | 144.650 |
-| e_flip_fj | 80.098 | 80.094 |
-| cin_d_ff | 11.377 | 11.372 |
+| offset_ps | -0.098 | -0.094 |
+| hysteresis_ps | -0.068 | -0.062 |
+| t_decide_1ps_ps | 91.452 | 91.438 |
+| e_flip_fj | 66.385 | 66.395 |
+| cin_d_ff | 6.123 | 6.119 |
 
 The offset moves by 4 fs, well under the 0.025 ps of the bisection and the 0.5 ps of its row.
 
+### Reset order
+
+At the end of a conversion the START line may reset before STOP, so D falls while CLK is still high.
+benches/tdlib/study/saff_reset.sp decides 1 with D 20 ps first, then lets D fall 60, 150 or 300 ps
+before CLK, and reads Q and QB after both are low. The table says whether Q keeps its decision, with
+the energy drawn over the falling edges.
+
+| form | corner | D falls before CLK (ps) | Q after both fall | energy of the falling edges (fJ) |
+|---|---|---|---|---|
+| own input | tt | 60 | holds | 16.7 |
+| own input | tt | 150 | holds | 25.9 |
+| own input | tt | 300 | flips | 48.3 |
+| own input | ss_hot | 60 | holds | 15.1 |
+| own input | ss_hot | 150 | holds | 17.5 |
+| own input | ss_hot | 300 | flips | 45.9 |
+| own input | ff_hot | 60 | holds | 20.2 |
+| own input | ff_hot | 150 | flips | 70.0 |
+| own input | ff_hot | 300 | flips | 41.4 |
+| lean (default) | tt | 60 | holds | 31.2 |
+| lean (default) | tt | 150 | holds | 31.5 |
+| lean (default) | tt | 300 | holds | 25.2 |
+| lean (default) | ss_hot | 60 | holds | 28.4 |
+| lean (default) | ss_hot | 150 | holds | 28.7 |
+| lean (default) | ss_hot | 300 | holds | 23.0 |
+| lean (default) | ff_hot | 60 | holds | 38.7 |
+| lean (default) | ff_hot | 150 | holds | 38.5 |
+| lean (default) | ff_hot | 300 | holds | 31.6 |
+
+With its own input alone on the precharge, the out node of the side that falls first is pulled up,
+and the other side, whose input is still high, discharges and flips the latch: at 300 ps lead at tt
+and ss_hot and from 150 ps at ff_hot. The stacks of the lean cell pull an out node up only once both
+inputs are low, so Q holds at every lead and corner. This is why the lean cell drives three gates
+from each input and not two.
+
 ## Open items
 
-- The spread, decision time, energy and hysteresis rows are open in signoff/pending, one row each,
-  with their figures (reviews R23 and R24).
+- The spread, the two decision rows and the energy are open in signoff/pending, one row each, with
+  their figures and the attempts above.
+- The wiring on out is 2.1 times its device floor, against the limit of once.
 - The bench takes its tap buffers at 1/2 um. The td study sizes them, and the figures of this sheet
   must then be run again with them.
 - The mean offset is held to 0.1 LSB at td = 10 ps, as the VTC pair's skew is. The tap buffer skew
