@@ -4,6 +4,6 @@ namespace eval tdlib {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {util guard csinv vtc_pair saff} {
+foreach part {util guard csinv vtc_pair saff mirror} {
     source [file join $tdlib::home $part.tcl]
 }

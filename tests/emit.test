@@ -159,6 +159,28 @@ test emit-devices-2 {the saff layout draws every device of its SPICE view} -cons
     removeDirectory emit_saff
 } -result {0 {nfet 14 pfet 16} 14 16}
 
+test emit-ports-4 {every mirror port is labelled exactly once, with the inner nets the bench probes} -constraints magic -body {
+    lassign [emit_case emit_mirror] code log folder
+    set spice [viewFile [file join $folder build spice mirror.spice]]
+    regexp -line {^\.subckt mirror (.*)$} $spice -> ports
+    set flat [gds::flatten [gds::parse [file join $folder build gds mirror.gds]]]
+    set texts [lmap text [dict get $flat texts] {lindex $text 3}]
+    set labelled [lsort [lmap text $texts {expr {$text in $ports ? $text : [continue]}}]]
+    list $code [expr {$labelled eq [lsort $ports]}] [lsort [lmap text $texts {expr {$text in $ports ? [continue] : $text}}]]
+} -cleanup {
+    removeDirectory emit_mirror
+} -result {0 1 {ENB cgate gate tail}}
+
+test emit-devices-3 {the cascode mirror draws every unit, dummy and enable device of its SPICE view} -constraints magic -body {
+    lassign [emit_case emit_mirror] code log folder
+    set spice [viewFile [file join $folder build spice mirror.spice]]
+    list $code [device_count [file join $folder build gds mirror.gds]] \
+        [regexp -all -line {^X.*nfet_01v8} $spice] [regexp -all -line {^X.*pfet_01v8} $spice] \
+        [regexp -all {m=} $spice]
+} -cleanup {
+    removeDirectory emit_mirror
+} -result {0 {nfet 16 pfet 2} 16 2 0}
+
 test emit-mirror-1 {side c of saff is the mirror image of side d, apart from the crossings on the centre line} -constraints magic -body {
     lassign [emit_case emit_saff] code log folder
     set gds [file join $folder build gds saff.gds]

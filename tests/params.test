@@ -35,10 +35,10 @@ proc refusal {generator params} {
 
 # DEFAULTS
 test params-defaults-1 {every primitive accepts its own defaults} -body {
-    lmap generator {csinv guard vtc_pair saff} {
+    lmap generator {csinv guard vtc_pair saff mirror} {
         expr {[catch {tdlib::check $generator {}}] ? "$generator rejected" : "ok"}
     }
-} -result {ok ok ok ok}
+} -result {ok ok ok ok ok}
 
 # UNKNOWN KEY
 test params-unknown-1 {an unknown key stops the generator} -body {
@@ -383,5 +383,25 @@ test params-saff-spice-5 {the input devices go to VGND, with no tail} -body {
 test params-saff-mirror-1 {side c has the names of side d} -body {
     lmap name {D Q out_d stack_d pstack_c ndummy_input_left won_c QB VGND VPWR} {tdlib::saff::mirror $name}
 } -result {CLK QB out_c stack_c pstack_d ndummy_input_right won_d Q VGND VPWR}
+
+# MIRROR
+test params-mirror-1 {the ratio takes 1 to 8 whole units and nothing else} -body {
+    list [reason mirror {ratio 1}] [reason mirror {ratio 8}] [reason mirror {ratio 9}] [reason mirror {ratio 2.5}]
+} -result {accepted accepted {tdlib: mirror: ratio 9 is over the most of 8} {tdlib: mirror: ratio 2.5 is not a positive whole number}}
+
+test params-mirror-2 {the mirror's type and cascode are choices} -body {
+    list [reason mirror {type pfet cascode self}] [reason mirror {type nmos}] [reason mirror {cascode yes}]
+} -result {accepted {tdlib: mirror: type must be one of nfet, pfet, not nmos} {tdlib: mirror: cascode must be one of none, self, not yes}}
+
+test params-mirror-3 {a mirror repeats its units and never uses m=} -body {
+    set text [tdlib::mirror::spice m {ratio 8 cascode self}]
+    list [regexp -all -line {^Xout[0-9]+ tail gate VGND} $text] [regexp -all -line {^Xcout[0-9]+ IOUT cgate tail} $text] \
+        [regexp -all {m=} $text] [regexp -all -line {^Xdummy_} $text]
+} -result {8 8 0 4}
+
+test params-mirror-4 {a pfet mirror sources from VPWR, its bodies on VPB, and EN low pulls its gate up} -body {
+    set text [tdlib::mirror::spice m {type pfet}]
+    list [regexp -line {^Xref gate gate VPWR VPB \S+pfet} $text] [regexp -line {^Xen_off_gate gate EN VPWR VPB} $text]
+} -result {1 1}
 
 cleanupTests

@@ -1,11 +1,16 @@
 # Writes COUNT instance files of one generator, with random sizes, into
 # FOLDER. Every W and L is drawn log-uniformly within the kit's range and
-# rounded to 0.01 um, or with "ends" put at either end of its range.
-if {[llength $argv] ni {4 5} || ([llength $argv] == 5 && [lindex $argv 4] ne "ends")} {
-    puts stderr "usage: tclsh tools/draw_sizes.tcl GENERATOR SEED COUNT FOLDER ?ends?"
+# rounded to 0.01 um, or with "ends" put at either end of its range. With
+# "choices", every choice but guard and every count is drawn as well, after
+# the sizes of the same instance, so the sizes of a seed stay as they were.
+set flags [lrange $argv 4 end]
+if {[llength $argv] < 4 || [llength [lsort -unique $flags]] != [llength $flags]
+        || [llength [lmap flag $flags {expr {$flag in {ends choices} ? [continue] : $flag}}]]} {
+    puts stderr "usage: tclsh tools/draw_sizes.tcl GENERATOR SEED COUNT FOLDER ?ends? ?choices?"
     exit 1
 }
-lassign $argv generator seed count folder mode
+lassign $argv generator seed count folder
+set mode [expr {"ends" in $flags ? "ends" : ""}]
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tdlib]
 package require tdlib
@@ -30,6 +35,16 @@ for {set i 1} {$i <= $count} {incr i} {
             set bound [expr {$kind eq "width" ? "w" : "l"}]
             lappend params $key [pick [dict get $limits $device ${bound}min] \
                 [dict get $limits $device ${bound}max] $mode]
+        }
+    }
+    if {"choices" in $flags} {
+        dict for {key rule} [tdlib::${generator}::rules] {
+            lassign $rule kind values
+            if {$kind eq "choice" && $key ne "guard"} {
+                lappend params $key [lindex $values [expr {int(rand() * [llength $values])}]]
+            } elseif {$kind eq "count"} {
+                lappend params $key [expr {1 + int(rand() * $values)}]
+            }
         }
     }
     set name [format %s_rand%02d $generator $i]

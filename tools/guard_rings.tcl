@@ -16,3 +16,8 @@ kind saff {
     nfet p VGND
     pfet n VPB
 }
+
+kind mirror {
+    nfet p VGND
+    pfet n VPB
+}

@@ -1,0 +1,1 @@
+tdlib::emit mirror_cascode mirror {ratio 4 cascode self}

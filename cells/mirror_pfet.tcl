@@ -1,0 +1,1 @@
+tdlib::emit mirror_pfet mirror {type pfet}

@@ -14,6 +14,8 @@ requirement. The kind of a cell is the generator that its instance file names.
 | vtc_pair | pfet | n+ tap inside nwell | VPB |
 | saff | nfet | p+ tap outside nwell | VGND |
 | saff | pfet | n+ tap inside nwell | VPB |
+| mirror | nfet | p+ tap outside nwell | VGND |
+| mirror | pfet | n+ tap inside nwell | VPB |
 
 ## Rules
 
