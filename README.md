@@ -8,10 +8,11 @@ a 4-bit 500 MS/s time-based ADC built only from tdlib cells.
 | primitive | state |
 |---|---|
 | csinv, current-starved inverter (starved on both sides or one) | built, signed off with a sweep of 9 more sizes |
-| guard, closed p+ or n+ tap ring with contacts and li strap | built, judged through the csinv, vtc_pair and saff rings |
+| guard, closed p+ or n+ tap ring with contacts and li strap | built, judged through the csinv, vtc_pair, saff and mirror rings |
 | vtc_pair, matched voltage-to-time converter pair | built and signed off with a sweep of 7 more sizes and its bench at 4 corners; the skew under mismatch is open (three sigma 1.0 LSB against 0.5) |
 | saff, sense-amplifier decision flip-flop, symmetric in time, lean form without a tail | built with a sweep of 6 more sizes, DRC and LVS clean, its bench at 4 corners; spread, both decision times and energy are open after extraction |
-| vdcell, mirror, logic | not built yet |
+| mirror, interdigitated current mirror, ratio 1 to 8, nfet or pfet, optional cascode, with enable | built with a sweep of 5 more instances, DRC and LVS clean, its bench at 4 corners; ratio, mismatch, window and idle are met, the wake-up within 0.3 ns is open (72 to 135 ns) |
+| vdcell, logic | not built yet |
 | adc4 | not built yet, every row open |
 
 ## Set-up
@@ -49,4 +50,4 @@ pending list, which is still work to do.
 | tools/ | emit.tcl (the Magic driver of `make`), the guard check, the random size draws, the symmetry check of extracted pairs, the cell size, wiring capacitance and device floor reports, and the VTC and saff study runners |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, tests/cases/ (our inputs), tests/faults/ (deliberate test bugs as patches) |
-| doc/ | datasheets (csinv, guard, vtc_pair, saff with its study, guard check), the VTC study, design review, CI time table |
+| doc/ | datasheets (csinv, guard, vtc_pair, saff with its study, mirror, guard check), the VTC study, design review, CI time table |
