@@ -105,7 +105,6 @@ proc tdlib::mirror::layout {cell params} {
     dict with tdlib::rings {}
     set d [expr {$type eq "nfet" ? 1 : -1}]
     set pads [expr {$d > 0 ? {topc 1 botc 0} : {topc 0 botc 1}}]
-    lassign [rails $type] rail
 
     # UNITS
     set unit [tdlib::device $type $w $l {*}$pads]
@@ -128,7 +127,6 @@ proc tdlib::mirror::layout {cell params} {
     }
 
     set low [row $unit $names $pitch 0 {dummy_low_ ref out}]
-    set rows [list $low]
     set gate_strap [strap $low $d]
     if {$cascode eq "self"} {
         set first [dict get $low ref]
@@ -137,7 +135,6 @@ proc tdlib::mirror::layout {cell params} {
             : [lindex [dict get $first core] 1] - 0.77 - [lindex [dict get $unit core] 3]}]
         set offset [expr {$d > 0 ? max($offset, $clear) : min($offset, $clear)}]
         set high [row $unit $names $pitch [tdlib::snap $offset] {dummy_high_ cref cout}]
-        lappend rows $high
         set cgate_strap [strap $high $d]
     }
 
@@ -166,8 +163,7 @@ proc tdlib::mirror::layout {cell params} {
     set own_y [tdlib::snap $own_y]
     set same {}
     set other {}
-    set kinds [expr {$type eq "nfet" ? {n p} : {p n}}]
-    lassign $kinds own_kind other_kind
+    lassign [expr {$type eq "nfet" ? {n p} : {p n}}] own_kind other_kind
     dict set same a [tdlib::place en_inv$own_kind $own [lindex $xs 0] $own_y]
     dict set same b [tdlib::place en_pass$own_kind $own [lindex $xs 1] $own_y]
     set k 2
@@ -241,22 +237,14 @@ proc tdlib::mirror::layout {cell params} {
         set iout [track $drains $track]
     }
 
-    # Cores of each type.
-    set ncores {}
-    set pcores {}
-    foreach placed [concat [dict values $low] [expr {$cascode eq "self" ? [dict values $high] : {}}]] {
-        lappend [string index $type 0]cores [dict get $placed core]
-    }
-    foreach placed [dict values $same] {
-        lappend [string index $type 0]cores [dict get $placed core]
-    }
-    set busbox [list 0 [expr {min($bus_near, $bus_far)}] 0 [expr {max($bus_near, $bus_far)}]]
-
     # RINGS
     # The ring of the mirror's type comes first, then the other one across the
     # gap, at the spacing of csinv.
-    set gap [expr {$clearance + $ring + $well_gap + 0.18 + $ring + $clearance}]
-    set own_cores [expr {$type eq "nfet" ? $ncores : $pcores}]
+    set own_cores {}
+    foreach placed [concat [dict values $low] [expr {$cascode eq "self" ? [dict values $high] : {}}] [dict values $same]] {
+        lappend own_cores [dict get $placed core]
+    }
+    set busbox [list 0 [expr {min($bus_near, $bus_far)}] 0 [expr {max($bus_near, $bus_far)}]]
     lassign [tdlib::bounds $own_cores] bx1 by1 bx2 by2
     set x1 [expr {[lindex [dict get [dict get $low left] core] 0] - $clearance}]
     set x2 [expr {[lindex $xs end] + $column_pitch / 2.0 + $clearance}]
