@@ -93,11 +93,13 @@ let i_off_na = i_off_supply_na + i_off_iout_na
 * EN rises at 1 ns with IOUT back at the matching point. The settling time
 * runs from EN at half the supply to the last time the output current leaves
 * the 1 % band around its enabled operating point. A run that ends outside
-* the band leaves the figure at 1 s, so its row fails.
+* the band leaves the figure at 1 s, so its row fails. The largest step is
+* 10 ps: at 50 ps the output current drifts by about 1 % for 100 ns after it
+* has settled, which no finer step shows.
 alter ven dc = $&const.top
 alter vout dc = $&const.matching_v
 let t_settle_ns = 1e9
-tran 10p 201n 0 50p
+tran 2p 201n 0 10p
 let half = const.top / 2
 let band = abs(-i(vout) / const.i_final - 1)
 meas tran t_en when v(en)=$&half rise=1

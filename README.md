@@ -11,7 +11,7 @@ a 4-bit 500 MS/s time-based ADC built only from tdlib cells.
 | guard, closed p+ or n+ tap ring with contacts and li strap | built, judged through the csinv, vtc_pair, saff and mirror rings |
 | vtc_pair, matched voltage-to-time converter pair | built and signed off with a sweep of 7 more sizes and its bench at 4 corners; the skew under mismatch is open (three sigma 1.0 LSB against 0.5) |
 | saff, sense-amplifier decision flip-flop, symmetric in time, lean form without a tail | built with a sweep of 6 more sizes, DRC and LVS clean, its bench at 4 corners; spread, both decision times and energy are open after extraction |
-| mirror, interdigitated current mirror, ratio 1 to 8, nfet or pfet, optional cascode, with enable | built with a sweep of 5 more instances, DRC and LVS clean, its bench at 4 corners; ratio, mismatch, window and idle are met, the wake-up within 0.3 ns is open (72 to 135 ns) |
+| mirror, interdigitated current mirror, ratio 1 to 8, nfet or pfet, optional cascode, with enable | built with a sweep of 5 more instances, DRC and LVS clean, its bench at 4 corners; ratio, mismatch, window and idle are met, the wake-up within 0.3 ns is open (64 to 75 ns) |
 | vdcell, logic | not built yet |
 | adc4 | not built yet, every row open |
 

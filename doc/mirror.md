@@ -37,10 +37,9 @@ pair where a block wants a current on VBIAS instead of the supply.
 | wn_en, wp_en | 1, 2 um | W 0.42 to 20 um, L 0.15 um | enable nfets and pfets |
 | guard | both | both or none | both rings, or none where the enclosing block draws them |
 
-The default unit is large because of the mismatch row. The spread of the ratio goes as
-1 / (L sqrt(Iref)): at 4/2 um and 10 uA the schematic spread by 6.2 % in 3 sigma, and 15/5 um at 15 uA
-is the smallest size and current that held the 2 % row on the schematic (1.9 %). The bench feeds the
-default 15 uA.
+The default unit is large because of the mismatch row. The spread of the ratio falls as
+1 / (L sqrt(Iref)) at a given width to length ratio: at 4/2 um and 10 uA the schematic spreads by 4.7 %
+in 3 sigma, and at 15/5 um and 15 uA by 1.4 % (Attempts). The bench feeds the default 15 uA.
 
 ## Layout
 
@@ -115,7 +114,7 @@ the default instance, an nfet mirror of ratio 2.
 | ratio_err_pct | 100 (I(IOUT) / I(IREF) / 2 - 1), with IOUT held at v(gate), the reference's drain voltage, read from a first operating point |
 | compliance_v | width of the IOUT window, in a DC sweep of 5 mV steps from 0 V to VDD, over which the ratio stays within 1 % of its value at the matching point, with its ends v_low_v and v_high_v |
 | i_off_na | current from VPWR and VPB and into IOUT with EN low and IOUT at VDD/2. The leakage into IREF is printed apart as i_off_iref_na |
-| t_settle_ns | EN at half the supply to the last time the output current leaves the 1 % band around its enabled value, in a 200 ns transient with a largest step of 50 ps. A run that ends outside the band reads 1 s |
+| t_settle_ns | EN at half the supply to the last time the output current leaves the 1 % band around its enabled value, in a 200 ns transient with a largest step of 10 ps. A run that ends outside the band reads 1 s |
 
 ## Results
 
@@ -130,7 +129,7 @@ seeds at tt.
 | window width (V) | 0.600 | 0.655 | 0.515 | 0.630 |
 | EN low, supplies and IOUT (nA) | 0.008 | 0.044 | 0.008 | 0.111 |
 | EN low, into IREF (nA) | 0.42 | 1.06 | 0.08 | 79.4 |
-| settling after EN (ns) | 72.3 | 82.7 | 134.9 | 75.0 |
+| settling after EN (ns) | 70.0 | 75.3 | 64.1 | 73.6 |
 
 Under mismatch the ratio error spreads by 1.21 % in 3 sigma at tt.
 
@@ -140,7 +139,7 @@ Under mismatch the ratio error spreads by 1.21 % in 3 sigma at tt.
 | mirror_ratio_mismatch | 3 sigma 2 % | 1.21 % | met |
 | mirror_compliance | 0.35 V at least | 0.515 V (ff_cold) | met |
 | mirror_idle | 5 nA | 0.111 nA (ff_hot) | met |
-| mirror_settle | 0.3 ns | 134.9 ns (ff_cold) | open |
+| mirror_settle | 0.3 ns | 75.3 ns (ss_hot) | open |
 
 The ratio error is zero to a part in a million because IOUT is held exactly at the reference's drain
 voltage, and the extraction has no wiring resistance in the source and gate paths. A real load moves
@@ -174,7 +173,7 @@ on the extracted default cell.
 | output window (V) | 0.520 to 1.045 | 0.435 to 1.065 |
 | EN low, supplies and IOUT (nA) | 0.006 | 0.102 |
 | EN low, into IREF (nA) | 0.002 | 55.4 |
-| settling after EN (ns) | 66.8 | 75.9 |
+| settling after EN (ns) | 65.6 | 73.6 |
 
 Both crossings hold the ratio, window and idle rows and miss the settling row as the corners do. The
 RC corners are not crossed, because the extracted netlist has no resistance and its capacitance is the
@@ -182,25 +181,31 @@ same at every corner.
 
 ## Attempts
 
-The settling row was attacked by size, on the schematic, at ss_hot with the bench of this sheet. Each
-attempt kept the mirror's form and changed the unit and the reference.
+The settling row was attacked by size, each attempt keeping the mirror's form and changing the unit and
+the reference. The table is the output of `tclsh tools/mirror_attempts.tcl -jobs 6`, which runs the
+bench of this sheet on the schematic of each attempt, at ss_hot for the settling and under the study's
+own mismatch seeds 1 to 30 at tt for the spread.
 
-| attempt | unit, reference | settling at ss_hot | 3 sigma of the ratio |
-|---|---|---|---|
-| 1 | 4/2 um, 10 uA | 12.8 ns | 6.2 % |
-| 2 | 0.42/0.15 um, 10 uA | 0.81 ns | 277 % |
-| 3 | 15/5 um, 15 uA (the default) | 73 ns | 1.9 % |
+| attempt | unit | reference | settling at ss_hot (ns) | 3 sigma of the ratio error (%) |
+|---|---|---|---|---|
+| 1 | 4/2 um | 10u | 12.83 | 4.71 |
+| 2 | 0.42/0.15 um | 10u | 0.81 | 215.79 |
+| 3 | 15/5 um | 15u | 73.12 | 1.44 |
 
 Settling is the gate capacitance of the units charged by the reference current, so it grows as W L,
 while the spread falls only as 1 / (L sqrt(Iref)). Even minimum units take 0.8 ns behind the enable
-devices' own capacitance, and a mirror that held 2 % and settled in 0.3 ns would need about 3.6 mA of
-reference, some 20 mW against the 3 mW of the whole converter. The row stays open in signoff/pending.
-A start-up that drives the gate net from a low-impedance replica while EN rises, and then lets go, is
-the way we see to meet it. It is not built.
+devices' own capacitance, and we found no size that meets both rows. The row stays open in
+signoff/pending. A start-up that drives the gate net from a low-impedance replica while EN rises, and
+then lets go, is the way we see to meet it. It is not built.
 
-These three runs were made on the schematic in the scratch copy of this issue's work, with the deck of
-this sheet at the sizes and currents given. They are not part of the repository's runs, and the
-extracted figure of the default is the one under Results.
+The study's seeds are not the sign-off run's samples, so the default's spread reads 1.44 % here and
+1.21 % under Results.
+
+### Time step
+
+A largest step of 50 ps left the output current drifting by about 1 % for 100 ns after it had settled,
+which read 84.7 ns at ss_hot for the schematic of the default and 52 ns for the minimum unit. At 10 ps
+and at 2 ps the default reads 73.12 and 73.13 ns, and the bench runs at 10 ps.
 
 ## Open items
 
