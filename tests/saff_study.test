@@ -190,23 +190,26 @@ test saffstudy-4.9 {a decision the bench read as 1 s is not decided, and its tau
 # A deck that ngspice runs in a moment and that prints rerun = 1.
 set saffstudytest::quick "v1 a 0 1\nr1 a 0 1\n.op\n.control\nrun\nlet rerun = 1\nprint rerun\n.endc\n.end"
 
-test saffstudy-4.10 {with -reuse, a deck left as it was is read from its log, any other deck runs again} -setup {
+test saffstudy-4.10 {with -reuse, a finished deck left as it was is read from its log, a changed or unfinished one runs again} -setup {
     set keep $saffstudy::folder
     set saffstudy::folder [makeDirectory reuse]
     study::spit [file join $saffstudy::folder same.sp] "* same\n$saffstudytest::quick"
     study::spit [file join $saffstudy::folder changed.sp] "* before\n$saffstudytest::quick"
     foreach name {same changed} {
         study::spit [file join $saffstudy::folder $name.log] "offset_ps = 0.5"
-        file mtime [file join $saffstudy::folder $name.log] [expr {[clock seconds] + 10}]
+        study::spit [file join $saffstudy::folder $name.done] {}
     }
+    study::spit [file join $saffstudy::folder halfway.sp] "* halfway\n$saffstudytest::quick"
+    study::spit [file join $saffstudy::folder halfway.log] "offset_ps = 0.5"
     set saffstudy::reuse 1
 } -body {
-    saffstudy::run [list [list same "* same\n$saffstudytest::quick"] [list changed "* after\n$saffstudytest::quick"]] 1
+    saffstudy::run [list [list same "* same\n$saffstudytest::quick"] [list changed "* after\n$saffstudytest::quick"] \
+        [list halfway "* halfway\n$saffstudytest::quick"]] 1
 } -cleanup {
     set saffstudy::reuse 0
     removeDirectory reuse
     set saffstudy::folder $keep
-} -result {same {offset_ps 0.5} changed {rerun 1.000000e+00}}
+} -result {same {offset_ps 0.5} changed {rerun 1.000000e+00} halfway {rerun 1.000000e+00}}
 
 test saffstudy-4.11 {without -reuse every deck runs again} -setup {
     set keep $saffstudy::folder

@@ -50,7 +50,9 @@ proc saffstudy::deck {bench corner netlist seed edits} {
 # file and not to the pipe, because a run whose pipe is not being read stalls
 # once the pipe is full. The pipe only signals the end of a run.
 # With -reuse, a case whose deck is the same text as the one in the folder and
-# whose run ended with a log is read from that log and not run again.
+# whose run finished (its .done mark) is read from its log and not run again.
+# The mark is written only after ngspice exits cleanly, so the log of a run
+# that was stopped half-way is never taken.
 proc saffstudy::run {cases jobs} {
     variable folder
     variable finished
@@ -62,7 +64,7 @@ proc saffstudy::run {cases jobs} {
         lassign $case name text
         set deck [file join $folder $name.sp]
         set log [file join $folder $name.log]
-        if {$reuse && [file exists $deck] && [file exists $log] && [file mtime $log] >= [file mtime $deck]
+        if {$reuse && [file exists $deck] && [file exists $log] && [file exists [file join $folder $name.done]]
                 && [study::slurp $deck] eq "$text\n"} {
             dict set results $name [figures [study::slurp $log]]
         } else {
@@ -75,7 +77,7 @@ proc saffstudy::run {cases jobs} {
         while {$running < $jobs && [llength $waiting]} {
             set waiting [lassign $waiting case]
             lassign $case name text
-            file delete [file join $folder $name.log]
+            file delete [file join $folder $name.log] [file join $folder $name.done]
             study::spit [file join $folder $name.sp] $text
             set pipe [open "|sh -c [list "cd [list $folder] && exec ngspice -b [list $name.sp] > [list $name.log] 2>&1"]"]
             fileevent $pipe readable [list saffstudy::mark_finished $pipe $name]
@@ -93,6 +95,7 @@ proc saffstudy::run {cases jobs} {
             if {[catch {close $pipe} message]} {
                 error "saffstudy: ngspice failed in case $name: $message"
             }
+            study::spit [file join $folder $name.done] {}
             dict set results $name [figures [study::slurp [file join $folder $name.log]]]
         }
     }
@@ -490,7 +493,7 @@ proc saffstudy::points_table {table points jobs} {
 # The size sets that the design attempts on the open rows tried, each on the
 # extracted cell as the generator draws it now. first is the lean form's first
 # sizes; the others change the precharge, the latch and the input pair from
-# there, and attempt_default is the instance that was kept.
+# there, and default is the instance that was kept.
 proc saffstudy::attempt_points {} {
     set first {wn_in 2 wn_latch 1.5 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42 wp_inv 0.42
         wn_drive 0.6 wp_drive 0.42}
