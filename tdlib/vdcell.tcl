@@ -8,10 +8,13 @@ namespace eval tdlib::vdcell {
 # A bank holds a base device that is always on, binary groups of trim units
 # (bit b has 2^b units) and a ballast device. Base and ballast are one device
 # each, as wide as base and ballast units, to keep the line's device count
-# down for its benches. The stop element has every device of its banks on. The start element has its ballast off and its trim units on
-# TRIMb (nfets) and TRIMBb (pfets), so it is the slower of the two by td, and a
-# higher code makes td smaller. The ballast sets how far apart the two
-# elements stay at the highest code.
+# down for its benches. The stop element has every device of its banks on.
+# The start element has its ballast off and its trim units on TRIMb (nfets,
+# the falling edge) and TRIMBb (pfets, low is on, the rising edge), so it is
+# the slower of the two by td, and more units on make td smaller. The two
+# codes are set apart, which trims the rise and fall difference of td as well
+# as td. The ballast sets how far apart the two elements stay at the highest
+# code.
 #
 # Each element output feeds a tap buffer of stages inverters that gives the
 # flip-flop a rising edge on START_TAP and STOP_TAP: 2 stages where the tap
@@ -22,7 +25,7 @@ namespace eval tdlib::vdcell {
 # trim code.
 proc tdlib::vdcell::defaults {} {
     dict create \
-        kind unit stages 2 bits 3 base 6 ballast 8 \
+        kind unit stages 2 bits 3 base 5 ballast 16 \
         wn 2 ln 0.15 wp 4 lp 0.15 \
         wn_unit 0.42 ln_unit 0.4 wp_unit 0.84 lp_unit 0.4 \
         wn_buf 0.42 wp_buf 0.84 wn_drive 0.84 wp_drive 1.68 \
