@@ -182,9 +182,10 @@ proc tdlib::vdcell::spice {cell params} {
 # stop right of it as its mirror image, with the nfets in a p ring under the
 # pfets in an n ring. Going out from the centre, each side has a channel for
 # the metal3 verticals, the bank columns (base, trim groups, ballast), the
-# switch column and, in the top slice only, the tap buffer. kind offset stacks
-# seven slices, and each element output climbs in metal3 over its switch
-# column to the input of the element above.
+# switch column and, in the top slice, the tap buffer. kind offset stacks nine
+# slices. Below the top one, the first buffer column holds the slice's load
+# inverter, and each element output climbs in metal3 over its switch column
+# to the input of the element above.
 #
 # Every nfet has its contact strips' tops on one line and every pfet its
 # strips' bottoms, so one metal2 tail track per row crosses every drain. Bank
@@ -206,7 +207,6 @@ proc tdlib::vdcell::layout {cell params} {
     for {set k 0} {$k < $count} {incr k} {
         lappend pairs [list [lindex $elements $k] [lindex $elements [expr {$k + $count}]]]
     }
-    set trimmed [expr {[lindex $pairs 0 0 1] eq "start" ? -1 : 1}]
 
     # DEVICES
     set kinds [dict create]
@@ -231,10 +231,11 @@ proc tdlib::vdcell::layout {cell params} {
     }
 
     # CHANNEL
-    # Metal3 verticals on 0.7 um centres. VGND and VPWR tie the rails of
-    # every slice and take the gate tracks of the always-on devices. The
-    # offset cell adds one vertical per trim net, on the side whose
-    # elements are trimmed, and VPB on the centre line.
+    # Metal3 verticals on 0.7 um centres on either side. VGND and VPWR tie
+    # the rails of every slice and take the gate tracks of the always-on
+    # devices. The offset cell has start elements on both sides, so it adds
+    # a pair of verticals for each trim net, joined across in metal4, and
+    # VPB on the centre line.
     set nets {VGND VPWR}
     if {$kind eq "offset"} {
         for {set b 0} {$b < $bits} {incr b} {
@@ -259,7 +260,7 @@ proc tdlib::vdcell::layout {cell params} {
     dict with h {}
 
     set frame [dict create bits $bits base $base ballast $ballast heights $h \
-        verticals $verticals trimmed $trimmed bank $bank switch $switch]
+        verticals $verticals bank $bank switch $switch]
     set pins [dict create]
     set tracks [dict create]
     set ends [dict create]
@@ -282,15 +283,20 @@ proc tdlib::vdcell::layout {cell params} {
             }
         }
 
-        # TAP BUFFERS
+        # TAP BUFFERS AND LOADS
         set outer [expr {[dict get $switch u] + [dict get $switch outer]}]
-        if {$top} {
-            foreach side {-1 1} path {start stop} {
-                set taps [tap_buffer $frame $side $y $path $stages $params $buffers \
-                    [dict get $pins $k,$side out]]
-                dict set pins $k,$side taps $taps
+        foreach side {-1 1} path {start stop} element $pair {
+            if {$top} {
+                set inverters [buffer $path $stages $params]
+            } elseif {$kind eq "offset"} {
+                set load ${path}_load[expr {$k + 1}]
+                set inverters [list [list $load [lindex $element 3] $load]]
+            } else {
+                continue
             }
-            set last [lindex $buffers end]
+            dict set pins $k,$side taps [outer_inverters $frame $side $y $inverters $buffers \
+                [dict get $pins $k,$side out]]
+            set last [lindex $buffers [llength $inverters]-1]
             set outer [expr {[dict get $last u] + [dict get $last outer]}]
         }
         set x [up [expr {$outer + $clearance}]]
@@ -347,12 +353,18 @@ proc tdlib::vdcell::layout {cell params} {
     }
 
     # VERTICALS
+    set bar [expr {$yc - 0.7 * ([dict size $verticals] - 2) / 2}]
     dict for {net c} $verticals {
         foreach side {-1 1} {
-            if {$net in {VGND VPWR} || $side == $trimmed} {
-                set x [expr {$side * $c}]
-                rect metal3 [expr {$x - 0.165}] $bottom [expr {$x + 0.165}] $summit
-            }
+            set x [expr {$side * $c}]
+            rect metal3 [expr {$x - 0.165}] $bottom [expr {$x + 0.165}] $summit
+        }
+        if {$net ni {VGND VPWR}} {
+            set bar [snap $bar]
+            rect metal4 [expr {-$c - 0.165}] [expr {$bar - 0.165}] [expr {$c + 0.165}] [expr {$bar + 0.165}]
+            via3 -$c $bar
+            via3 $c $bar
+            set bar [expr {$bar + 0.7}]
         }
     }
     if {$count > 1} {
@@ -644,13 +656,13 @@ proc tdlib::vdcell::inverter {n p side column} {
     list $in $out
 }
 
-# The tap buffer beyond the switch, each stage fed across the gap by the
-# one before. Returns the tap's OUT strip.
-proc tdlib::vdcell::tap_buffer {frame side y path stages params columns from} {
+# Inverters beyond the switch, each one fed across the gap by the strip
+# before it. Returns the last OUT strip.
+proc tdlib::vdcell::outer_inverters {frame side y inverters columns from} {
     set h [dict get $frame heights]
     set pstrip [expr {$y + [dict get $h pstrip]}]
     set band [expr {$y + [dict get $h yc]}]
-    foreach inverter [buffer $path $stages $params] column $columns {
+    foreach inverter $inverters column [lrange $columns 0 [llength $inverters]-1] {
         lassign $inverter name in out
         set x [expr {$side * [dict get $column u]}]
         set n [dict get $column n]
@@ -686,6 +698,13 @@ proc tdlib::vdcell::stack {x y direction} {
     rect metal2 [expr {$x - 0.185}] [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     via2 $x $y
+}
+
+# Via3 on a metal3 vertical, with its landing along the vertical.
+proc tdlib::vdcell::via3 {x y} {
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.19}] [expr {$x + 0.165}] [expr {$y + 0.19}]
+    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 # mcons along a metal1 strap on li, 0.5 um apart, kept 0.4 um from the

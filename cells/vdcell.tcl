@@ -1,0 +1,1 @@
+tdlib::emit vdcell vdcell {}

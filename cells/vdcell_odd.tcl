@@ -1,0 +1,1 @@
+tdlib::emit vdcell_odd vdcell {stages 3}

@@ -1,0 +1,1 @@
+tdlib::emit vdcell_offset vdcell {kind offset stages 3}
