@@ -234,8 +234,7 @@ proc tdlib::vdcell::layout {cell params} {
     # Metal3 verticals on 0.7 um centres on either side. VGND and VPWR tie
     # the rails of every slice and take the gate tracks of the always-on
     # devices. The offset cell has start elements on both sides, so it adds
-    # a pair of verticals for each trim net, joined across in metal4, and
-    # VPB on the centre line.
+    # a pair of verticals for each trim net, joined across in metal4.
     set nets {VGND VPWR}
     if {$kind eq "offset"} {
         for {set b 0} {$b < $bits} {incr b} {
@@ -266,6 +265,13 @@ proc tdlib::vdcell::layout {cell params} {
     set ends [dict create]
     set vpb {}
 
+    # Every slice has the rings of the top one, so the spines of the
+    # offset cell run straight past all of them.
+    set last [lindex $buffers end]
+    set x [up [expr {[dict get $last u] + [dict get $last outer] + $clearance}]]
+    set edge [expr {$x + $ring}]
+    set spine [expr {$edge + 0.45}]
+
     set k -1
     foreach pair $pairs {
         incr k
@@ -284,7 +290,6 @@ proc tdlib::vdcell::layout {cell params} {
         }
 
         # TAP BUFFERS AND LOADS
-        set outer [expr {[dict get $switch u] + [dict get $switch outer]}]
         foreach side {-1 1} path {start stop} element $pair {
             if {$top} {
                 set inverters [buffer $path $stages $params]
@@ -296,11 +301,7 @@ proc tdlib::vdcell::layout {cell params} {
             }
             dict set pins $k,$side taps [outer_inverters $frame $side $y $inverters $buffers \
                 [dict get $pins $k,$side out]]
-            set last [lindex $buffers [llength $inverters]-1]
-            set outer [expr {[dict get $last u] + [dict get $last outer]}]
         }
-        set x [up [expr {$outer + $clearance}]]
-        set edge [expr {$x + $ring}]
 
         # RINGS
         set pinner [list -$x [expr {$y + $pinner_bottom}] $x [expr {$y + $pinner_top}]]
@@ -350,14 +351,38 @@ proc tdlib::vdcell::layout {cell params} {
             set bottom [expr {$rail_y - 0.165}]
         }
         set summit [expr {$top_y + 0.165}]
+
+        # SPINE TAPS
+        # The guard check follows the rings' supplies through met2 at most,
+        # so stacked slices join their rings on metal2 spines beyond both
+        # ends: VPB over the n ring's sides and VGND just outside.
+        if {$count > 1} {
+            set middle [snap [expr {$y + ($ninner_bottom + $ninner_top) / 2.0}]]
+            foreach side {-1 1} {
+                set tap [expr {$side * ($x + $ring / 2.0)}]
+                if {$guard eq "both"} {
+                    rect viali [expr {$tap - 0.085}] [expr {$middle - 0.085}] [expr {$tap + 0.085}] [expr {$middle + 0.085}]
+                }
+                rect metal1 [expr {$tap - 0.145}] [expr {$middle - 0.16}] [expr {$tap + 0.145}] [expr {$middle + 0.16}]
+                rect via1 [expr {$tap - 0.13}] [expr {$middle - 0.13}] [expr {$tap + 0.13}] [expr {$middle + 0.13}]
+                dict lappend ends wells$side $middle
+
+                set reach [expr {$side * ($spine + 0.215)}]
+                set reach_y [expr {$ring / 2.0 + 0.06}]
+                lassign [lsort -real [list $reach [expr {$side * $edge}]]] x1 x2
+                rect metal1 $x1 [expr {$rail_y - $reach_y}] $x2 [expr {$rail_y + $reach_y}]
+                rect via1 [expr {$side * $spine - 0.13}] [expr {$rail_y - 0.13}] [expr {$side * $spine + 0.13}] [expr {$rail_y + 0.13}]
+                dict lappend ends grounds$side $rail_y
+            }
+        }
     }
 
     # VERTICALS
     set bar [expr {$yc - 0.7 * ([dict size $verticals] - 2) / 2}]
     dict for {net c} $verticals {
         foreach side {-1 1} {
-            set x [expr {$side * $c}]
-            rect metal3 [expr {$x - 0.165}] $bottom [expr {$x + 0.165}] $summit
+            set at [expr {$side * $c}]
+            rect metal3 [expr {$at - 0.165}] $bottom [expr {$at + 0.165}] $summit
         }
         if {$net ni {VGND VPWR}} {
             set bar [snap $bar]
@@ -367,14 +392,16 @@ proc tdlib::vdcell::layout {cell params} {
             set bar [expr {$bar + 0.7}]
         }
     }
+
+    # SPINES
     if {$count > 1} {
-        foreach pad $vpb {
-            lassign $pad x1 y1 x2 y2
-            stack 0 [expr {($y1 + $y2) / 2.0}] across
+        foreach side {-1 1} {
+            foreach name {wells grounds} at [list [expr {$x + $ring / 2.0}] $spine] {
+                set ys [dict get $ends $name$side]
+                set c [expr {$side * $at}]
+                rect metal2 [expr {$c - 0.13}] [expr {[lindex $ys 0] - 0.16}] [expr {$c + 0.13}] [expr {[lindex $ys end] + 0.16}]
+            }
         }
-        lassign [lindex $vpb 0] - y1
-        lassign [lindex $vpb end] - - - y2
-        rect metal3 -0.165 $y1 0.165 $y2
     }
 
     # LINE
