@@ -21,3 +21,8 @@ kind mirror {
     nfet p VGND
     pfet n VPB
 }
+
+kind vdcell {
+    nfet p VGND
+    pfet n VPB
+}

@@ -16,6 +16,8 @@ requirement. The kind of a cell is the generator that its instance file names.
 | saff | pfet | n+ tap inside nwell | VPB |
 | mirror | nfet | p+ tap outside nwell | VGND |
 | mirror | pfet | n+ tap inside nwell | VPB |
+| vdcell | nfet | p+ tap outside nwell | VGND |
+| vdcell | pfet | n+ tap inside nwell | VPB |
 
 ## Rules
 
