@@ -178,14 +178,14 @@ proc tdlib::vdcell::spice {cell params} {
 }
 
 # LAYOUT
-# A slice holds one element of each path, start left of the centre line and
-# stop right of it as its mirror image, with the nfets in a p ring under the
-# pfets in an n ring. Going out from the centre, each side has a channel for
-# the metal3 verticals, the bank columns (base, trim groups, ballast), the
-# switch column and, in the top slice, the tap buffer. kind offset stacks nine
-# slices. Below the top one, the first buffer column holds the slice's load
-# inverter, and each element output climbs in metal3 over its switch column
-# to the input of the element above.
+# A slice holds one element of each path, the START path left of the centre
+# line and the STOP path right of it as its mirror image, with the nfets in a
+# p ring under the pfets in an n ring. Going out from the centre, each side
+# has a channel for the metal3 verticals, the bank columns (base, trim
+# groups, ballast), the switch column and, in the top slice, the tap buffer.
+# kind offset stacks nine slices. Below the top one, the first buffer column
+# holds the slice's load inverter, and each element output climbs in metal3
+# over its switch column to the input of the element above.
 #
 # Every nfet has its contact strips' tops on one line and every pfet its
 # strips' bottoms, so one metal2 tail track per row crosses every drain. Bank
@@ -734,11 +734,13 @@ proc tdlib::vdcell::via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# mcons along a metal1 strap on li, 0.5 um apart, kept 0.4 um from the
-# stacks at the given x.
+# mcons along a metal1 strap on li, 0.5 um apart and centred on the strap,
+# kept 0.4 um from the stacks at the given x.
 proc tdlib::vdcell::mcons {x1 x2 y stacks} {
-    for {set x [expr {$x1 + 0.3}]} {$x <= $x2 - 0.3} {set x [expr {$x + 0.5}]} {
-        set x [snap $x]
+    set count [expr {int(floor(($x2 - $x1 - 0.6) / 0.5)) + 1}]
+    set start [snap [expr {($x1 + $x2) / 2.0 - ($count - 1) * 0.25}]]
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$start + $i * 0.5}]
         set clear 1
         foreach stack $stacks {
             if {abs($x - $stack) < 0.4} {
