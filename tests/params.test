@@ -35,10 +35,10 @@ proc refusal {generator params} {
 
 # DEFAULTS
 test params-defaults-1 {every primitive accepts its own defaults} -body {
-    lmap generator {csinv guard vtc_pair saff mirror} {
+    lmap generator {csinv guard vtc_pair saff mirror vdcell} {
         expr {[catch {tdlib::check $generator {}}] ? "$generator rejected" : "ok"}
     }
-} -result {ok ok ok ok ok}
+} -result {ok ok ok ok ok ok}
 
 # UNKNOWN KEY
 test params-unknown-1 {an unknown key stops the generator} -body {
