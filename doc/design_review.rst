@@ -4,13 +4,14 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and saw only the
 requirements and the plan. Each fault below comes with a case worked through with numbers. R1 to R8
 are the first round. R9 and R10 come from a second reading of the plan and specification, in which
-nothing was simulated. R11 comes from working the chain latency through the plan with one ngspice run
-of a line element at four corners, and R12 from twelve csinv parameter sets drawn at random (seed
-20261221) and run through DRC and LVS. R13 to R19, the review of the changed plan and its
-reference runs, are added here with the vdcell work. R20 to R22 come from the VTC study, and R23
-and R24 from the saff bench and study, with the runs they name. R25, R26 and R28 come from reading
-the extracted vtc_pair and saff figures against the budgets, with ngspice runs of a tap buffer into
-the flip-flop's pins. No limit was eased for any of them.
+nothing was simulated. R11 comes from working the chain latency through the plan with one ngspice
+run of a line element at four corners, and R12 from twelve csinv parameter sets drawn at random
+(seed 20261221) and run through DRC and LVS. R13 to R19, the review of the changed plan and its
+reference runs, are added with the vdcell work and name the runs of its benches. R20 to R22 come
+from the VTC study, and R23 and R24 from the saff bench and study, with the runs they name. R25 and
+R26 come from reading the extracted vtc_pair and saff figures against the budgets, and R27 and R28
+from a reading of the recounted plan with ngspice runs of a tap buffer into the flip-flop's pins. No
+limit was eased for any of them.
 
 A fault whose part is not built yet names the step of the plan that builds it, and its case stays on
 signoff/pending until that step lands.
@@ -147,6 +148,71 @@ signoff/pending until that step lands.
        twice and sizes over a stated maximum. Every generator has a fixed sweep of instances that
        DRC, LVS and extraction judge in CI.
      - the csinv sweep in signoff/tdlib.toml, tests/params.test, and a new random draw at each review
+   * - R13
+     - two-inverter elements cannot meet the line's latency within the energy budget
+     - Two-inverter elements level off near 60 ps at ss_hot (1/2 um 76 ps, 2/4 um 68, 4/8 um 62.5,
+       8/16 um 60), so 21 of them take 1.27 ns or more. A single fallback offset cell of 4/8 um
+       fits only with td of 3 to 4 ps and 3.4 pJ for the line.
+     - high
+     - Single-inverter elements with the edge polarity alternating from tap to tap and tap buffers of
+       two or three inverters restoring the rising edge, and an offset cell of exchanged element
+       pairs. The rise and fall difference is trimmed by separate nfet and pfet codes.
+     - vdline_latency (open, 1.05 to 1.64 ns after extraction) and vdline_dnl with its odd and even
+       figure, td study, Line
+   * - R14
+     - 0.3 ns for re-clocking, encoder and set-up is too small
+     - Four NAND2 levels take 0.365 ns at ss_hot and 0.37 ns at the slow, cold crossing before the
+       re-clocking clock, its clock-to-output and set-up, and the chain came to 2.12 ns against the
+       2.0 ns period.
+     - high
+     - No output register on the next CLK edge. Re-clocking is clocked from the last STOP tap through
+       a delay that covers the last decision, and D follows the encoder a fixed latency after CLK.
+     - chain latency in the adc4 enable bench and the encoder bench (steps 4 and 5, not built yet)
+   * - R15
+     - the enable row had 0.3 ns that no budget allotted
+     - 0.7 + 2 + 2 = 4.7 ns left 0.3 ns for the clock gate, the clock buffer and clock-to-output,
+       which come to 0.25 to 0.35 ns by stage count.
+     - medium
+     - Wake-up, one period and the chain latency are budgeted together. The trim is digital, so the
+       wake-up is the EN buffer and the header.
+     - adc4 enable bench at 3 corners and the wake-up bench (steps 4 and 5, not built yet)
+   * - R16
+     - a single offset cell must track the trim within 5 to 7 %
+     - 0.5 LSB is 1.4 to 2 ps at the td that the fallback forces, against a trimmed part seven times
+       as large, 19 to 28 ps, before any other offset.
+     - low
+     - The offset cell is built from the trimmed elements of the unit cells. It is eight exchanged
+       pairs and one pair in line order, so that the first tap's buffers see the edges of every other
+       tap, with a load on every other inner node to match the line's node loads.
+     - vdcell_offset on the line's thresholds at 4 corners, and the offset cell at every trim code in
+       the vdcell bench
+   * - R17
+     - the line energy was counted low
+     - A 2/4 um single-inverter element with FO1 and 3 fF takes 46 fJ a rise and fall at ff_cold, not
+       28 fJ, so 42 elements take 1.9 pJ before 30 tap buffers. The line came to 2.5 pJ against 1.9.
+     - medium
+     - The energy budget is recounted with the line at 2.5 pJ, and the element size is chosen against
+       energy as well as mismatch.
+     - vdline_energy (open, 511 to 651 fJ a tap after extraction), td study, Line; the adc4 enob
+       bench p_active_mw (step 5)
+   * - R18
+     - the flip-flop's time offset is several LSB
+     - A StrongARM with D and its inverse on the input pair and CLK on the tail has a systematic time
+       offset of tens of ps at tt, common to all taps, against a 0.5 LSB allotment.
+     - high
+     - The flip-flop is symmetric in time (saff datasheet).
+     - saff_offset at 4 corners (0.01 to 0.03 ps); the line bench leaves this common offset out of its
+       thresholds, and the adc4 dnl bench offset_lsb (step 5) holds it
+   * - R19
+     - a late boundary decision was unspecified
+     - At 1 ps of input difference the reference comparator took 285 ps with D early and did not
+       resolve within 630 ps with D late, longer than the 0.2 ns re-clocking delay.
+     - medium
+     - A late decision is always the boundary bit, so either value gives n or n+1 where the
+       re-clocking flip-flop resolves a mid-level input cleanly and the encoder reads the boundary.
+       Both decision orders must resolve.
+     - saff_decision in both orders (open, 320 ps at ss_hot), the encoder bench with a mid-level
+       boundary bit (step 4, not built yet)
    * - R20
      - the VTC takes more than its 0.45 ns of the chain latency
      - The latest VTC edge comes 601 ps after CLK at ss_hot and 705 ps at ss, -40 C, 1.71 V
@@ -230,6 +296,17 @@ signoff/pending until that step lands.
        0.3 ns at ss_hot. The flip-flop's share is the decision at 5 ps from the tap node (R28),
        277 ps at ss_hot in the sign-off run against 250.
      - saff_decision_tap (open), the line bench latency (step 3), the adc4 enable bench (step 5)
+   * - R27
+     - the DNL share counted only the line element
+     - Each threshold also carries the flip-flop's 0.92 ps and about 1.1 ps of START to STOP buffer
+       skew, and td = VTC span / 16 is 10.3 ps at ff_hot, so sigma(DNL) is 0.21 LSB there and about
+       one die in five fails over 14 codes.
+     - high
+     - The share is stated in ps at ff_hot: 1.3 ps a code width, about 0.7 ps each for the elements,
+       the flip-flop pair and the buffer pair. The tap buffers are 1.26/2.52 um in both stages, which
+       took the buffer skew spread from 13.3 ps to 2.5 ps after extraction.
+     - vdcell_td_mismatch (0.67 ps), vdcell_skew_mismatch (open, 2.5 ps), saff_offset_mismatch
+       (open), vdline_dnl_mismatch on 3 seeds (0.31 to 0.35 LSB)
    * - R28
      - the re-clocking delay left out the tap buffer and a second undecided tap
      - A 1/2 um buffer into 16 fF takes 71 ps at ss_hot. At the centre of a code two taps lie td/2

@@ -28,10 +28,10 @@ namespace eval tdlib::vdcell {
 # carry that skew as every other tap does.
 proc tdlib::vdcell::defaults {} {
     dict create \
-        kind unit stages 2 bits 3 base 5 ballast 16 \
+        kind unit stages 2 bits 4 base 5 ballast 16 \
         wn 2 ln 0.15 wp 4 lp 0.15 \
         wn_unit 0.42 ln_unit 0.4 wp_unit 0.84 lp_unit 0.4 \
-        wn_buf 0.42 wp_buf 0.84 wn_drive 0.84 wp_drive 1.68 \
+        wn_buf 1.26 wp_buf 2.52 wn_drive 1.26 wp_drive 2.52 \
         guard both kit sky130A
 }
 
@@ -154,12 +154,12 @@ proc tdlib::vdcell::spice {cell params} {
     }
 
     # INNER LOADS
-    # Each inner node of the offset cell drives an inverter as large as the
-    # first buffer stage, so that its elements see the load of a line element.
-    # Without it they run about a quarter faster.
+    # Every other inner node of the offset cell drives an inverter as large
+    # as the first buffer stage. With a load on every inner node the extracted
+    # cell moved STOP by 8.0 to 8.3 td, and with none by 5.7 to 6.0 td.
     if {$kind eq "offset"} {
         foreach path {start stop} {
-            for {set k 1} {$k <= 8} {incr k} {
+            for {set k 1} {$k <= 8} {incr k 2} {
                 lappend lines [mos ${path}_load${k}_n ${path}_load$k ${path}_$k VGND VGND nfet $wn_buf 0.15 $kit]
                 lappend lines [mos ${path}_load${k}_p ${path}_load$k ${path}_$k VPWR VPB pfet $wp_buf 0.15 $kit]
             }
@@ -183,9 +183,10 @@ proc tdlib::vdcell::spice {cell params} {
 # p ring under the pfets in an n ring. Going out from the centre, each side
 # has a channel for the metal3 verticals, the bank columns (base, trim
 # groups, ballast), the switch column and, in the top slice, the tap buffer.
-# kind offset stacks nine slices. Below the top one, the first buffer column
-# holds the slice's load inverter, and each element output climbs in metal3
-# over its switch column to the input of the element above.
+# kind offset stacks nine slices, and each element output below the top one
+# climbs in metal3 over its switch column to the input of the element above.
+# In every other slice below the top one the first buffer column holds a load
+# inverter on the element's output.
 #
 # Every nfet has its contact strips' tops on one line and every pfet its
 # strips' bottoms, so one metal2 tail track per row crosses every drain. Bank
@@ -289,11 +290,11 @@ proc tdlib::vdcell::layout {cell params} {
             }
         }
 
-        # TAP BUFFERS AND LOADS
+        # TAP BUFFERS
         foreach side {-1 1} path {start stop} element $pair {
             if {$top} {
                 set inverters [buffer $path $stages $params]
-            } elseif {$kind eq "offset"} {
+            } elseif {$kind eq "offset" && $k % 2 == 0} {
                 set load ${path}_load[expr {$k + 1}]
                 set inverters [list [list $load [lindex $element 3] $load]]
             } else {

@@ -59,10 +59,10 @@ test vdcell-netlist-4 {the offset cell has eight exchanged pairs and one in line
     set roles
 } -result {startstop {1 2 3 4 5 6 7 8} startstart 9 stopstart {1 2 3 4 5 6 7 8} stopstop 9}
 
-test vdcell-netlist-5 {the offset cell loads each inner node, the unit cell has no such load} -body {
-    list [devices [tdlib::vdcell::spice cell {kind offset}] {^X(start|stop)_load\d_[np] }] \
-        [devices [tdlib::vdcell::spice cell {}] {_load}]
-} -result {32 0}
+test vdcell-netlist-5 {the offset cell has 18 elements and buffers, the unit cell 2 and buffers} -body {
+    list [devices [tdlib::vdcell::spice cell {kind offset}] {^X(start|stop)\d_nswitch }] \
+        [devices [tdlib::vdcell::spice cell {}] {_nswitch }] [devices [tdlib::vdcell::spice cell {kind offset}] {_load}]
+} -result {18 2 0}
 
 test vdcell-netlist-6 {three buffer stages end in the drive size, two stages too} -body {
     set three [tdlib::vdcell::spice cell {stages 3}]
