@@ -59,10 +59,15 @@ test vdcell-netlist-4 {the offset cell has eight exchanged pairs and one in line
     set roles
 } -result {startstop {1 2 3 4 5 6 7 8} startstart 9 stopstart {1 2 3 4 5 6 7 8} stopstop 9}
 
-test vdcell-netlist-5 {the offset cell has 18 elements and buffers, the unit cell 2 and buffers} -body {
-    list [devices [tdlib::vdcell::spice cell {kind offset}] {^X(start|stop)\d_nswitch }] \
-        [devices [tdlib::vdcell::spice cell {}] {_nswitch }] [devices [tdlib::vdcell::spice cell {kind offset}] {_load}]
-} -result {18 2 0}
+test vdcell-netlist-5 {the offset cell has 18 elements and loads on the odd inner nodes, the unit cell 2 and no load} -body {
+    set offset [tdlib::vdcell::spice cell {kind offset}]
+    set loaded {}
+    foreach line [lsearch -all -inline -regexp [split $offset \n] {^Xstop_load\d_n }] {
+        lappend loaded [lindex $line 2]
+    }
+    list [devices $offset {^X(start|stop)\d_nswitch }] [devices $offset {_load}] $loaded \
+        [devices [tdlib::vdcell::spice cell {}] {_nswitch }] [devices [tdlib::vdcell::spice cell {}] {_load}]
+} -result {18 16 {stop_1 stop_3 stop_5 stop_7} 2 0}
 
 test vdcell-netlist-6 {three buffer stages end in the drive size, two stages too} -body {
     set three [tdlib::vdcell::spice cell {stages 3}]

@@ -1,34 +1,26 @@
 # td study: the Vernier delay cell
 
-## Design
+The line's time LSB td is the delay difference of a start element and a stop element of one
+structure. Each is a single inverter whose sources reach the rails through a bank: a base device
+that is always on, binary groups of trim units (bit b has 2^b units of 0.42/0.4 um nfet and
+0.84/0.4 um pfet) and a ballast device. The stop element has every bank device on. The start
+element has its ballast off and its trim units on the nfet code (TRIM, falling edge) and the pfet
+code (TRIMB, rising edge). The vdcell datasheet lists ports, cells and the sign-off figures. This
+note gives the reasons for the sizes.
 
-A unit cell holds a start element and a stop element of one structure. Each is a single inverter
-whose nfet and pfet sources reach their rails through a bank: a base device that is always on,
-binary groups of trim units (bit b has 2^b units of 0.42/0.4 um nfet and 0.84/0.4 um pfet) and a
-ballast device. The stop element has every bank device on. The start element has its ballast off
-and its trim units on TRIM (nfets, the falling edge) and TRIMB (pfets, low is on, the rising edge),
-so it is slower than the stop element by td. Each element output drives a tap buffer of two or three
-inverters that gives the flip-flop a rising edge on START_TAP and STOP_TAP.
-
-| parameter | default | chosen from |
+| choice | value | from |
 |---|---|---|
-| switch nfet / pfet | 2/0.15, 4/0.15 um | the 2/4 um element of the architecture's latency count |
-| trim bits | 3 | the targets lie at codes 1 to 7 (below) |
-| base | 5 units | td at code 0 over the target at ff_cold, the corner that needs the most range |
-| ballast | 16 units | element delay at ss_hot (below) |
-| tap buffer | 0.42/0.84 um, then 0.84/1.68 um | line load of one small inverter |
-
-The offset cell is eight exchanged pairs (stop elements on START, start elements on STOP) and one
-pair in line order. Its inner nodes each drive an inverter as large as the first buffer stage, so
-that its elements see the load of a line element. The last pair is in line order because a tap
-buffer fed by a start element switches later than one fed by a stop element, through the slower
-edge, and the first tap must carry that skew as every other tap does. With seven exchanged pairs and
-no inner loads the first tap would sit 2 to 3 LSB from its neighbour.
+| switches | 2/0.15 and 4/0.15 um | the 2/4 um element of the architecture's latency count |
+| trim | 4 bits on each bank, codes set apart | range at every corner after extraction, and the odd and even pattern |
+| base | 5 units | td at code 0 over the target at ff_cold, the corner that needs the most |
+| ballast | 16 units | element delay at ss_hot |
+| tap buffer | two or three inverters of 1.26/2.52 um | spread of the buffer skew |
+| offset cell | 8 exchanged pairs and 1 in line order, loads on every other inner node | offset of the line's thresholds |
 
 ## Element size and ballast
 
-All figures in this section are from `signoff sim` on the schematic views with the kit models, a
-chain of four cells with 8 fF on every tap, code 4 on both banks unless named.
+The figures of this section come from `signoff sim` on the schematic views: a chain of four cells
+with 8 fF on every tap, code 4 on 3 bits.
 
 | ballast (units) | element delay at ss_hot, rise / fall (ps) | 21 elements (ps) |
 |---|---|---|
@@ -36,75 +28,105 @@ chain of four cells with 8 fF on every tap, code 4 on both banks unless named.
 | 16 | 38.5 / 37.4 | 797 |
 | 23 | 36.9 / 35.6 | 763 |
 
-The line's latency row is 950 ps at ss_hot with 15 td on top of 21 elements, so it needs an element
-under 35 ps there. A larger ballast also slows the start element less at high codes and makes the
-bank wider, and at 23 units the pfet ballast is 19.3 um, near the kit's 20 um device. We chose 16.
+The latency row is 950 ps at ss_hot with 15 td on top of 21 elements, so the element must stay
+under about 35 ps there. A larger ballast helps less and less, and at 23 units the pfet ballast is
+19.3 um wide, next to the kit's 20 um device. We chose 16. After extraction the elements are much
+slower, because each tail carries 4.4 fF (nfet) and 7.1 fF (pfet) of the kit devices' own strips
+and the line node carries 3 fF of wiring. The line's latency is 1.72 ns at ss_hot and this row
+stays open.
 
 ## Trim bits and step
 
-| corner | target td (ps) | td at code 0, rise / fall | td at code 7, rise / fall |
-|---|---|---|---|
-| tt | 14.4 | 30.6 / 29.2 | 8.4 / 8.6 |
-| ss_hot | 13.8 | 38.0 / 40.8 | 11.4 / 12.5 |
-| ff_cold | 14.0 | 23.9 / 19.0 | 6.0 / 5.5 |
+A bank of base and trim units makes td a hyperbola in the code: the step between two codes is the
+change of one unit's current over the square of the bank's. Near the targets the step is 11 to 18 %
+of td after extraction (vdcell datasheet). A finer step needs more and smaller units, and every unit
+adds junction and gate capacitance to the tail node. One run on the schematic with 24 units of
+0.42/4 um per tail gave less td than 16 units of 0.42/1 um, because the tail then holds more charge
+than the load and the element is no longer starved. The trim search keeps the smallest td that is
+not under the target, so the full scale lands between 200 and 220 mVppd after extraction (209 to
+220 mVppd at the four corners). That costs up to 0.1 bit of ENOB against a 200 mVppd full scale,
+which the adc4 enob bench must carry.
 
-The targets are the VTC spans over 16 from the vtc_pair datasheet. A fourth bit would only add codes
-under code 7's td, where no corner needs one.
-
-The step between codes near the target is 2 to 3 ps, 15 to 20 % of td. A finer step needs the base
-and the trim units to carry more of the element's current in smaller parts, and every unit adds its
-junction and gate capacitance to the tail node. A run with 24 units of 0.42/4 um on each tail gave
-less td than 16 units of 0.42/1 um, because the tail then holds more charge than the load and the
-element is no longer starved. With a 3-bit bank the trim search keeps the smallest td that is not
-under the target, so the full scale lands between 200 and about 240 mVppd. The line bench at tt
-on the schematic chose 14.4 and 14.9 ps for a target of 12.4 ps (full scale 235 mVppd). This costs
-ENOB and is named for the adc4 enob bench.
+With 3 bits the codes ran out at ss_hot after extraction: the largest code left td at 1.25 times
+the target. A fourth bit added the codes above 7. The odd and even pattern needs the nfet and the
+pfet codes set apart, because the tap buffers switch through edges of different shape on rising and
+falling taps. The line bench chose nfet and pfet codes 3 apart at tt and 2 apart at ss_hot.
 
 ## Tap buffers
 
-The START element's edge is slower than the STOP element's, so the START buffer switches later. On
-the schematic at code 4 and tt the buffers add -10 ps of skew at a rising tap and -4.5 ps at a
-falling one, and the switching point of the first stage (pfet 0.84 to 2.1 um) moves it by under
-0.7 ps. The common part shifts every threshold alike and the offset cell's own error of about
--0.6 LSB cancels most of it: the line bench reads an offset of 0.02 LSB at tt. The alternating part
-is an odd and even pattern in the pin skews, which the trim search removes by setting the two codes
-apart (at tt it chose nfet code 1 and pfet code 6).
+The START element's edge is slower than the STOP element's, so the START buffer switches later, by
+13 to 31 ps in the extracted cell (buf_skew_ps of the vdcell bench). This common part shifts every
+threshold alike. The spread of the skew under mismatch is what the DNL sees, and it came out far
+larger than the budget's 0.7 ps.
 
-Under mismatch (30 seeds at tt, schematic, `signoff sim ... --samples 30`) the buffer skew spreads by
-6.8 ps, against 0.7 ps in the budget, and by 6.5 ps with 8 fF in place of the flip-flops. td itself
-spreads by 0.65 ps. The buffer spread is far larger than the Vt spread of a 0.42/0.15 um inverter
-over the START edge's slope would give; we have not found its cause yet.
+| attempt | first stage, last stage (um) | sigma of the buffer skew (ps) |
+|---|---|---|
+| 1, schematic | 0.42/0.84, 0.84/1.68 | 6.8 |
+| 1, extracted | 0.42/0.84, 0.84/1.68 | 13.3 |
+| 2, schematic | 0.84/1.68, 0.84/1.68 | 2.4 |
+| 3, schematic | 1.26/2.52, 1.26/2.52 | 1.6 |
+| 3, extracted (the defaults) | 1.26/2.52, 1.26/2.52 | 2.5 |
+| 4, schematic | 1.68/3.36, 1.68/3.36 | 1.3 |
+
+Schematic figures come from `signoff sim ... vdcell_spread --samples 30` on netlists of each size,
+extracted ones from `signoff run signoff/tdlib.toml`. The first stage's delay spreads by 4.7 ps on
+START and 3.3 ps on STOP in attempt 1, about a tenth of its 36 to 52 ps, and the second stage by 1.4
+and 1.0 ps. A sensitivity run with 10 mV on single gates moved the skew by 0.8 ps for the START
+buffer's first nfet and by 0.3 to 0.5 ps for the others, and under 0.1 ps for any bank device. The spread
+falls about as the inverse root of the buffer area, so 0.7 ps would need about 13 times the area of
+the defaults on every tap node, against a line node that carries about 27 fF now. We kept 1.26/2.52
+um, with which the line's DNL under mismatch passes (0.31 to 0.35 LSB on 3 seeds).
+
+## Offset cell
+
+| attempt | offset cell | offset (LSB) |
+|---|---|---|
+| 1, schematic | 7 exchanged pairs | error of the cell +1.6 |
+| 2, schematic | 7 exchanged pairs, a load on each inner node | error of the cell +0.4 to +0.6 |
+| 3, schematic | 8 exchanged and 1 in line order, a load on each inner node | error of the cell -0.45 to -0.70 |
+| 3, extracted | the same, small buffers | error of the cell -0.96 to -1.27, line -0.19 to -0.25 |
+| 4, extracted | no inner loads, the default buffers | error of the cell +1.0 to +1.35, line +1.08 to +1.21 |
+| 5, extracted | loads on every other inner node (the defaults) | error of the cell -0.52 to -0.70, line -0.04 to -0.15 |
+
+The row is judged on the line, whose thresholds carry the offset cell and the common buffer skew
+together. The exchanged pairs must see the node loads of the line's elements, and the first tap's
+buffers must be fed by a start element on START as every other tap's are, or the first code is 2 to
+3 LSB off its width. The last pair is therefore in line order.
+
+## td by hand
+
+For code 8 at tt on the extracted cell (benches/tdlib/study/vdcell_hand.sp, `signoff sim` with the
+extracted netlists) the START output node carries 27.4 fF, measured with a ramp up and a ramp down
+through 0.9 V. With the inputs high and the outputs held at 0.9 V the start element sinks 597 uA and
+the stop element 764 uA. Then t = C dV / I gives 41.2 ps for the start element and td = C dV (1/I1 -
+1/I2) = 9.0 ps, against 14.0 ps from the bench. The bench's input edges are slow and the element's
+current is still rising while its output crosses the middle, which the hand figure leaves out.
+
+## DNL from the spreads
+
+At tt under mismatch the sign-off run gave 0.67 ps for td, 2.5 ps for the buffer skew, and the saff
+datasheet 0.77 ps for the flip-flop. A code width carries one td and the difference of two taps'
+buffer skews and flip-flop offsets, so its spread is sqrt(0.67^2 + 2 (2.5^2 + 0.77^2)) = 3.8 ps,
+0.25 LSB at tt's 15.1 ps and 0.35 LSB at ff_hot's 10.7 ps if the spreads in ps hold there. The
+largest of 14 such widths would reach about 0.5 LSB at tt. The line bench under mismatch reads 0.31
+to 0.35 LSB on its 3 seeds, so the estimate is pessimistic by about a third, or the 3 seeds are few.
+The mismatch runs are at tt only. The ff_hot case is not run.
 
 ## Line
 
 The line bench holds the offset cell, 14 unit cells, a 16th cell as the load of the last one and 15
-flip-flops. It measures the VTC's span at the same corner, searches both trim codes bit by bit on
-the tap skews of one conversion at dT = 0, then runs seven conversions and writes the pin edge
-times of every tap. benches/post/vdline.tcl places each threshold between the two dT values whose
-skews bracket zero. The flip-flop's own offset is left out, because at a corner it is common to all
-taps (0.01 to 0.03 ps in the saff datasheet). The comparison with direct bisection is not run yet.
+flip-flops. The thresholds come from the pin edge times of conversions at dT = -200, -100, 0, +100
+and +200 ps. The flip-flop's own offset is common to all taps at a corner and is left out. The
+comparison of these thresholds with a direct bisection is not run yet.
 
-| figure (schematic) | tt | ss_hot |
-|---|---|---|
-| target td (ps) | 12.4 | 12.2 |
-| codes nfet / pfet | 1 / 6 | 3 / 7 |
-| LSB (ps) | 14.9 | 15.8 |
-| DNL (LSB) | 0.097 | 0.123 |
-| INL (LSB) | 0.121 | 0.108 |
-| offset (LSB) | 0.020 | -0.020 |
-| odd and even (LSB) | -0.074 | 0.182 |
-| latency (ps) | 924 | 1129 |
-| energy a tap, full scale at Nyquist / DC (fJ) | 277 / 261 | 249 / 234 |
+The latency at ss_hot is 1.72 ns against the 0.95 ns of the chain budget. The chain of the
+architecture (2.47 ns at ss_hot) does not close with it, and neither does the enable time. The
+energy a tap is 528 to 675 fJ against 227 fJ, of which the flip-flop takes 140 to 181 fJ. Both rows
+are open, and the adc4 budgets must be recounted before adc4 is built on this line.
 
-At ss_hot the pfet code runs out at 7, so the rising td stays at 17.1 ps against 14.2 ps falling and
-the odd and even pattern is 0.18 LSB. The latency misses 950 ps at ss_hot by 180 ps, of which the
-wider LSB takes 15 td x 3.5 ps = 53 ps. The flip-flop takes 140 to 181 fJ of the tap's energy
-(saff datasheet), so the tap cannot meet 227 fJ until the flip-flop does.
+## Not run yet
 
-## Not done yet
-
-- Extracted figures of every bench at the four corners (the sign-off run), the crossings, the
-  hand calculation of one td (t = C dV / I of the start element), sigma(DNL) from the spreads
-  against the line under mismatch, and the comparison of the edge-time thresholds with direct
-  bisection.
-- The cause of the buffer skew spread.
+- The crossing runs (ss at -40 C and 1.71 V, ff at 85 C and 1.71 V) of the vdcell and line benches,
+  and the latency at the slow, cold crossing.
+- The comparison of the edge-time thresholds with a direct bisection.
+- Mismatch at ff_hot.

@@ -1,0 +1,106 @@
+# vdcell datasheet
+
+tdlib::vdcell draws one cell of the Vernier delay line: a start element and a stop element of one
+structure side by side, and a tap buffer on each of their outputs. Each element is a single inverter
+whose sources reach the rails through a bank of a base device, binary groups of trim units and a
+ballast device. The stop element has every bank device on. The start element has its ballast off
+and its trim units on TRIM (nfets, falling edge) and TRIMB (pfets, low is on, rising edge), so it
+is slower by td, and more units on make td smaller. The buffers give the flip-flop a rising edge on
+START_TAP and STOP_TAP. kind offset makes the first cell of the line, eight exchanged pairs and one
+pair in line order, which moves STOP back by 7 td at every trim code. The choices behind the sizes
+are in the td study.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| START_IN, STOP_IN | input | line inputs |
+| START_OUT, STOP_OUT | output | line outputs, the tap nodes, to the next cell |
+| START_TAP, STOP_TAP | output | buffered taps, rising at a conversion, to the flip-flop's D and CLK |
+| TRIM0 to TRIM(bits-1) | input | nfet trim code, high is on |
+| TRIMB0 to TRIMB(bits-1) | input | pfet trim code, low is on, set apart from TRIM |
+| VPWR, VGND, VPB | supply | pfet sources (virtual supply in adc4), nfet sources and substrate, n-well |
+
+## Parameters
+
+| parameter | default | range |
+|---|---|---|
+| kind | unit | unit, offset |
+| stages | 2 | 2 where the tap node rises at a conversion, 3 where it falls |
+| bits | 4 | 1 to 5 |
+| base, ballast | 5, 16 units | 1 to 16 and 1 to 32, as wide devices under 20 um |
+| wn, wp (L ln, lp) | 2, 4 um (0.15) | kit limits |
+| wn_unit, wp_unit (L ln_unit, lp_unit) | 0.42, 0.84 um (0.4) | kit limits |
+| wn_buf, wp_buf, wn_drive, wp_drive | 1.26, 2.52, 1.26, 2.52 um | kit limits |
+| guard | both | both, none |
+
+## Cells
+
+| cell | parameters | size (um) |
+|---|---|---|
+| vdcell | defaults | 37.2 x 28.7 |
+| vdcell_odd | stages 3 | 39.9 x 28.7 |
+| vdcell_offset | kind offset, stages 3 | 49.2 x 261.6 |
+| vdcell_min | bits 1, base and ballast 1, every device at its minimum | 19.2 x 7.7 |
+| vdcell_max | bits 5, base 16, ballast 23, long units and wide switches | 146.2 x 39.2 |
+| vdcell_unequal | unequal nfet and pfet sizes | 40.8 x 26.2 |
+
+All six pass DRC, LVS and extraction in `signoff run signoff/tdlib.toml` and the guard check. The
+sizes are the layout helper's report for the first layout with the smaller buffers; the buffers of
+the defaults widen vdcell and vdcell_odd.
+
+## Benches
+
+- benches/tdlib/vdcell.sp: a cell between two cells of the other polarity and ahead of one more,
+  every tap on a flip-flop, td of the rising and falling output at all 16 codes; the offset cell in
+  the same surroundings; the VTC pair at 200 mVppd for the target td (span over 16); the idle current
+  with VPWR at VSS and VPB on the supply at both trim ends.
+- benches/tdlib/vdcell_spread.sp: the same unit cell at code 8, for the spread of td and of the
+  buffer skew under mismatch.
+- benches/tdlib/vdline.sp, written by tools/vdline_deck.tcl: the offset cell, 14 unit cells, a 16th
+  cell as load, 15 flip-flops with an inverter on each Q. It measures the VTC's span, searches both
+  codes bit by bit on the tap skews of one conversion, then runs seven conversions and writes the pin
+  edge times of every tap. benches/post/vdline.tcl places the thresholds and gives DNL, INL, offset
+  and the odd and even pattern.
+
+## Results
+
+Figures of the extracted defaults from `signoff sim signoff/tdlib.toml BENCH --corner C --samples 0`
+at the commit that added vdcell to the sign-off. Mismatch figures are from `signoff run
+signoff/tdlib.toml` on the same cells before the offset cell got its inner loads, which the unit
+cells and these rows do not depend on.
+
+| figure | tt | ss_hot | ff_cold | ff_hot | row |
+|---|---|---|---|---|---|
+| target td, VTC span / 16 (ps) | 14.34 | 13.79 | 14.00 | 10.30 | |
+| td at code 0, rise / fall (ps) | 45.8 / 46.4 | 58.8 / 64.3 | 34.1 / 30.8 | 35.4 / 44.4 | |
+| td at code 15, rise / fall (ps) | 6.6 / 6.5 | 9.3 / 9.8 | 4.5 / 4.1 | 4.7 / 5.5 | |
+| reach, high / low | 3.20 / 0.46 | 4.27 / 0.71 | 2.20 / 0.32 | 3.44 / 0.54 | at least 1 / at most 1 |
+| trim step at the target, rise / fall (% of td) | 14.3 / 14.3 | 11.2 / 11.8 | 15.7 / 18.1 | 14.8 / 13.2 | |
+| full scale after the trim search (mVppd) | 220 | 209 | 210 | 218 | |
+| idle current (nA) | 0.24 | 0.34 | 0.25 | 0.34 | at most 5 |
+| line codes, nfet / pfet | 6 / 9 | 10 / 12 | 3 / 6 | 8 / 9 | |
+| line LSB (ps) | 15.1 | 14.6 | 15.0 | 10.7 | |
+| line DNL (LSB) | 0.032 | 0.032 | 0.082 | 0.045 | at most 0.5 |
+| line INL (LSB) | 0.032 | 0.028 | 0.086 | 0.066 | |
+| line offset (LSB) | -0.10 | -0.15 | -0.04 | -0.05 | within 0.25 |
+| odd and even (LSB) | 0.017 | 0.025 | 0.032 | 0.008 | |
+| latency (ps) | 1391 | 1723 | 1119 | 1136 | at most 950 |
+| energy a tap, full scale near Nyquist (fJ) | 581 | 528 | 633 | 675 | at most 227 |
+| energy a tap, DC (fJ) | 534 | 486 | 579 | 625 | |
+
+| figure under mismatch, 30 seeds at tt | value | row |
+|---|---|---|
+| sigma of td at code 8 | 0.67 ps | at most 0.7 |
+| sigma of the buffer skew | 2.5 ps | at most 0.7 |
+| line DNL, 3 seeds | 0.31 to 0.35 LSB | at most 0.5 each |
+
+The latency, energy and buffer skew spread rows are open in signoff/pending with their attempts.
+Without the flip-flops' offsets the line thresholds leave out a shift common to all taps, 0.01 to
+0.03 ps at the corners (saff datasheet).
+
+## Fault
+
+vernier_starving_nfet (tests/faults/vernier_starving_nfet.patch) draws and netlists the base nfet of
+the seventh cell of the line one unit wide. The [[fault]] entry runs the line DNL row at every
+corner and must see it fail.
