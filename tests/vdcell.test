@@ -70,11 +70,12 @@ test vdcell-netlist-5 {the offset cell has 18 elements and loads on the odd inne
 } -result {18 16 {stop_1 stop_3 stop_5 stop_7} 2 0}
 
 test vdcell-netlist-6 {three buffer stages end in the drive size, two stages too} -body {
-    set three [tdlib::vdcell::spice cell {stages 3}]
-    set two [tdlib::vdcell::spice cell {stages 2}]
+    set three [tdlib::vdcell::spice cell {stages 3 wn_buf 0.5 wp_buf 1 wn_drive 0.84 wp_drive 1.68}]
+    set two [tdlib::vdcell::spice cell {stages 2 wn_buf 0.5 wp_buf 1 wn_drive 0.84 wp_drive 1.68}]
     list [lsearch -inline -regexp [split $three \n] {^Xstart_buf3_n }] \
-        [lsearch -inline -regexp [split $two \n] {^Xstop_buf2_p }] [devices $three {^Xstart_buf}]
-} -result {{Xstart_buf3_n START_TAP start_buf2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15} {Xstop_buf2_p STOP_TAP stop_buf1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.68 l=0.15} 6}
+        [lsearch -inline -regexp [split $two \n] {^Xstop_buf2_p }] \
+        [lsearch -inline -regexp [split $three \n] {^Xstart_buf2_n }] [devices $three {^Xstart_buf}]
+} -result {{Xstart_buf3_n START_TAP start_buf2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15} {Xstop_buf2_p STOP_TAP stop_buf1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.68 l=0.15} {Xstart_buf2_n start_buf2 start_buf1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15} 6}
 
 # LINE DECK
 test vdcell-deck-1 {the committed line bench is the generator's output} -body {
