@@ -107,7 +107,7 @@ proc vdline::deck {} {
     lappend lines ".control" "* One simulator thread a run; ngspice starts two by default." "set num_threads=1"
     lappend lines "op" "let supply = v(vdd)" "setplot const" "let vsupply = op1.supply" "let half = vsupply / 2"
     lappend lines "* Vectors that outlive a run are made in the const plot first."
-    foreach name {skew_h skew_l edge_s edge_p t_in t_out charge_nyquist charge_dc} {
+    foreach name {skew_h skew_l edge_s edge_p t_in t_out charge_nyquist charge_dc q_last} {
         lappend lines "let $name = 0"
     }
     lappend lines ""
@@ -239,4 +239,48 @@ proc vdline::deck {} {
     join $lines \n
 }
 
-puts [vdline::deck]
+# Direct bisection of one tap's threshold after the same trim search, with
+# the flip-flop's last decision set both ways by a conversion at the end of
+# the full scale. Written to benches/tdlib/study/vdline_bisect.sp:
+#   tclsh tools/vdline_deck.tcl bisect 8 > benches/tdlib/study/vdline_bisect.sp
+proc vdline::bisect {tap} {
+    variable first
+    variable period
+    set deck [deck]
+    set cut [string first "* CONVERSIONS" $deck]
+    set lines [split [string range $deck 0 $cut-1] \n]
+    lset lines 0 "* vdcell line: direct bisection of the threshold of tap $tap, both ways"
+    set second [expr {$first + $period}]
+    set sample [format %.4g [expr {($first + 2 * $period - 0.05) * 1e-9}]]
+    lappend lines "* BISECTION" \
+        "* Conversion 1 at the end of the full scale sets the flip-flop, conversion 2" \
+        "* at the trial dT is the one that is read, just before the next conversion." \
+        "alter @vstart2\[pulse\] = \[ 0 \$&vsupply [format %.6g [expr {$second * 1e-9}]] 30e-12 30e-12 970e-12 2e-6 \]"
+    foreach way {0 1} condition {-200 200} {
+        set stop1 [format %.6g [expr {($first + $condition * 1e-3) * 1e-9}]]
+        lappend lines \
+            "alter @vstop1\[pulse\] = \[ 0 \$&vsupply $stop1 30e-12 30e-12 970e-12 2e-6 \]" \
+            "let low = -40" "let high = 40" "let steps = 0" \
+            "while steps lt 8" \
+            "  let trial = (low + high) / 2" \
+            "  let edge = [format %.6g [expr {$second * 1e-9}]] + trial * 1e-12" \
+            "  alter @vstop2\[pulse\] = \[ 0 \$&vsupply \$&edge 30e-12 30e-12 970e-12 2e-6 \]" \
+            "  tran 1p [format %.4g [expr {$first + 2 * $period}]]n 0 10p" \
+            "  meas tran q_end find v(q$tap) at=$sample" \
+            "  let const.q_last = q_end" \
+            "  setplot const" \
+            "  if q_last gt half" "    let high = trial" "  else" "    let low = trial" "  end" \
+            "  echo \"after Q = $way: dT \$&trial ps gives Q = \$&q_last\"" \
+            "  let steps = steps + 1" \
+            "end" \
+            "let theta_after_$way = (low + high) / 2"
+    }
+    lappend lines "print code_n code_p theta_after_0 theta_after_1" ".endc" ".end"
+    join $lines \n
+}
+
+if {[lindex $argv 0] eq "bisect"} {
+    puts [vdline::bisect [lindex $argv 1]]
+} else {
+    puts [vdline::deck]
+}

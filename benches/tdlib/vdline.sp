@@ -146,6 +146,7 @@ let t_in = 0
 let t_out = 0
 let charge_nyquist = 0
 let charge_dc = 0
+let q_last = 0
 
 * TARGET FROM THE VTC
 alter vinp dc = 1.0

@@ -12,7 +12,8 @@ a 4-bit 500 MS/s time-based ADC built only from tdlib cells.
 | vtc_pair, matched voltage-to-time converter pair | built and signed off with a sweep of 7 more sizes and its bench at 4 corners; the skew under mismatch is open (three sigma 1.0 LSB against 0.5) |
 | saff, sense-amplifier decision flip-flop, symmetric in time, lean form without a tail | built with a sweep of 6 more sizes, DRC and LVS clean, its bench at 4 corners; spread, both decision times and energy are open after extraction |
 | mirror, interdigitated current mirror, ratio 1 to 8, nfet or pfet, optional cascode, with enable | built with a sweep of 5 more instances, DRC and LVS clean, its bench at 4 corners; ratio, mismatch, window and idle are met, the wake-up within 0.3 ns is open (64 to 75 ns) |
-| vdcell, logic | not built yet |
+| vdcell, Vernier delay cell with a 4-bit trim on each edge, its offset cell and tap buffers | built with a sweep of 3 more instances, DRC and LVS clean; trim reach, td spread, idle, line DNL and offset are met after extraction, the buffer skew spread, the line latency and the tap energy are open |
+| logic | not built yet |
 | adc4 | not built yet, every row open |
 
 ## Set-up
@@ -47,7 +48,7 @@ pending list, which is still work to do.
 | cells/ | one instance file a cell (`tdlib::emit CELL GENERATOR {params}`) |
 | benches/tdlib/, benches/adc4/ | ngspice decks, benches/tdlib/study/ for decks of the studies only |
 | benches/post/ | Tcl post-processing of what the decks write |
-| tools/ | emit.tcl (the Magic driver of `make`), the guard check, the random size draws, the symmetry check of extracted pairs, the cell size, wiring capacitance and device floor reports, and the VTC and saff study runners |
+| tools/ | emit.tcl (the Magic driver of `make`), the guard check, the random size draws, the symmetry check of extracted pairs, the cell size, wiring capacitance and device floor reports, the VTC and saff study runners, and the writer of the line bench (vdline_deck.tcl) |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, tests/cases/ (our inputs), tests/faults/ (deliberate test bugs as patches) |
-| doc/ | datasheets (csinv, guard, vtc_pair, saff with its study, mirror, guard check), the VTC study, design review, CI time table |
+| doc/ | datasheets (csinv, guard, vtc_pair, saff with its study, mirror, vdcell, guard check), the VTC study, the td study, design review, CI time table |
