@@ -116,8 +116,16 @@ The mismatch runs are at tt only. The ff_hot case is not run.
 
 The line bench holds the offset cell, 14 unit cells, a 16th cell as the load of the last one and 15
 flip-flops. The thresholds come from the pin edge times of conversions at dT = -200, -100, 0, +100
-and +200 ps. The flip-flop's own offset is common to all taps at a corner and is left out. The
-comparison of these thresholds with a direct bisection is not run yet.
+and +200 ps. The flip-flop's own offset is common to all taps at a corner and is left out.
+
+We compared the edge-time threshold of tap 8 at tt with a direct bisection on the flip-flop's output
+(benches/tdlib/study/vdline_bisect.sp, written by `tclsh tools/vdline_deck.tcl bisect 8`, run with
+`signoff sim` on the extracted cells after the same trim search, codes 6 and 9). Eight steps from
++-40 ps found -2.34 ps after Q = 0 and -1.41 ps after Q = 1, to 0.31 ps (1/48 LSB). The edge-time
+threshold from the line bench is -1.35 ps, 0.53 ps (0.035 LSB) above the mean of the two. The
+difference is the flip-flop's hysteresis of +-0.47 ps here and its offset, which the edge-time
+method leaves out. Both are nearly the same for every tap, so the DNL moves by much less than this,
+but each threshold also moves by about 0.03 LSB with the tap's last decision.
 
 The latency at ss_hot is 1.72 ns against the 0.95 ns of the chain budget. The chain of the
 architecture (2.47 ns at ss_hot) does not close with it, and neither does the enable time. The
@@ -128,5 +136,5 @@ are open, and the adc4 budgets must be recounted before adc4 is built on this li
 
 - The crossing runs (ss at -40 C and 1.71 V, ff at 85 C and 1.71 V) of the vdcell and line benches,
   and the latency at the slow, cold crossing.
-- The comparison of the edge-time thresholds with a direct bisection.
+- A direct bisection of more than one tap, and at a corner other than tt.
 - Mismatch at ff_hot.
