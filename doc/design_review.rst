@@ -306,7 +306,7 @@ signoff/pending until that step lands.
        the flip-flop pair and the buffer pair. The tap buffers are 1.26/2.52 um in both stages, which
        took the buffer skew spread from 13.3 ps to 2.5 ps after extraction.
      - vdcell_td_mismatch (0.67 ps), vdcell_skew_mismatch (open, 2.5 ps), saff_offset_mismatch
-       (open), vdline_dnl_mismatch on 3 seeds (0.31 to 0.35 LSB)
+       (open), vdline_dnl_mismatch on 3 seeds (0.19 to 0.34 LSB)
    * - R28
      - the re-clocking delay left out the tap buffer and a second undecided tap
      - A 1/2 um buffer into 16 fF takes 71 ps at ss_hot. At the centre of a code two taps lie td/2

@@ -36,18 +36,18 @@ are in the td study.
 
 ## Cells
 
-| cell | parameters | size (um) |
+| cell | parameters | area (um2) |
 |---|---|---|
-| vdcell | defaults | 37.2 x 28.7 |
-| vdcell_odd | stages 3 | 39.9 x 28.7 |
-| vdcell_offset | kind offset, stages 3 | 49.2 x 261.6 |
-| vdcell_min | bits 1, base and ballast 1, every device at its minimum | 19.2 x 7.7 |
-| vdcell_max | bits 5, base 16, ballast 23, long units and wide switches | 146.2 x 39.2 |
-| vdcell_unequal | unequal nfet and pfet sizes | 40.8 x 26.2 |
+| vdcell | defaults | 1754 |
+| vdcell_odd | stages 3 | 1832 |
+| vdcell_offset | kind offset, stages 3 | 19946 |
+| vdcell_min | bits 1, base and ballast 1, every device at its minimum | 148 |
+| vdcell_max | bits 5, base 16, ballast 23, long units and wide switches | 5737 |
+| vdcell_unequal | unequal nfet and pfet sizes | 1786 |
 
 All six pass DRC, LVS and extraction in `signoff run signoff/tdlib.toml` and the guard check. The
-sizes are the layout helper's report for the first layout with the smaller buffers; the buffers of
-the defaults widen vdcell and vdcell_odd.
+areas are the command's figures. The offset cell alone is as large as the architecture's whole area
+stretch row (20,000 um2), because each of its nine slices is as tall as the 13.4 um pfet ballast.
 
 ## Benches
 
@@ -65,10 +65,8 @@ the defaults widen vdcell and vdcell_odd.
 
 ## Results
 
-Figures of the extracted defaults from `signoff sim signoff/tdlib.toml BENCH --corner C --samples 0`
-at the commit that added vdcell to the sign-off. Mismatch figures are from `signoff run
-signoff/tdlib.toml` on the same cells before the offset cell got its inner loads, which the unit
-cells and these rows do not depend on.
+Figures of the extracted defaults from `signoff run signoff/tdlib.toml` in a clean clone (.ci/run on
+6 cores) at the commit that added the bisection study.
 
 | figure | tt | ss_hot | ff_cold | ff_hot | row |
 |---|---|---|---|---|---|
@@ -93,7 +91,7 @@ cells and these rows do not depend on.
 |---|---|---|
 | sigma of td at code 8 | 0.67 ps | at most 0.7 |
 | sigma of the buffer skew | 2.5 ps | at most 0.7 |
-| line DNL, 3 seeds | 0.31 to 0.35 LSB | at most 0.5 each |
+| line DNL, 3 seeds | 0.19 to 0.34 LSB (rms over the 14 codes 0.12 to 0.17) | at most 0.5 each |
 
 The latency, energy and buffer skew spread rows are open in signoff/pending with their attempts.
 Without the flip-flops' offsets the line thresholds leave out a shift common to all taps, 0.01 to
@@ -101,6 +99,8 @@ Without the flip-flops' offsets the line thresholds leave out a shift common to 
 
 ## Fault
 
-vernier_starving_nfet (tests/faults/vernier_starving_nfet.patch) draws and netlists the base nfet of
-the seventh cell of the line one unit wide. The [[fault]] entry runs the line DNL row at every
-corner and must see it fail.
+vernier_starving_nfet (tests/faults/vernier_starving_nfet.patch) replaces the seventh cell of the
+line by vdcell_odd_slip, whose starving nfets are 4 um long instead of 0.4 um in both views. The
+[[fault]] entry runs the line DNL row at every corner and must see it fail. A first form of the
+patch drew only the base nfet one unit wide, and the line's DNL then read 0.36 to 0.68 LSB, over
+the row at ff_cold alone.
