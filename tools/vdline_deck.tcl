@@ -23,6 +23,23 @@ proc vdline::cell {k} {
     expr {(8 + $k) % 2 ? "vdcell_odd" : "vdcell"}
 }
 
+# Sums of the tap-to-tap skew steps of one conversion, the rising cells in
+# rise_sum and the falling ones in fall_sum. Cell k (k > 1) rises on its
+# output where 8 + k is even.
+proc vdline::skew_sums {conversion indent} {
+    variable taps
+    set lines {}
+    for {set k 1} {$k < $taps} {incr k} {
+        set next [expr {$k + 1}]
+        lappend lines \
+            "${indent}meas tran skew_a trig v(d$k) val=\$&half rise=$conversion targ v(c$k) val=\$&half rise=$conversion" \
+            "${indent}meas tran skew_b trig v(d$next) val=\$&half rise=$conversion targ v(c$next) val=\$&half rise=$conversion"
+        set sum [expr {(8 + $next) % 2 == 0 ? "rise_sum" : "fall_sum"}]
+        lappend lines "${indent}let const.$sum = const.$sum + skew_a - skew_b"
+    }
+    return $lines
+}
+
 proc vdline::deck {} {
     variable taps
     variable bits
@@ -144,17 +161,7 @@ proc vdline::deck {} {
             "  alter vtn$b dc = \$&level_n" "  alter vtp$b dc = \$&level_p"
     }
     lappend lines "  let rise_sum = 0" "  let fall_sum = 0" "  tran 1p 3.5n 0 10p"
-    for {set k 1} {$k < $taps} {incr k} {
-        set next [expr {$k + 1}]
-        lappend lines \
-            "  meas tran skew_a trig v(d$k) val=\$&half rise=1 targ v(c$k) val=\$&half rise=1" \
-            "  meas tran skew_b trig v(d$next) val=\$&half rise=1 targ v(c$next) val=\$&half rise=1"
-        if {(8 + $next) % 2 == 0} {
-            lappend lines "  let const.rise_sum = const.rise_sum + skew_a - skew_b"
-        } else {
-            lappend lines "  let const.fall_sum = const.fall_sum + skew_a - skew_b"
-        }
-    }
+    lappend lines {*}[skew_sums 1 "  "]
     lappend lines "  setplot const" \
         "  let td_rise = 1e12 * rise_sum / 7" "  let td_fall = 1e12 * fall_sum / 7" \
         "  echo \"search codes \$&try_n \$&try_p: td falling \$&td_fall ps, rising \$&td_rise ps\"" \
@@ -201,17 +208,7 @@ proc vdline::deck {} {
 
     # td at the final codes, from conversion 4 at dT = 0.
     lappend lines "let const.rise_sum = 0" "let const.fall_sum = 0"
-    for {set k 1} {$k < $taps} {incr k} {
-        set next [expr {$k + 1}]
-        lappend lines \
-            "meas tran skew_a trig v(d$k) val=\$&half rise=4 targ v(c$k) val=\$&half rise=4" \
-            "meas tran skew_b trig v(d$next) val=\$&half rise=4 targ v(c$next) val=\$&half rise=4"
-        if {(8 + $next) % 2 == 0} {
-            lappend lines "let const.rise_sum = const.rise_sum + skew_a - skew_b"
-        } else {
-            lappend lines "let const.fall_sum = const.fall_sum + skew_a - skew_b"
-        }
-    }
+    lappend lines {*}[skew_sums 4 ""]
 
     # Latency of conversion 2, STOP in to the last STOP tap node, plus the 8 td
     # by which STOP enters late at full scale. Energy of conversions 2 and 3,
