@@ -10,8 +10,9 @@ clone with an empty HOME. Lines are added as configurations grow.
 | `signoff run signoff/adc4.toml` (every row open, nothing simulated) | 0.5 s | 0.6 s |
 | tcltest suites (`tclsh tests/all.tcl`, 254 cases with 2 listed misses, 11 of them running Magic, 6 ngspice runs of the saff bench and 2 short decks) | 59.8 s | 131.9 s |
 | whole `.ci/run`, apt-get included | 286 s | 867 s |
-| whole `.ci/run` with vdcell (6 sweep and line cells, the vdcell, vdcell_spread and vdline benches at 4 corners, 30 and 3 mismatch samples, the vernier_starving_nfet fault), pinned to 6 cores | 1368 s | |
-| the `spec` check of `signoff run signoff/tdlib.toml` in the same run, pinned to 6 and to 2 cores | 779 s | 2244 s |
+| whole `.ci/run` with vdcell (6 sweep and line cells, the vdcell, vdcell_spread and vdline benches at 4 corners, 30 and 3 mismatch samples, the vernier_starving_nfet fault), pinned to 6 cores and to 2 | 1368 s | 3430 s |
+| the `spec` check of `signoff run signoff/tdlib.toml` in the same runs | 779 s | 2244 s |
+| the `faults` check in the same runs | 518 s | 1045 s |
 
 The saff bench takes most of the tdlib line: 34 runs of 32 transients each on the extracted netlist,
 two bisections of 12 runs and eight decision runs. The vtc_pair bench comes next, with 34 runs of
@@ -23,8 +24,8 @@ The saff bench tests take most of the tcltest time, and the guard check's larges
 of about 52,000 shapes, comes next.
 The adc4 lines of the plan's run table are measured once its benches exist.
 
-With vdcell the tdlib line no longer fits. On 2 cores the spec check alone took 2244 s and the
-faults check, which runs the line bench at 4 corners with the vernier_starving_nfet patch, took 518 s
-on 6 cores, so the whole .ci/run on 2 cores is expected near 65 minutes, over the 60 minute limit.
-That 2-core run had not finished when this table was written. The line bench takes most of it:
-about 37 ns of transient on some 1200 extracted devices a run, 11 runs with the fault.
+With vdcell the 2-core run takes 57 minutes, under the 60 minute limit but over the 45 we hold it to.
+The 6-core column is a run pinned to 6 of the 8 cores. The line bench takes most of the time: about
+37 ns of transient on some 1200 extracted devices a run, 11 runs with the fault. These runs used the
+first form of the vernier_starving_nfet patch. The next vdcell work must make the line bench
+cheaper before adc4 adds its own benches.
