@@ -101,6 +101,8 @@ Without the flip-flops' offsets the line thresholds leave out a shift common to 
 
 vernier_starving_nfet (tests/faults/vernier_starving_nfet.patch) replaces the seventh cell of the
 line by vdcell_odd_slip, whose starving nfets are 4 um long instead of 0.4 um in both views. The
-[[fault]] entry runs the line DNL row at every corner and must see it fail. A first form of the
-patch drew only the base nfet one unit wide, and the line's DNL then read 0.36 to 0.68 LSB, over
-the row at ff_cold alone.
+[[fault]] entry runs the line DNL row at every corner. The patched line reads 0.48, 0.32, 0.62 and
+0.28 LSB at tt, ss_hot, ff_cold and ff_hot, so the fault is caught at ff_cold alone. A first form of
+the patch drew only the base nfet one unit wide and read 0.36 to 0.68 LSB, also over the row at
+ff_cold alone. The trim search takes part of the slip back, because it sets the codes on the mean
+of the seven falling cells. A fault caught at every corner is still to be found.
