@@ -23,6 +23,22 @@ proc vdline::cell {k} {
     expr {(8 + $k) % 2 ? "vdcell_odd" : "vdcell"}
 }
 
+# The trim sources set to the nfet code in vector n and the pfet code in
+# vector p, bit by bit.
+proc vdline::trim_levels {n p indent} {
+    variable bits
+    set lines {}
+    for {set b 0} {$b < $bits} {incr b} {
+        set weight [expr {1 << $b}]
+        lappend lines \
+            "${indent}let bit_n = floor($n / $weight) - 2 * floor($n / [expr {2 * $weight}])" \
+            "${indent}let bit_p = floor($p / $weight) - 2 * floor($p / [expr {2 * $weight}])" \
+            "${indent}let level_n = bit_n * vsupply" "${indent}let level_p = (1 - bit_p) * vsupply" \
+            "${indent}alter vtn$b dc = \$&level_n" "${indent}alter vtp$b dc = \$&level_p"
+    }
+    return $lines
+}
+
 # Sums of the tap-to-tap skew steps of one conversion, the rising cells in
 # rise_sum and the falling ones in fall_sum. Cell k (k > 1) rises on its
 # output where 8 + k is even.
@@ -152,14 +168,7 @@ proc vdline::deck {} {
         "let rise_sum = 0" "let fall_sum = 0" \
         "while step ge 1" \
         "  let try_n = code_n + step" "  let try_p = code_p + step"
-    for {set b 0} {$b < $bits} {incr b} {
-        set weight [expr {1 << $b}]
-        lappend lines \
-            "  let bit_n = floor(try_n / $weight) - 2 * floor(try_n / [expr {2 * $weight}])" \
-            "  let bit_p = floor(try_p / $weight) - 2 * floor(try_p / [expr {2 * $weight}])" \
-            "  let level_n = bit_n * vsupply" "  let level_p = (1 - bit_p) * vsupply" \
-            "  alter vtn$b dc = \$&level_n" "  alter vtp$b dc = \$&level_p"
-    }
+    lappend lines {*}[trim_levels try_n try_p "  "]
     lappend lines "  let rise_sum = 0" "  let fall_sum = 0" "  tran 1p 3.5n 0 10p"
     lappend lines {*}[skew_sums 1 "  "]
     lappend lines "  setplot const" \
@@ -169,16 +178,7 @@ proc vdline::deck {} {
         "  if td_rise ge td_target_ps" "    let code_p = try_p" "  end" \
         "  let step = step / 2" "end"
 
-    # Final codes, and the td at them when code 0 was never bettered.
-    lappend lines "* FINAL CODES"
-    for {set b 0} {$b < $bits} {incr b} {
-        set weight [expr {1 << $b}]
-        lappend lines \
-            "let bit_n = floor(code_n / $weight) - 2 * floor(code_n / [expr {2 * $weight}])" \
-            "let bit_p = floor(code_p / $weight) - 2 * floor(code_p / [expr {2 * $weight}])" \
-            "let level_n = bit_n * vsupply" "let level_p = (1 - bit_p) * vsupply" \
-            "alter vtn$b dc = \$&level_n" "alter vtp$b dc = \$&level_p"
-    }
+    lappend lines "* FINAL CODES" {*}[trim_levels code_n code_p ""]
     lappend lines ""
 
     # Main run.
