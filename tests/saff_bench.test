@@ -9,19 +9,29 @@ package require tdlib
 testConstraint ngspice [expr {[auto_execok ngspice] ne "" && [info exists ::env(PDK_ROOT)]}]
 
 namespace eval saffbench {
-    variable stubs {plain raise_d raise_clk stuck skew_q skew_qb}
+    # run, deck, stub cell, bisection steps
+    variable runs {
+        plain saff.sp plain 8
+        raise_d saff.sp raise_d 7
+        raise_clk saff.sp raise_clk 7
+        stuck saff.sp stuck 2
+        skew_q saff.sp skew_q 4
+        skew_qb saff.sp skew_qb 4
+        offset_raise_d saff_offset.sp raise_d 7
+        offset_stuck saff_offset.sp stuck 2
+    }
     variable figures {}
 }
 
-# The saff bench with one stub cell in place of the flip-flop. The stubs wrap
-# the schematic of the default cell, renamed saff_core, and the bisection
-# takes 8 steps instead of 10 to save time.
-proc saffbench::deck {stub} {
-    set bench [study::slurp [file join $::root benches tdlib saff.sp]]
-    set lines [split $bench \n]
+# A saff deck with one stub cell in place of the flip-flop. The stubs wrap the
+# schematic of the default cell, renamed saff_core. Runs that need no fine
+# threshold take fewer bisection steps, to save time.
+proc saffbench::deck {bench stub steps} {
+    set text [study::slurp [file join $::root benches tdlib $bench]]
+    set lines [split $text \n]
     set body [join [lrange $lines 1 end] \n]
-    if {![regsub -line {^let steps = 10$} $body {let steps = 8} body]} {
-        error "saffbench: the bench has no step count to change"
+    if {![regsub -line {^let steps = \d+$} $body "let steps = $steps" body]} {
+        error "saffbench: $bench has no step count to change"
     }
     join [list [lindex $lines 0] [study::header tt] [tdlib::saff::spice saff_core {}] \
         [study::slurp [file join $::root tests cases saff_stub_$stub.spice]] $body] \n
@@ -35,39 +45,39 @@ proc saffbench::read_figures {log} {
     return $figures
 }
 
-# Every stub runs at once, one ngspice thread each, and the wait is bounded by
+# Every run starts at once, one ngspice thread each, and the wait is bounded by
 # a count of polls rather than by a time.
 proc saffbench::run_all {} {
-    variable stubs
+    variable runs
     variable figures
     set folder [makeDirectory saff_bench]
-    foreach stub $stubs {
-        set path [file join $folder $stub]
+    foreach {run bench stub steps} $runs {
+        set path [file join $folder $run]
         set handle [open $path.sp w]
-        puts $handle [deck $stub]
+        puts $handle [deck $bench $stub $steps]
         close $handle
         file delete $path.done
-        exec sh -c "cd '$folder' && ngspice -b '$stub.sp' > '$stub.log' 2>&1; echo \$? > '$stub.done'" &
+        exec sh -c "cd '$folder' && ngspice -b '$run.sp' > '$run.log' 2>&1; echo \$? > '$run.done'" &
     }
-    foreach stub $stubs {
-        set path [file join $folder $stub]
+    foreach {run bench stub steps} $runs {
+        set path [file join $folder $run]
         set polls 0
         while {![file exists $path.done] || [file size $path.done] == 0} {
             if {[incr polls] > 12000} {
-                error "saffbench: $stub did not finish"
+                error "saffbench: $run did not finish"
             }
             after 100
         }
-        dict set figures $stub [read_figures [study::slurp $path.log]]
+        dict set figures $run [read_figures [study::slurp $path.log]]
     }
 }
 
-proc saffbench::figure {stub name} {
+proc saffbench::figure {run name} {
     variable figures
-    if {![dict exists $figures $stub $name]} {
+    if {![dict exists $figures $run $name]} {
         return missing
     }
-    dict get $figures $stub $name
+    dict get $figures $run $name
 }
 
 if {[testConstraint ngspice]} {
@@ -112,6 +122,16 @@ test saffbench-2.3 {20 fF on Q adds to the energy of deciding 1} -constraints ng
 test saffbench-2.4 {20 fF on QB adds to the energy of deciding 0} -constraints ngspice -body {
     expr {[saffbench::figure skew_qb e_flip_fj] > [saffbench::figure plain e_flip_fj] + 40}
 } -result 1
+
+# OFFSET ALONE
+test saffbench-4.1 {with the same steps the offset deck reads the offset of the bench} -constraints ngspice -body {
+    set offset [saffbench::figure offset_raise_d offset_ps]
+    list [expr {$offset < -0.5}] [expr {abs($offset - [saffbench::figure raise_d offset_ps]) < 0.01}]
+} -result {1 1}
+
+test saffbench-4.2 {outputs that never reach a rail leave the offset deck's figure unprinted} -constraints ngspice -body {
+    list [saffbench::figure offset_stuck offset_ps] [expr {[saffbench::figure offset_stuck undecided] > 0}]
+} -result {missing 1}
 
 # DECISION FROM THE STOP TAP
 test saffbench-3.1 {the decision from the STOP tap is printed and measured} -constraints ngspice -body {

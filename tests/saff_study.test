@@ -66,7 +66,7 @@ test saffstudy-1.2 {a form that is not in the file is refused} -body {
 } -returnCodes error -result {saffstudy: no form saff_nowhere in saff_forms.spice}
 
 test saffstudy-1.3 {an edit replaces the whole line that starts alike, and nothing else} -body {
-    set text [saffstudy::deck saff.sp tt {} {} {{let steps =} {let steps = 13}}]
+    set text [saffstudy::deck study/saff.sp tt {} {} {{let steps =} {let steps = 13}}]
     list [regexp -line -all {^let steps = 13$} $text] [regexp -line -all {^let steps = 10$} $text] \
         [regexp -line -all {^let reach = 12.8e-12$} $text]
 } -result {1 0 1}

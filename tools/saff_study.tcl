@@ -136,7 +136,7 @@ proc saffstudy::forms_table {jobs} {
     set cases {}
     foreach {form label} $forms {
         foreach corner $corners {
-            lappend cases [list [string map {{ } _} $label]_$corner [deck saff.sp $corner [netlist $form {}] {} $edits]]
+            lappend cases [list [string map {{ } _} $label]_$corner [deck study/saff.sp $corner [netlist $form {}] {} $edits]]
         }
     }
     set results [run $cases $jobs]
@@ -162,10 +162,10 @@ proc saffstudy::sizes_table {sets jobs} {
     foreach {label params} $sets {
         set netlist [netlist saff $params]
         foreach corner $corners {
-            lappend cases [list ${label}_$corner [deck saff.sp $corner $netlist {} {}]]
+            lappend cases [list ${label}_$corner [deck study/saff.sp $corner $netlist {} {}]]
         }
         for {set seed 1} {$seed <= 30} {incr seed} {
-            lappend cases [list ${label}_seed$seed [deck saff.sp tt $netlist $seed {}]]
+            lappend cases [list ${label}_seed$seed [deck study/saff.sp tt $netlist $seed {}]]
         }
     }
     set results [run $cases $jobs]
@@ -214,8 +214,8 @@ proc saffstudy::tau_table {jobs} {
     set cases {}
     foreach corner {tt ss_hot} {
         lappend cases [list tau_hand_$corner [deck study/saff_tau.sp $corner $netlist {} {}]]
-        lappend cases [list tau_bench_$corner [deck saff.sp $corner $netlist {} {}]]
-        lappend cases [list tau_small_$corner [deck saff.sp $corner $netlist {} $small]]
+        lappend cases [list tau_bench_$corner [deck study/saff.sp $corner $netlist {} {}]]
+        lappend cases [list tau_small_$corner [deck study/saff.sp $corner $netlist {} $small]]
     }
     set results [run $cases $jobs]
     set rows {}
@@ -279,7 +279,7 @@ proc saffstudy::coupling_table {jobs} {
         foreach coupling {0 0.1 0.7} {
             set netlist [netlist $form {}]
             regsub -line {^\.ends saff$} $netlist "ccouple_d Q x_d ${coupling}f\nccouple_c QB x_c ${coupling}f\n.ends saff" netlist
-            lappend cases [list couple_${form}_$coupling [deck saff.sp tt $netlist {} {}]]
+            lappend cases [list couple_${form}_$coupling [deck study/saff.sp tt $netlist {} {}]]
         }
     }
     set results [run $cases $jobs]
@@ -303,7 +303,7 @@ proc saffstudy::step_table {jobs} {
     foreach {label step} {coarse 2p fine 0.5p} {
         set edits [list {    tran 1p 3.25n 0 2p} "    tran 0.1p 3.25n 0 $step" \
             {  tran 1p 4.4n 0 2p} "  tran 0.1p 4.4n 0 $step"]
-        lappend cases [list step_$label [deck saff.sp tt $netlist 3 $edits]]
+        lappend cases [list step_$label [deck study/saff.sp tt $netlist 3 $edits]]
     }
     set results [run $cases $jobs]
     set rows {}
@@ -467,10 +467,10 @@ proc saffstudy::points_table {table points jobs} {
         if {![dict exists $shared $netlist]} {
             dict set shared $netlist $name
             foreach corner $corners {
-                lappend cases [list ${name}_$corner [deck saff.sp $corner $netlist {} {}]]
+                lappend cases [list ${name}_$corner [deck study/saff.sp $corner $netlist {} {}]]
             }
             for {set seed 1} {$seed <= 30} {incr seed} {
-                lappend cases [list ${name}_seed$seed [deck saff.sp tt $netlist $seed {}]]
+                lappend cases [list ${name}_seed$seed [deck study/saff.sp tt $netlist $seed {}]]
             }
         }
         lappend runs [dict get $shared $netlist]
@@ -604,9 +604,9 @@ proc saffstudy::sensitivity_table {jobs} {
     }
     lappend chosen Xninput_c Xnlatch_c
 
-    set cases [list [list sens_base [deck saff.sp tt $netlist {} $edits]]]
+    set cases [list [list sens_base [deck study/saff.sp tt $netlist {} $edits]]]
     foreach name $chosen {
-        lappend cases [list sens_$name [deck saff.sp tt [study::offset_gate $netlist $name $volts] {} $edits]]
+        lappend cases [list sens_$name [deck study/saff.sp tt [study::offset_gate $netlist $name $volts] {} $edits]]
     }
     set results [run $cases $jobs]
     sensitivity_rows $devices $chosen $results $volts
