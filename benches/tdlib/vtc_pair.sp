@@ -40,9 +40,12 @@ op
 let i_idle = -1e9 * i(vpwr_idle)
 
 * TRANSFER
-* Eleven conversions from -100 mV to +100 mV differential. The second CLK edge is measured, so the precharge of the first low
-* phase is part of the run. Vectors that outlive a run are kept in the const
-* plot, and benches/post/vtc_transfer.tcl reads the edge times.
+* Eleven conversions from -100 mV to +100 mV differential. The second CLK
+* edge is measured, so the precharge of the first low phase is part of the
+* run. A run ends once both edges have passed, but the zero-input run goes on
+* over the whole period that its energy is taken from. Vectors that outlive a
+* run are kept in the const plot, and benches/post/vtc_transfer.tcl reads the
+* edge times.
 echo "vdiff_v t_start_s t_stop_s" > vtc_transfer.txt
 setplot const
 let vcm = @vinp[dc]
@@ -57,7 +60,11 @@ while const.k < const.points
   let vn = const.vcm - vdiff / 2
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  tran 1p 4.5n 0 5p
+  if const.k eq (const.points - 1) / 2
+    tran 1p 4.5n 0 5p
+  else
+    tran 1p 3.4n 0 5p
+  end
   let half = v(vdd)[0] / 2
   meas tran t_start trig v(clk) val=$&half rise=2 targ v(start) val=$&half rise=2
   meas tran t_stop trig v(clk) val=$&half rise=2 targ v(stop) val=$&half rise=2
