@@ -10,7 +10,7 @@ namespace eval mirrorattempts {
     }
 }
 
-# The mirror bench on the schematic of each attempt's unit, fed with its own
+# The mirror benches on the schematic of each attempt's unit, fed with its own
 # reference: the wake-up at ss_hot and the ratio error under seeds 1 to 30 at
 # tt.
 proc mirrorattempts::cases {} {
@@ -19,7 +19,7 @@ proc mirrorattempts::cases {} {
     foreach {attempt params current} $attempts {
         set netlist [tdlib::mirror::spice mirror $params]
         set edits [list {.param iref=} ".param iref=$current"]
-        lappend cases [list attempt${attempt}_ss_hot [saffstudy::deck mirror.sp ss_hot $netlist {} $edits]]
+        lappend cases [list attempt${attempt}_ss_hot [saffstudy::deck mirror_settle.sp ss_hot $netlist {} $edits]]
         for {set seed 1} {$seed <= 30} {incr seed} {
             lappend cases [list attempt${attempt}_seed$seed [saffstudy::deck mirror.sp tt $netlist $seed $edits]]
         }

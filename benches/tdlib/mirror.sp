@@ -1,4 +1,4 @@
-* mirror current ratio, output compliance, idle current and wake-up
+* mirror current ratio, output compliance and idle current
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -6,9 +6,7 @@ vpwr pwr 0 {vdd}
 vpb pb 0 {vdd}
 
 * ENABLE
-* The DC value holds EN high for the operating points and the sweep. The
-* waveform starts it low for the wake-up transient.
-ven en 0 dc {vdd} pwl(0 0 1n 0 1.02n {vdd})
+ven en 0 {vdd}
 
 * REFERENCE
 * 15 uA, the least at which units of 15/5 um hold the mismatch row; the two
@@ -89,27 +87,7 @@ let i_off_iout_na = 1e9 * abs(op3.i(vout))
 let i_off_iref_na = 1e9 * abs(op3.i(vref))
 let i_off_na = i_off_supply_na + i_off_iout_na
 
-* WAKE-UP
-* EN rises at 1 ns with IOUT back at the matching point. The settling time
-* runs from EN at half the supply to the last time the output current leaves
-* the 1 % band around its enabled operating point. A run that ends outside
-* the band leaves the figure at 1 s, so its row fails. The largest step is
-* 10 ps: at 50 ps the output current drifts by about 1 % for 100 ns after it
-* has settled, which no finer step shows.
-alter ven dc = $&const.top
-alter vout dc = $&const.matching_v
-let t_settle_ns = 1e9
-tran 2p 201n 0 10p
-let half = const.top / 2
-let band = abs(-i(vout) / const.i_final - 1)
-meas tran t_en when v(en)=$&half rise=1
-meas tran t_in when band=0.01 cross=last
-if band[length(band) - 1] <= 0.01
-  let const.t_settle_ns = 1e9 * (t_in - t_en)
-end
-setplot const
-
-print ratio_err_pct matching_v compliance_v v_low_v v_high_v i_off_na t_settle_ns
+print ratio_err_pct matching_v compliance_v v_low_v v_high_v i_off_na
 print i_off_supply_na i_off_iout_na i_off_iref_na
 .endc
 .end
