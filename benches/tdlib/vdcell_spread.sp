@@ -42,7 +42,7 @@ xqc sc pc qc qbc vdd 0 vdd saff
 .control
 * One simulator thread a run; ngspice starts two by default.
 set num_threads=1
-tran 1p 2.4n 0 5p
+tran 1p 1.6n 0 5p
 let half = v(vdd)[0] / 2
 meas tran in_r trig v(s1) val=$&half fall=1 targ v(p1) val=$&half fall=1
 meas tran out_r trig v(s2) val=$&half rise=1 targ v(p2) val=$&half rise=1
