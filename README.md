@@ -48,7 +48,7 @@ pending list, which is still work to do.
 | cells/ | one instance file a cell (`tdlib::emit CELL GENERATOR {params}`) |
 | benches/tdlib/, benches/adc4/ | ngspice decks, benches/tdlib/study/ for decks of the studies only |
 | benches/post/ | Tcl post-processing of what the decks write |
-| tools/ | emit.tcl (the Magic driver of `make`), the guard check, the random size draws, the symmetry check of extracted pairs, the cell size, wiring capacitance and device floor reports, the VTC and saff study runners, and the writer of the line bench (vdline_deck.tcl) |
+| tools/ | emit.tcl (the Magic driver of `make`), the guard check, the random size draws, the symmetry check of extracted pairs, the cell size, wiring capacitance and device floor reports, the VTC and saff study runners, the writer of the line bench (vdline_deck.tcl), and the run time table of a signoff run (run_times.tcl) |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, tests/cases/ (our inputs), tests/faults/ (deliberate test bugs as patches) |
 | doc/ | datasheets (csinv, guard, vtc_pair, saff with its study, mirror, vdcell, guard check), the VTC study, the td study, design review, CI time table |

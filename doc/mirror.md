@@ -107,14 +107,16 @@ guard check.
 
 benches/tdlib/mirror.sp feeds IREF from a 15 uA source that runs out of headroom within about 0.1 V
 of VDD, as a pfet source does, so IREF rests near VDD while the transmission gate is off. It measures
-the default instance, an nfet mirror of ratio 2.
+the default instance, an nfet mirror of ratio 2, with operating points and one DC sweep, which is all
+that each of the 30 mismatch samples runs. benches/tdlib/mirror_settle.sp holds the same circuit and
+runs the wake-up transient at the four corners only.
 
 | figure | how it is found |
 |---|---|
 | ratio_err_pct | 100 (I(IOUT) / I(IREF) / 2 - 1), with IOUT held at v(gate), the reference's drain voltage, read from a first operating point |
 | compliance_v | width of the IOUT window, in a DC sweep of 5 mV steps from 0 V to VDD, over which the ratio stays within 1 % of its value at the matching point, with its ends v_low_v and v_high_v |
 | i_off_na | current from VPWR and VPB and into IOUT with EN low and IOUT at VDD/2. The leakage into IREF is printed apart as i_off_iref_na |
-| t_settle_ns | EN at half the supply to the last time the output current leaves the 1 % band around its enabled value, in a 200 ns transient with a largest step of 10 ps. A run that ends outside the band reads 1 s |
+| t_settle_ns (mirror_settle) | EN at half the supply to the last time the output current leaves the 1 % band around its enabled value, in a 200 ns transient with a largest step of 10 ps. A run that ends outside the band reads 1 s |
 
 ## Results
 

@@ -286,35 +286,41 @@ DRC and LVS, extracted, passed the guard check, and held every comparison of the
 benches/tdlib/saff.sp drives D and CLK through two inverters each, of the 1/2 um size expected for
 the tap buffers, so the edges at the pins have the slope the line will give them. Q and QB each drive
 an inverter of 0.5/1 um, which stands for the re-clocking flip-flop. Every run makes two conversions
-2 ns apart, at 500 MHz. The first sets Q to a known value and the second is the one measured.
+2 ns apart, at 500 MHz. The first sets Q to a known value and the second is the one measured. The
+largest time step is 5 ps (Time step, below).
 
 | figure | how it is found |
 |---|---|
-| offset_ps | delay of the CLK pin's 50 % crossing after the D pin's at which Q changes. The source delay is bisected over +-12.8 ps in 10 steps (0.025 ps) once after Q = 0 and once after Q = 1, the offset is read at the pins at both ends of the last bracket, and the two bisections are averaged |
+| offset_ps | delay of the CLK pin's 50 % crossing after the D pin's at which Q changes. The source delay is bisected over +-6.4 ps in 8 steps (0.05 ps) once after Q = 0 and once after Q = 1, the offset is read at the pins at both ends of the last bracket, and the two bisections are averaged |
 | hysteresis_ps | half the offset after Q = 1 less the offset after Q = 0 |
 | metastable | bisection steps that ended with Q - QB under 80 % of the supply. Such a step is still decided by the sign of Q - QB |
 | undecided | metastable steps while the bracket was still wider than 1 ps, and first brackets whose ends did not decide apart. The offset is printed only when this is 0 |
 | t_decide_1ps_ps | CLK pin to Q at 50 %, 1 ps on either side of the threshold found after the same Q, with Q changing, the slower of the two orders. A run that does not end with Q and QB at the rails the inputs ask for reads 1 s |
-| t_decide_10ps_ps | the same at 10 ps |
+| t_decide_10ps_ps | the same at 10 ps, from the runs that give the energy |
 | t_decide_5ps_tap_ps | the same at 5 ps, but timed from the 50 % crossing of clk_src, the STOP tap node ahead of the bench's CLK buffer, because the re-clocking rank takes its clock from that node |
-| tau_ps | regeneration time constant, the decision time at 1 ps less that at 10 ps over ln 10, averaged over both orders |
-| e_flip_fj | energy from VPWR and VPB over one period of a decision that changes Q, the larger of deciding 1 (e_decide1_fj) and deciding 0 (e_decide0_fj) |
-| e_hold_fj | the same for a decision that repeats the last one |
-| cin_d_ff, cin_clk_ff | charge into the pin over its rising edge over the supply, averaged over both orders |
-| i_idle_na | current from VPWR and VPB with D and CLK low and the cell precharged, i_idle_vpwr_na and i_idle_vpb_na each on its own |
-| i_pd_na | the same with VPWR held at VGND, as in the power-down of adc4, with i_pd_vpwr_na and i_pd_vpb_na |
+| e_flip_fj | energy from VPWR and VPB over one period of a decision that changes Q at 10 ps, the larger of deciding 1 and deciding 0 |
+| i_pd_na | current from VPWR and VPB with D and CLK low and VPWR held at VGND, as in the power-down of adc4 |
 
-The bench's own logic is tested in tests/saff_bench.test, which runs it on stub cells built around
-the schematic: a core that sees D or CLK raised by 100 mV (the offsets must come out equal and
-opposite), outputs held at half the supply (no offset may be printed), and outputs slowed on one
-edge with 20 fF on one side (the decision times and the energy must follow the slow order and the
-loaded side, whichever it is). The decision from the tap node must include the buffer's delay, and
-read 1 s when the outputs never reach the rails.
+benches/tdlib/saff_offset.sp is the bisection alone, over the same +-6.4 ps in 7 steps (0.1 ps), and
+prints offset_ps for the 30 mismatch samples. The former bench, which also gave tau_ps, the energy of
+a decision that holds Q, the pin charge and the precharged current on the supply, is kept as
+benches/tdlib/study/saff.sp for the study and is not run in CI.
+
+The logic of both decks is tested in tests/saff_bench.test, which runs them on stub cells built
+around the schematic: a core that sees D or CLK raised by 100 mV (the offsets must come out equal and
+opposite, and the offset deck must read the bench's offset at the same step count), outputs held at
+half the supply (no offset may be printed by either deck), and outputs slowed on one edge with 20 fF
+on one side (the decision times and the energy must follow the slow order and the loaded side,
+whichever it is). The decision from the tap node must include the buffer's delay, and read 1 s when
+the outputs never reach the rails.
 
 ## Results
 
-From `signoff run signoff/tdlib.toml` on the extracted default cell. The mismatch row ran 30 fixed
-seeds at tt.
+From `signoff run signoff/tdlib.toml` on the extracted default cell, with the former bench that is now
+benches/tdlib/study/saff.sp. The mismatch row ran 30 fixed seeds at tt. The bench of this sheet, since
+the CI time cut, reads the offset and hysteresis within 0.05 ps of these figures and the decisions
+within 1.3 ps, and gives the same energy within 0.1 fJ and the same sigma of the offset to 0.0005 ps
+(CI time, Figures before and after).
 
 | figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
@@ -464,8 +470,9 @@ at every corner.
 
 ## Study
 
-The form and the sizes were chosen with `tclsh tools/saff_study.tcl`, which runs the bench of this
-sheet, or one of the study decks in benches/tdlib/study/, on the generator's schematic, on the
+The form and the sizes were chosen with `tclsh tools/saff_study.tcl`, which runs the full deck
+benches/tdlib/study/saff.sp (the bench of this sheet before the CI time cut, with its 10 bisection
+steps over +-12.8 ps and tmax 2 ps), or one of the other study decks in benches/tdlib/study/, on the generator's schematic, on the
 earlier forms in benches/tdlib/study/saff_forms.spice, or on cells that it draws and extracts with the
 commands of the sign-off extraction. Mismatch uses the study's own seeds 1 to 30 at tt. The tables
 below are its output, from the runs `-jobs 2 reset`, `-jobs 2 tau step sensitivity`, `-jobs 2 forms
@@ -657,18 +664,31 @@ are this flatter figure.
 
 ### Time step
 
-The bench runs with a largest step of 2 ps. Under the mismatch of seed 3 at tt a step of 0.5 ps
-changes the figures by no more than this:
+The bench runs with a largest step of 5 ps, and until the CI time cut it ran with 2 ps. Copies of the
+bench with the step changed and nothing else were run with `signoff sim` on the extracted default
+cell:
 
-| figure | tmax 2 ps | tmax 0.5 ps |
-|---|---|---|
-| offset_ps | -0.098 | -0.094 |
-| hysteresis_ps | -0.068 | -0.062 |
-| t_decide_1ps_ps | 91.452 | 91.438 |
-| e_flip_fj | 66.385 | 66.395 |
-| cin_d_ff | 6.123 | 6.119 |
+| figure | corner | tmax 0.5 ps | 2 ps | 5 ps | 10 ps |
+|---|---|---|---|---|---|
+| offset_ps | tt | -0.000 | 0.023 | 0.000 | 0.039 |
+| hysteresis_ps | tt | 0.459 | 0.472 | 0.504 | 0.485 |
+| t_decide_1ps_ps | tt | 230.1 | 230.2 | 229.1 | 225.2 |
+| t_decide_5ps_tap_ps | tt | 213.1 | 213.0 | 212.4 | 212.9 |
+| e_flip_fj | tt | 153.8 | 153.8 | 153.8 | 152.9 |
+| offset_ps | ss_hot | 0.025 | -0.000 | -0.000 | 0.000 |
+| hysteresis_ps | ss_hot | 0.385 | 0.406 | 0.402 | 0.413 |
+| t_decide_1ps_ps | ss_hot | 317.1 | 320.9 | 321.2 | 317.1 |
+| t_decide_5ps_tap_ps | ss_hot | 276.2 | 276.8 | 277.3 | 276.2 |
+| e_flip_fj | ss_hot | 140.3 | 140.3 | 140.2 | 140.5 |
 
-The offset moves by 4 fs, well under the 0.025 ps of the bisection and the 0.5 ps of its row.
+At 5 ps the offset and hysteresis stay within 0.05 ps of the 0.5 ps run, a twentieth of their rows,
+and the decision times within 4.1 ps, 2 % of theirs. The decision at 1 ps moves by as much between
+0.5 and 2 ps, because it follows the threshold that each run's bisection finds. 10 ps moves the
+decision at 1 ps by 5 ps at tt and the offset by 0.04 ps, so 5 ps is the coarsest step kept.
+
+The offset deck was run with its 30 samples at tmax 5 and 10 ps and set against the former bench at
+2 ps with its 0.025 ps bracket. At 5 ps the sigma reads 0.7665 ps against 0.7660 ps and no sample
+moves by more than 0.046 ps. At 10 ps the sigma reads 0.7754 ps and one sample moves by 0.137 ps.
 
 ### Reset order
 

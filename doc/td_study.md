@@ -55,7 +55,7 @@ falling taps. The line bench chose nfet and pfet codes 3 apart at tt and 2 apart
 ## Tap buffers
 
 The START element's edge is slower than the STOP element's, so the START buffer switches later, by
-13 to 31 ps in the extracted cell (buf_skew_ps of the vdcell bench). This common part shifts every
+13 to 31 ps in the extracted cell (buf_skew_ps of the former vdcell bench, now benches/tdlib/study/vdcell.sp). This common part shifts every
 threshold alike. The spread of the skew under mismatch is what the DNL sees, and it came out far
 larger than the budget's 0.7 ps.
 

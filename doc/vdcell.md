@@ -51,10 +51,13 @@ stretch row (20,000 um2), because each of its nine slices is as tall as the 13.4
 
 ## Benches
 
-- benches/tdlib/vdcell.sp: a cell between two cells of the other polarity and ahead of one more,
-  every tap on a flip-flop, td of the rising and falling output at all 16 codes; the offset cell in
-  the same surroundings; the VTC pair at 200 mVppd for the target td (span over 16); the idle current
-  with VPWR at VSS and VPB on the supply at both trim ends.
+- benches/tdlib/vdcell.sp: a cell behind two cells and ahead of two more, every tap on a flip-flop,
+  td of the rising and falling output at codes 0 and 15, the two ends that the reach rows read; the
+  VTC pair at 200 mVppd for the target td (span over 16); the idle current with VPWR at VSS and VPB
+  on the supply at both trim ends.
+- benches/tdlib/study/vdcell.sp, outside CI: the former bench, with one cell ahead of the cell under
+  test, td at all 16 codes, the trim step and full scale, and the offset cell driven from the same
+  edges.
 - benches/tdlib/vdcell_spread.sp: the same unit cell at code 8, for the spread of td and of the
   buffer skew under mismatch.
 - benches/tdlib/vdline.sp, written by tools/vdline_deck.tcl: the offset cell, 14 unit cells, a 16th
@@ -66,14 +69,19 @@ stretch row (20,000 um2), because each of its nine slices is as tall as the 13.4
 ## Results
 
 Figures of the extracted defaults from `signoff run signoff/tdlib.toml` in a clean clone (.ci/run on
-6 cores) at the commit that added the bisection study.
+6 cores) at the commit that added the bisection study. The td, trim step and full scale rows come from
+the former bench, with one cell ahead of the cell under test. The reach with two cells ahead, as the
+bench now has it, is from the clean-clone run of commit 90228bd (CI time, Finding). Two cells ahead
+read the reach at the low end up to 11 % higher, so a cell in a line has less room under that row
+than the former bench showed.
 
 | figure | tt | ss_hot | ff_cold | ff_hot | row |
 |---|---|---|---|---|---|
 | target td, VTC span / 16 (ps) | 14.34 | 13.79 | 14.00 | 10.30 | |
 | td at code 0, rise / fall (ps) | 45.8 / 46.4 | 58.8 / 64.3 | 34.1 / 30.8 | 35.4 / 44.4 | |
 | td at code 15, rise / fall (ps) | 6.6 / 6.5 | 9.3 / 9.8 | 4.5 / 4.1 | 4.7 / 5.5 | |
-| reach, high / low | 3.20 / 0.46 | 4.27 / 0.71 | 2.20 / 0.32 | 3.44 / 0.54 | at least 1 / at most 1 |
+| reach, high / low, former bench | 3.20 / 0.46 | 4.27 / 0.71 | 2.20 / 0.32 | 3.44 / 0.54 | |
+| reach, high / low, two cells ahead | 3.05 / 0.51 | 4.36 / 0.73 | 2.08 / 0.36 | 3.45 / 0.54 | at least 1 / at most 1 |
 | trim step at the target, rise / fall (% of td) | 14.3 / 14.3 | 11.2 / 11.8 | 15.7 / 18.1 | 14.8 / 13.2 | |
 | full scale after the trim search (mVppd) | 220 | 209 | 210 | 218 | |
 | idle current (nA) | 0.24 | 0.34 | 0.25 | 0.34 | at most 5 |

@@ -209,7 +209,9 @@ ties VBIAS and EN to the supply, loads START and STOP with two csinv_both inputs
 first Vernier element will be) and converts eleven inputs from -100 mV to +100 mV differential at a
 0.95 V common mode. benches/post/vtc_transfer.tcl turns the edge times into the figures below. The
 energy is drawn from VPWR and VPB in one period at zero input, and the idle current is taken with EN
-and CLK low.
+and CLK low. Each conversion ends at 3.4 ns, after the later edge at every corner, and only the
+zero-input one runs on to 4.5 ns for its energy. benches/tdlib/vtc_skew.sp converts the two ends and
+zero alone, which gives the skew in LSB of the same span, for the 30 mismatch samples.
 
 | figure | tt | ss_hot | ff_cold | ff_hot | row |
 |---|---|---|---|---|---|
