@@ -19,13 +19,23 @@ namespace eval saffbench {
         skew_qb saff.sp skew_qb 4
         offset_raise_d saff_offset.sp raise_d 7
         offset_stuck saff_offset.sp stuck 2
+        rise_plain saff_rise.sp plain 8
+        rise_raise_d saff_rise.sp raise_d 7
+        rise_stuck saff_rise.sp stuck 2
+        rise_skew_q saff_rise.sp skew_q 4
+        rise_skew_qb saff_rise.sp skew_qb 4
+        rise_load_d saff_rise.sp load_d 2
+        rise_load_clk saff_rise.sp load_clk 2
+        rise_offset_raise_d saff_rise_offset.sp raise_d 7
+        rise_offset_stuck saff_rise_offset.sp stuck 2
     }
     variable figures {}
 }
 
 # A saff deck with one stub cell in place of the flip-flop. The stubs wrap the
-# schematic of the default cell, renamed saff_core. Runs that need no fine
-# threshold take fewer bisection steps, to save time.
+# schematic of the default cell, renamed saff_core, and the decks of saff_rise
+# instantiate them under the name saff. Runs that need no fine threshold take
+# fewer bisection steps, to save time.
 proc saffbench::deck {bench stub steps} {
     set text [study::slurp [file join $::root benches tdlib $bench]]
     set lines [split $text \n]
@@ -33,8 +43,16 @@ proc saffbench::deck {bench stub steps} {
     if {![regsub -line {^let steps = \d+$} $body "let steps = $steps" body]} {
         error "saffbench: $bench has no step count to change"
     }
-    join [list [lindex $lines 0] [study::header tt] [tdlib::saff::spice saff_core {}] \
-        [study::slurp [file join $::root tests cases saff_stub_$stub.spice]] $body] \n
+    set cells [list [tdlib::saff::spice saff_core {}] \
+        [study::slurp [file join $::root tests cases saff_stub_$stub.spice]]]
+    if {[string match saff_rise* $bench]} {
+        if {![regsub -all -line {^(x\S+ .*) saff_rise$} $body {\1 saff} body]} {
+            error "saffbench: $bench has no saff_rise instance"
+        }
+        lappend cells [tdlib::vtc_pair::spice vtc_pair {}] \
+            [tdlib::csinv::spice csinv_both {starve both guard both}]
+    }
+    join [list [lindex $lines 0] [study::header tt] {*}$cells $body] \n
 }
 
 proc saffbench::read_figures {log} {
@@ -161,5 +179,53 @@ test saffbench-3.5 {the decision from the STOP tap takes the slower order} -cons
         expr {[saffbench::figure $stub t_decide_5ps_tap_ps] > [saffbench::figure $stub t_decide_10ps_ps]}
     }
 } -result {1 1}
+
+# SAFF_RISE ON LINE NODES
+test saffbench-5.1 {on line nodes the schematic reads no offset and no undecided run} -constraints ngspice -body {
+    list [expr {abs([saffbench::figure rise_plain offset_ps]) < 0.05}] [saffbench::figure rise_plain undecided]
+} -result {1 0.000000e+00}
+
+test saffbench-5.2 {with the same steps the offset deck of saff_rise reads the offset of its bench} -constraints ngspice -body {
+    set offset [saffbench::figure rise_offset_raise_d offset_ps]
+    list [expr {$offset < -0.5}] [expr {abs($offset - [saffbench::figure rise_raise_d offset_ps]) < 0.01}]
+} -result {1 1}
+
+test saffbench-5.3 {outputs that never reach a rail leave no offset, and the decision and energy fail} -constraints ngspice -body {
+    list [saffbench::figure rise_stuck offset_ps] [saffbench::figure rise_offset_stuck offset_ps] \
+        [expr {[saffbench::figure rise_stuck t_decide_half_td_ps] == 1e12}] \
+        [expr {[saffbench::figure rise_stuck e_change_fj] == 1e15}]
+} -result {missing missing 1 1}
+
+test saffbench-5.4 {the energy under the tone weighs 5.8 changes and 9.2 holds of 15} -constraints ngspice -body {
+    set change [saffbench::figure rise_plain e_change_fj]
+    set hold [saffbench::figure rise_plain e_hold_fj]
+    expr {abs([saffbench::figure rise_plain e_tone_fj] - (5.8 * $change + 9.2 * $hold) / 15) < 1e-3 * $change}
+} -result 1
+
+test saffbench-5.5 {a change costs more on the loaded side, whichever it is} -constraints ngspice -body {
+    set plain [saffbench::figure rise_plain e_change_fj]
+    list [expr {[saffbench::figure rise_skew_q e_change_fj] > $plain + 40}] \
+        [expr {[saffbench::figure rise_skew_qb e_change_fj] > $plain + 40}]
+} -result {1 1}
+
+test saffbench-5.6 {the decision at td/2 takes the slower order, whichever it is} -constraints ngspice -body {
+    set plain [saffbench::figure rise_plain t_decide_half_td_ps]
+    list [expr {[saffbench::figure rise_skew_q t_decide_half_td_ps] > $plain + 40}] \
+        [expr {[saffbench::figure rise_skew_qb t_decide_half_td_ps] > $plain + 40}]
+} -result {1 1}
+
+test saffbench-5.7 {2 fF more on one pin reads on that pin alone} -constraints ngspice -body {
+    set d [saffbench::figure rise_plain cin_d_ff]
+    set clk [saffbench::figure rise_plain cin_clk_ff]
+    list [expr {abs([saffbench::figure rise_load_d cin_d_ff] - $d - 2) < 0.1}] \
+        [expr {abs([saffbench::figure rise_load_d cin_clk_ff] - $clk) < 0.1}] \
+        [expr {abs([saffbench::figure rise_load_clk cin_clk_ff] - $clk - 2) < 0.1}] \
+        [expr {abs([saffbench::figure rise_load_clk cin_d_ff] - $d) < 0.1}]
+} -result {1 1 1 1}
+
+test saffbench-5.8 {td is the VTC span over 16, between the library's 10 and 15 ps} -constraints ngspice -body {
+    set td [saffbench::figure rise_plain td_ps]
+    expr {$td > 10 && $td < 15}
+} -result 1
 
 cleanupTests

@@ -516,6 +516,97 @@ proc saffstudy::attempt_points {} {
     return $points
 }
 
+# RISING TAPS
+# The flip-flop of the line's rising taps, on line nodes as adc4 puts it: the
+# bench saff_rise.sp at the corners, with the VTC pair's schematic for td, and
+# the offset deck under seeds 1 to 30 at tt. A point is drawn and extracted
+# with the sign-off commands when its view is extracted.
+proc saffstudy::rise_points {} {
+    list \
+        {lean saff schematic {}} \
+        {"input 2" saff schematic {wn_in 2 wn_latch 1.5 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42
+            wp_inv 0.84 wn_drive 0.84 wp_drive 0.84}} \
+        {"input 1.5" saff schematic {wn_in 1.5 wn_latch 1 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42
+            wp_inv 0.84 wn_drive 0.84 wp_drive 0.84}} \
+        {"input 2, small latch" saff schematic {wn_in 2 wn_latch 1 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42
+            wp_inv 0.42 wn_drive 0.42 wp_drive 0.42}} \
+        {"input 2.5" saff schematic {wn_in 2.5 wn_latch 1.5 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42
+            wp_inv 0.84 wn_drive 0.84 wp_drive 0.84}} \
+        {"input 2, latch 2.5" saff schematic {wn_in 2 wn_latch 2.5 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42
+            wp_inv 0.84 wn_drive 0.84 wp_drive 0.84}} \
+        {"input 2, latch 3.5" saff schematic {wn_in 2 wn_latch 3.5 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42
+            wp_inv 0.84 wn_drive 0.84 wp_drive 0.84}} \
+        {"input 2.25, latch 3" saff schematic {wn_in 2.25 wn_latch 3 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42
+            wp_inv 0.84 wn_drive 0.84 wp_drive 0.84}} \
+        {"input 2.5, latch 3" saff schematic {wn_in 2.5 wn_latch 3 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42
+            wp_inv 0.84 wn_drive 0.84 wp_drive 0.84}}
+}
+
+proc saffstudy::rise_netlist {view folder params} {
+    if {$view eq "extracted"} {
+        set text [extracted $folder $params]
+        regsub -line {^\.subckt saff } $text {.subckt saff_rise } text
+        regsub -line {^\.ends saff$} $text {.ends saff_rise} text
+        return $text
+    }
+    tdlib::saff::spice saff_rise $params
+}
+
+proc saffstudy::rise_table {points jobs} {
+    variable corners
+    variable folder
+    set drawings [file join $folder drawn_rise]
+    file delete -force $drawings
+    set vtc [join [list [tdlib::vtc_pair::spice vtc_pair {}] \
+        [tdlib::csinv::spice csinv_both {starve both guard both}]] \n]
+    set cases {}
+    foreach point $points {
+        lassign $point label form view params
+        set name rise_[string map {{ } _ , {}} $label]_$view
+        set netlist [rise_netlist $view [file join $drawings $name] $params]
+        foreach corner $corners {
+            lappend cases [list ${name}_$corner [deck saff_rise.sp $corner "$netlist\n$vtc" {} {}]]
+        }
+        for {set seed 1} {$seed <= 30} {incr seed} {
+            lappend cases [list ${name}_seed$seed [deck saff_rise_offset.sp tt $netlist $seed {}]]
+        }
+    }
+    set results [run $cases $jobs]
+    set rows {}
+    foreach point $points {
+        lassign $point label form view
+        set name rise_[string map {{ } _ , {}} $label]_$view
+        set seeds {}
+        for {set seed 1} {$seed <= 30} {incr seed} {
+            if {[dict exists $results ${name}_seed$seed offset_ps]} {
+                lappend seeds [dict get $results ${name}_seed$seed offset_ps]
+            }
+        }
+        set sigma none
+        if {[llength $seeds] == 30} {
+            set sigma [study::number [lindex [study::spread $seeds] 1] 3]
+        }
+        set offsets {}
+        set hysteresis {}
+        foreach corner $corners {
+            foreach key {offset_ps hysteresis_ps} table {offsets hysteresis} {
+                if {[dict exists $results ${name}_$corner $key]} {
+                    dict set $table $corner [dict get $results ${name}_$corner $key]
+                }
+            }
+        }
+        lappend rows [list $label $view \
+            [value $results ${name}_ff_hot e_change_fj 1] [value $results ${name}_ff_hot e_hold_fj 1] \
+            [value $results ${name}_ff_hot e_tone_fj 1] \
+            [value $results ${name}_ff_hot cin_d_ff 2] [value $results ${name}_ff_hot cin_clk_ff 2] \
+            [value $results ${name}_ss_hot td_ps 1] [decision $results ${name}_ss_hot t_decide_half_td_ps] \
+            [largest $offsets 2] [largest $hysteresis 2] $sigma]
+    }
+    study::table {point netlist "energy, change (fJ)" "energy, hold (fJ)" "energy under the tone (fJ)" \
+        "D pin (fF)" "CLK pin (fF)" "td at ss_hot (ps)" "decision at td/2 at ss_hot (ps)" \
+        "offset, largest (ps)" "hysteresis, largest (ps)" "offset sigma (ps)"} $rows
+}
+
 # RESET ORDER
 # At the end of a conversion the START line may reset before STOP, so D falls
 # while CLK is still high. The study deck decides 1 (D first), then lets D fall
@@ -683,7 +774,8 @@ proc saffstudy::main {argv} {
             sensitivity {puts [sensitivity_table $jobs]}
             attempts {puts [points_table attempt [attempt_points] $jobs]}
             reset {puts [reset_table $jobs]}
-            default {error "saffstudy: no table $table (forms, sizes, tau, vos, coupling, step, lean, sensitivity, attempts, reset)"}
+            rise {puts [rise_table [rise_points] $jobs]}
+            default {error "saffstudy: no table $table (forms, sizes, tau, vos, coupling, step, lean, sensitivity, attempts, reset, rise)"}
         }
         puts ""
     }
