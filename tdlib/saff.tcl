@@ -12,17 +12,26 @@ proc tdlib::saff::defaults {} {
         wn_inv 0.6 wp_inv 1.2 lp_inv 0.15 \
         wn_drive 1.2 wp_drive 1.2 lp_drive 0.15 \
         wn_keep 0.42 ln_keep 0.15 wp_keep 0.42 lp_keep 0.15 \
-        guard both kit sky130A
+        wp_stack same guard both draw devices kit sky130A
 }
 
 proc tdlib::saff::rules {} {
+    # draw rows: widths 0.42 to 10 um, lengths 0.15 to 2 um, guard both only
     dict create \
         wn_in {width nfet} ln_in {length nfet} \
         wn_latch {width nfet} wp_latch {width pfet} wp_charge {width pfet} \
         wn_inv {width nfet} wp_inv {width pfet} lp_inv {length pfet} \
         wn_drive {width nfet} wp_drive {width pfet} lp_drive {length pfet} \
         wn_keep {width nfet} ln_keep {length nfet} wp_keep {width pfet} lp_keep {length pfet} \
-        guard {choice {both none}} kit kit
+        wp_stack {width pfet same} guard {choice {both none}} kit kit \
+        draw {choice {devices rows}}
+}
+
+# The stack pfet, gated by the other input, takes the precharge width unless
+# it has one of its own.
+proc tdlib::saff::stack_width {params} {
+    set width [dict get $params wp_stack]
+    expr {$width eq "same" ? [dict get $params wp_charge] : $width}
 }
 
 proc tdlib::saff::ports {{params {}}} {
@@ -31,6 +40,10 @@ proc tdlib::saff::ports {{params {}}} {
 
 proc tdlib::saff::spice {cell params} {
     set params [tdlib::check saff $params]
+    if {[dict get $params draw] eq "rows"} {
+        rows_check $params
+        return [rows_spice $cell $params]
+    }
     dict with params {}
     set lines {}
 
@@ -51,7 +64,7 @@ proc tdlib::saff::spice {cell params} {
         lappend lines [tdlib::mos nlatch_$side $out $cross $x VGND nfet $wn_latch 0.15 $kit]
         lappend lines [tdlib::mos platch_$side $out $cross VPWR VPB pfet $wp_latch 0.15 $kit]
         lappend lines [tdlib::mos pcharge_$side $out $input stack_$side VPB pfet $wp_charge 0.15 $kit]
-        lappend lines [tdlib::mos pstack_$side stack_$side $other VPWR VPB pfet $wp_charge 0.15 $kit]
+        lappend lines [tdlib::mos pstack_$side stack_$side $other VPWR VPB pfet [stack_width $params] 0.15 $kit]
     }
 
     # SR LATCH
@@ -366,6 +379,10 @@ proc tdlib::saff::check_stubs {stubs} {
 # channel i between rows i - 1 and i otherwise.
 proc tdlib::saff::layout {cell params} {
     set params [tdlib::check saff $params]
+    if {[dict get $params draw] eq "rows"} {
+        rows_check $params
+        return [rows_layout $cell $params]
+    }
     dict with params {}
     dict with tdlib::rings {}
     set gap 0.4

@@ -45,8 +45,10 @@ proc tdlib::kit_limits {kit} {
 
 # PARAMETER CHECK
 # Each generator gives a rule a parameter: width DEVICE, length DEVICE,
-# dimension MIN MAX, choice {VALUES}, count MAX, pair MAX or kit. A default
-# without a rule is an error of ours.
+# dimension MIN MAX, choice {VALUES}, count MAX, pair MAX or kit. A width
+# rule of width DEVICE same also takes the word same, which the generator
+# reads as another width of its own. A default without a rule is an error of
+# ours.
 proc tdlib::check {name params} {
     variable kits
     if {[namespace which -command ${name}::defaults] eq ""} {
@@ -80,6 +82,9 @@ proc tdlib::check {name params} {
             fail $name "parameter $key has no rule"
         }
         lassign [dict get $rules $key] kind argument maximum
+        if {$kind eq "width" && $maximum eq "same" && $value eq "same"} {
+            continue
+        }
         switch -- $kind {
             width - length - dimension {
                 if {![regexp {^(0|[1-9][0-9]*)(\.[0-9]+)?$} $value]} {
