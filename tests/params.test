@@ -356,6 +356,17 @@ test params-saff-3 {a saff size one grid step over its maximum is refused} -body
     list [reason saff {wp_drive 20.01}] [reason saff {ln_in 5.01}] [reason saff {lp_keep 5.01}] [reason saff {wn_tail 1}]
 } -result {{tdlib: saff: wp_drive 20.01 is over the pfet maximum of 20 um} {tdlib: saff: ln_in 5.01 is over the nfet maximum of 5 um} {tdlib: saff: lp_keep 5.01 is over the pfet maximum of 5 um} {tdlib: saff: unknown parameter wn_tail}}
 
+test params-saff-4 {the stack pfet takes the word same or a width within the pfet limits} -body {
+    list [reason saff {wp_stack same}] [reason saff {wp_stack 0.84}] [reason saff {wp_stack samewidth}] \
+        [reason saff {wp_stack 0.41}] [reason saff {wp_charge same}]
+} -result {accepted accepted {tdlib: saff: wp_stack samewidth is not a plain decimal number of um} {tdlib: saff: wp_stack 0.41 is under the pfet minimum of 0.42 um} {tdlib: saff: wp_charge same is not a plain decimal number of um}}
+
+test params-saff-5 {the stack pfet takes the precharge width unless it has its own} -body {
+    regexp -line {^Xpstack_d .*$} [tdlib::saff::spice saff {wp_charge 0.6}] same
+    regexp -line {^Xpstack_d .*$} [tdlib::saff::spice saff {wp_charge 0.6 wp_stack 1.1}] own
+    list $same $own
+} -result {{Xpstack_d stack_d CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.6 l=0.15} {Xpstack_d stack_d CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.1 l=0.15}}
+
 test params-saff-spice-1 {the saff view has its seven ports in order and 30 devices} -body {
     set text [tdlib::saff::spice saff {}]
     set names [regexp -all -inline -line {^X\S+} $text]
