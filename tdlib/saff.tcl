@@ -394,6 +394,7 @@ proc tdlib::saff::layout {cell params} {
         nlatch [list nfet $wn_latch 0.15] ninvert [list nfet $wn_inv 0.15] \
         ndrive [list nfet $wn_drive 0.15] nkeep [list nfet $wn_keep $ln_keep] \
         platch [list pfet $wp_latch 0.15] pcharge [list pfet $wp_charge 0.15] \
+        pstack [list pfet [stack_width $params] 0.15] \
         pinvert [list pfet $wp_inv $lp_inv] pdrive [list pfet $wp_drive $lp_drive] \
         pkeep [list pfet $wp_keep $lp_keep]]
 
@@ -407,7 +408,11 @@ proc tdlib::saff::layout {cell params} {
         foreach place {0 1} {
             set entries {}
             foreach column [dict get $block columns] {
-                lappend entries [lindex $column $place]
+                set entry [lindex $column $place]
+                if {$wp_stack ne "same" && [string match pstack_* [lindex $entry 0]]} {
+                    lset entry 1 pstack
+                }
+                lappend entries $entry
             }
             lappend rows [dict create entries $entries top [expr {!$place}] \
                 dummy [lindex [dict get $block dummies] $place] \

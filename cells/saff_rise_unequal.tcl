@@ -1,0 +1,1 @@
+tdlib::emit saff_rise_unequal saff {draw rows wn_in 0.8 ln_in 0.25 wn_latch 3 wp_latch 0.6 wp_charge 1.1 wp_stack 0.6 wn_inv 1 wp_inv 0.5 lp_inv 0.3 wn_drive 2 wp_drive 2.5 lp_drive 0.18 wn_keep 0.42 ln_keep 0.5 wp_keep 0.6 lp_keep 0.2}
