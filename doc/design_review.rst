@@ -10,8 +10,9 @@ run of a line element at four corners, and R12 from twelve csinv parameter sets 
 reference runs, are added with the vdcell work and name the runs of its benches. R20 to R22 come
 from the VTC study, and R23 and R24 from the saff bench and study, with the runs they name. R25 and
 R26 come from reading the extracted vtc_pair and saff figures against the budgets, and R27 and R28
-from a reading of the recounted plan with ngspice runs of a tap buffer into the flip-flop's pins. No
-limit was eased for any of them.
+from a reading of the recounted plan with ngspice runs of a tap buffer into the flip-flop's pins.
+R34 and R38 come from the review of the re-planned line and are covered by the saff drawn from
+device rows. No limit was eased for any of them.
 
 A fault whose part is not built yet names the step of the plan that builds it, and its case stays on
 signoff/pending until that step lands.
@@ -319,3 +320,31 @@ signoff/pending until that step lands.
        5 ps from the STOP tap node ahead of its CLK buffer, against 0.25 ns at ss_hot.
      - saff_decision_tap in signoff/tdlib.toml (open), the encoder bench with a mid-level boundary
        bit (step 4)
+   * - R34
+     - the tap buffers carry the largest spread term
+     - The buffer's own delay on the slow START edge spreads by 2.5 ps after extraction, against
+       0.67 ps for td and 0.77 ps for the flip-flop, so a code width spreads by 3.8 ps (0.25 LSB) at
+       tt. Without buffers the falling taps need a flip-flop that decides on falling edges.
+     - high
+     - The flip-flops sit on the line nodes, with the nfet-input form on rising taps and a
+       pfet-input mirror on falling taps. The rising form, saff_rise, is drawn from device rows with
+       pins of 4.65 to 5.05 fF and its bench drives both pins from a line element. Its kickback on a
+       node that still drives the next element is left to the line bench with every flip-flop in
+       place.
+     - saff_rise rows in signoff/tdlib.toml, on the saff_rise bench on line nodes (offset spread
+       0.945 ps against 1.0, pins open at 5.01 and 5.05 fF against 5); the pfet-input form and the
+       lean line bench are not built yet
+   * - R38
+     - no measured flip-flop meets the pin, energy and spread allotments together
+     - The extracted lean saff takes 121 fJ to hold and 181 fJ to change Q with 8 fF pins, which
+       makes 297 fJ a tap, 6.6 pJ a conversion and 3.3 mW, and its pins add 19 ps to each element.
+       Its kit devices each carry their own diffusion and gate pads, so the wiring doubles the
+       schematic's energy.
+     - high
+     - Cells whose energy or speed matters are drawn from device rows that tdlib paints, with shared
+       diffusion and contacts only where a net leaves the row. saff_rise averages 93.4 fJ under the
+       enob tone at ff_hot against 95, 1.91 times its schematic against the 1.4 expected, because
+       Q, QB and the out nodes keep 3.6 fF of wiring each. The same sizes drawn from the kit's
+       devices take 119 fJ.
+     - saff_rise_energy, saff_rise_pin_d and saff_rise_pin_clk in signoff/tdlib.toml, on the
+       extracted cell; the comparison of rows, devices and schematic in the saff datasheet

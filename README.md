@@ -1,8 +1,9 @@
 # maatimecells
 
 tdlib is a Tcl library of Magic layout generators for time-domain cells on the sky130A 1.8 V devices
-(nfet_01v8, pfet_01v8). Each generator draws the layout with the kit's own device generators and writes
-a hand-written SPICE subcircuit from the same parameters. The first release proves the library on adc4,
+(nfet_01v8, pfet_01v8). Each generator draws the layout, with the kit's own device generators or from
+device rows that tdlib paints itself, and writes a hand-written SPICE subcircuit from the same
+parameters. The first release proves the library on adc4,
 a 4-bit 500 MS/s time-based ADC built only from tdlib cells.
 
 | primitive | state |
@@ -11,6 +12,8 @@ a 4-bit 500 MS/s time-based ADC built only from tdlib cells.
 | guard, closed p+ or n+ tap ring with contacts and li strap | built, judged through the csinv, vtc_pair, saff and mirror rings |
 | vtc_pair, matched voltage-to-time converter pair | built and signed off with a sweep of 7 more sizes and its bench at 4 corners; the skew under mismatch is open (three sigma 1.0 LSB against 0.5) |
 | saff, sense-amplifier decision flip-flop, symmetric in time, lean form without a tail | built with a sweep of 6 more sizes, DRC and LVS clean, its bench at 4 corners; spread, both decision times and energy are open after extraction |
+| saff rows form (saff_rise, for the line's rising taps), drawn from device rows | built with a sweep of 3 more sizes, DRC and LVS clean, its bench on line nodes at 4 corners; offset, spread, decision at td/2, energy and idle are met after extraction, the two pin rows are open at 5.01 and 5.05 fF against 5 |
+| device rows, diffusion strips with shared sources and drains (tdlib/rows.tcl) | built, judged through the saff rows form |
 | mirror, interdigitated current mirror, ratio 1 to 8, nfet or pfet, optional cascode, with enable | built with a sweep of 5 more instances, DRC and LVS clean, its bench at 4 corners; ratio, mismatch, window and idle are met, the wake-up within 0.3 ns is open (64 to 75 ns) |
 | vdcell, Vernier delay cell with a 4-bit trim on each edge, its offset cell and tap buffers | built with a sweep of 3 more instances, DRC and LVS clean; trim reach, td spread, idle, line DNL and offset are met after extraction, the buffer skew spread, the line latency and the tap energy are open |
 | logic | not built yet |
@@ -44,7 +47,7 @@ pending list, which is still work to do.
 
 | path | contents |
 |---|---|
-| tdlib/ | the Tcl package, one file a primitive, util.tcl for the parameter check, ports and `tdlib::emit` |
+| tdlib/ | the Tcl package, one file a primitive, rows.tcl for the device rows, util.tcl for the parameter check, ports and `tdlib::emit` |
 | cells/ | one instance file a cell (`tdlib::emit CELL GENERATOR {params}`) |
 | benches/tdlib/, benches/adc4/ | ngspice decks, benches/tdlib/study/ for decks of the studies only |
 | benches/post/ | Tcl post-processing of what the decks write |

@@ -724,6 +724,182 @@ and ss_hot and from 150 ps at ff_hot. The stacks of the lean cell pull an out no
 inputs are low, so Q holds at every lead and corner. This is why the lean cell drives three gates
 from each input and not two.
 
+## saff_rise, the rows form
+
+saff_rise is the flip-flop of the line's rising taps. It is the same lean circuit, drawn with
+`draw rows` from device rows that tdlib paints itself (tdlib/rows.tcl) instead of the kit's devices.
+A row is one diffusion strip of one device type with its gates in order. Stacked and neighbouring
+devices share their sources and drains, and a diffusion contact stands only where a net leaves the
+row, so ninput and nlatch share x and pcharge and pstack share the stack node with no contact on
+either. Every device is in the hand-written netlist once, at its own size.
+
+The precharge stack pfets sit in a row under the StrongARM nfets and the cross-coupled pfets in a row
+over them, each row in its own ring, with the latch devices at the ends of the nfet and pfet rows.
+D and CLK cross below the nfet row, the out nodes above it, and Q and QB over the top row. Side c is
+the mirror image of side d outside the crossings, as in the devices form. The rows form draws widths
+from 0.42 to 10 um and lengths from 0.15 to 2 um, with guard both.
+
+| cell | parameters |
+|---|---|
+| saff_rise | wn_in 1.7, wn_latch 1.5, wp_latch 0.42, wp_charge 0.42, wp_stack 0.84, wn_inv 0.42, wp_inv 0.84, wn_drive 0.84, wp_drive 0.84, keepers 0.42/0.15 |
+| saff_rise_min | every width 0.42, every length 0.15 |
+| saff_rise_max | every width 10 um, lengths of 1 to 2 um |
+| saff_rise_unequal | unequal widths on the x, stack and QB nodes, lengths of 0.15 to 0.5 um |
+
+wp_stack is the width of the stack pfet, the one gated by the other input at the supply. It defaults
+to `same`, which takes wp_charge, so every devices-form cell keeps its netlist. All four rows-form
+cells are clean in DRC, LVS and extraction and pass the guard check (`signoff run` on a configuration
+that lists them, and `tclsh tools/guardcheck.tcl`).
+
+### Bench on line nodes
+
+benches/tdlib/saff_rise.sp puts each pin on a line node, as adc4 does. The node is driven by a line
+element, a current-starved inverter of 1.26/2.52 um switches whose starving devices are five times as
+wide with their gates at the rails (the reference element of the architecture's line budget), and
+carries the next element's input and 2 fF of wiring. The deck first converts the VTC pair at
++-100 mV and takes td as its span over 16, so the decision row uses the td of the corner it runs at.
+
+| figure | how it is found |
+|---|---|
+| offset_ps, hysteresis_ps | as in the saff bench, bisected over +-6.4 ps in 8 steps |
+| t_decide_half_td_ps | CLK line node to Q at 50 %, td/2 on either side of the threshold found after the same Q, with Q changing, the slower order |
+| e_change_fj, e_hold_fj | energy from VPWR and VPB over one period, at 10 ps, with Q changing and with Q repeating the last decision, the larger of the two orders each |
+| e_tone_fj | (5.8 e_change_fj + 9.2 e_hold_fj) / 15, as under the enob tone |
+| cin_d_ff, cin_clk_ff | charge into the pin over its rising edge over the supply, the larger of the two orders |
+| i_pd_na | power-down current with VPWR at VGND |
+
+benches/tdlib/saff_rise_offset.sp is the bisection alone, in 7 steps, for the 30 mismatch samples.
+tests/saff_bench.test runs both decks on the stub cells, with two more stubs that load one pin by
+2 fF to show that each pin charge reads its own pin.
+
+### Results
+
+From `signoff sim` of the saff_rise benches on the extracted cell, on a configuration of its own with
+the sizes and layout of commit c58092a.
+
+| figure | tt | ss_hot | ff_cold | ff_hot | row |
+|---|---|---|---|---|---|
+| td of the corner (ps) | 14.34 | 13.79 | 14.00 | 10.30 | |
+| offset (ps) | 0.00 | -0.04 | -0.01 | 0.04 | -1 to 1 |
+| hysteresis (ps) | 0.04 | -0.87 | -0.01 | 0.09 | -1 to 1 |
+| decision at td/2 from the CLK line node (ps) | 164 | 225 | 126 | 134 | at most 250 |
+| energy, Q changes (fJ) | 103.2 | 93.8 | 112.4 | 122.6 | |
+| energy, Q holds (fJ) | 61.0 | 56.4 | 65.2 | 75.1 | |
+| energy under the enob tone (fJ) | 77.3 | 70.9 | 83.4 | 93.4 | at most 95 |
+| D pin (fF) | 4.76 | 4.65 | 4.84 | 5.01 | at most 5 |
+| CLK pin (fF) | 4.80 | 4.69 | 4.88 | 5.05 | at most 5 |
+| power-down (nA) | 0.07 | 0.07 | 0.07 | 0.09 | at most 5 |
+
+Under mismatch (30 seeds at tt) the offset spreads by 0.945 ps against the 1.0 ps row. The D and CLK
+pins miss by 0.2 and 1 % at ff_hot, and both rows are open in signoff/pending with the attempts
+below. The area is 80.4 um2 against 238.8 um2 for saff.
+
+### Rows against devices and the schematic
+
+The same sizes on the same bench: the hand-written netlist, that netlist with the junction areas and
+perimeters of the extracted rows cell and no wiring, the devices form drawn by the kit's generators
+and extracted, and the rows form extracted. The schematic columns run the VTC pair's schematic, whose
+td is 10 to 14 % shorter, so their decision is taken at a smaller input. The column with junctions
+ran at tt, ss_hot and ff_hot only.
+
+| figure | schematic | with junctions | devices, extracted | rows, extracted |
+|---|---|---|---|---|
+| energy under the tone, ff_hot (fJ) | 48.9 | 56.7 | 119.0 | 93.4 |
+| energy of a change / a hold, ff_hot (fJ) | 62.6 / 40.4 | 71.9 / 47.1 | 154.6 / 96.5 | 122.6 / 75.1 |
+| D pin, ff_hot (fF) | 4.03 | 4.02 | 5.63 | 5.01 |
+| decision at td/2, ss_hot (ps) | 106 | 123 | 280 | 225 |
+| hysteresis, largest (ps) | -0.14 (ff_cold) | 0.22 (ss_hot) | -3.64 (ss_hot) | -0.87 (ss_hot) |
+| offset sigma, 30 seeds (ps) | 0.964 | | not decided on one seed | 0.945 |
+| out_d wiring (fF) | | | 5.96 | 3.63 |
+| x_d wiring (fF) | | | 1.21 | 0.08 |
+| all wiring of the cell (fF) | | | 44.8 | 24.6 |
+
+The rows take the extracted energy from 2.43 to 1.91 times the schematic, and to 1.65 times the
+schematic with its junctions, against the 1.4 that the architecture expected. The shared x and
+stack nodes lost nearly all their wiring, and out lost 40 %. Q and QB keep 3.57 fF each and the out
+nodes 3.63 fF, where the crossings over the rows put most of it, and they are what is left between
+the rows cell and the schematic. At the same sizes the devices form cannot precharge its out nodes
+within the 1 ns low phase at ss_hot, which shows as its -3.6 ps of hysteresis.
+
+The out node is compared once with a hand calculation. out_d touches the drains of nlatch_d (1.5 um)
+and of platch_d and pcharge_d (0.42 um each), each an end node of its row: licon.11 0.055 um from the
+gate, the 0.17 um contact and licon.5a 0.04 um past it, 0.265 um along the row. That gives
+1.5 x 0.265 = 0.3975 um2 and 2 x 0.265 + 2 x 1.5 = 3.53 um of perimeter with the gate edge, and
+0.1113 um2 and 1.37 um for each pfet, which are the AS and PS the extraction gives those devices.
+With the models' zero-bias coefficients (nfet 1.35 fF/um2, 0.0367 fF/um of sidewall and 0.238 fF/um
+of gate edge; pfet 0.741 fF/um2, 0.0993 and 0.240 fF/um) the junctions come to 0.97 fF for the nfet
+and 0.28 fF for each pfet, 1.52 fF. The five gates on out_d (nlatch_c 1.5, platch_c 0.42, ninvert_d
+0.42, pinvert_d 0.84 and pdrive_d 0.84 um, all 0.15 um long) hold 0.603 um2, 5.0 fF at the 8.33 fF/um2
+of a 4.148 nm oxide, and 1.2 fF of overlap at cgdo 0.245 fF/um for the nfets and 0.052 fF/um for the
+pfets. With the 3.63 fF of extracted wiring the node holds about 11.4 fF when every gate is inverted,
+of which the rows put 5.2 fF in junctions and wiring, against 7.6 fF in the devices form (5.96 fF of
+wiring and 1.60 fF in the kit devices' larger drains).
+
+### Precharge and the stack pfet
+
+The first cell had both stack pfets at 0.42 um. At ss_hot its out node had come back to only 1.24 V
+and its x node to 0.96 V when the next conversion began, 0.86 ns after the inputs fell, so the side
+that had won started the next decision ahead. The latch then kept its last value for every input
+within +-6.4 ps and the bench counted the bisection as undecided. Widening the stack pfet at the supply
+mends it at little cost to the pins. On the extracted first cell at ss_hot, with the pfet widths
+changed in its netlist, 0.84 um for both pfets left 0.35 ps of hysteresis, 0.84 um for the one at the
+out node alone -1.5 ps, and 0.84 um for the one at the supply alone -0.5 ps. wp_stack therefore sets
+the stack pfet apart from wp_charge.
+
+### Study on the schematic
+
+`tclsh tools/saff_study.tcl rise` runs saff_rise.sp and saff_rise_offset.sp on the schematic of each
+point, at the four corners and under the study's seeds 1 to 30, with the VTC pair's schematic for
+td. Each point has wp_charge 0.42 for both stack pfets.
+
+| point | netlist | energy, change (fJ) | energy, hold (fJ) | energy under the tone (fJ) | D pin (fF) | CLK pin (fF) | td at ss_hot (ps) | decision at td/2 at ss_hot (ps) | offset, largest (ps) | hysteresis, largest (ps) | offset sigma (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| lean | schematic | 80.6 | 57.7 | 66.6 | 6.52 | 6.52 | 12.2 | 88 | 0.00 (tt) | -0.20 (ff_cold) | 0.846 |
+| input 2 | schematic | 64.3 | 42.2 | 50.7 | 3.98 | 3.98 | 12.2 | 101 | 0.00 (ss_hot) | 0.32 (ss_hot) | 0.946 |
+| input 1.5 | schematic | 58.4 | 36.1 | 44.7 | 3.22 | 3.22 | 12.2 | 110 | 0.00 (tt) | -0.19 (ff_cold) | none |
+| input 2, small latch | schematic | 51.2 | 28.1 | 37.0 | 3.96 | 3.96 | 12.2 | 141 | -0.00 (ff_hot) | 0.22 (ss_hot) | 0.970 |
+| input 2.5 | schematic | 65.5 | 43.4 | 51.9 | 4.72 | 4.72 | 12.2 | 97 | -0.00 (ss_hot) | 0.31 (ss_hot) | 0.878 |
+| input 2, latch 2.5 | schematic | 74.6 | 52.8 | 61.3 | 3.98 | 3.98 | 12.2 | 104 | -0.00 (tt) | 0.16 (tt) | 0.904 |
+| input 2, latch 3.5 | schematic | 85.9 | 64.3 | 72.6 | 3.98 | 3.98 | 12.2 | 108 | -0.04 (ss_hot) | -2.88 (ss_hot) | 0.894 |
+| input 2.25, latch 3 | schematic | 80.5 | 58.8 | 67.2 | 4.36 | 4.36 | 12.2 | 103 | -0.03 (ss_hot) | -0.95 (ss_hot) | 0.860 |
+| input 2.5, latch 3 | schematic | 80.9 | 59.3 | 67.7 | 4.73 | 4.73 | 12.2 | 101 | -0.01 (ss_hot) | -0.98 (ss_hot) | 0.807 |
+
+The pins set the input pair. At the same edges the time offset is the input devices' threshold
+mismatch over the slope at the pin, so with the area of the input nfet fixed by the pin charge the
+latch nfets are the other handle, and 2.5 or 3.5 um of latch gave 4 to 6 % less spread for 21 and
+43 % more energy and, at 3.5 um, -2.9 ps of hysteresis at ss_hot. The extracted attempts below then
+showed the pins about 1 fF above the schematic, which moved the input pair down to 1.7 um.
+
+### saff_rise attempts
+
+Each set was drawn, extracted and run with the saff_rise benches at the four corners and under the
+30 sign-off seeds at tt (`signoff sim` on a configuration of that cell alone). Sizes not named are
+those of saff_rise. Hysteresis, energy and pins are the worst corner, the decision is at ss_hot.
+
+| attempt | sizes | hysteresis (ps) | sigma (ps) | energy (fJ) | D / CLK pin (fF) | decision (ps) |
+|---|---|---|---|---|---|---|
+| first | wn_in 2, wp_stack 0.42 | not decided at ss_hot, -1.15 at tt | 0.863 | 95.6 | 4.90 / 4.93 | 239 |
+| A | wn_in 2 | -0.80 | 1.280 | 94.1 | 5.47 / 5.51 | 217 |
+| B | wn_in 1.8, wp_stack 0.42 | not decided at ss_hot | 0.987 | 93.6 | 5.16 / 5.20 | 222 |
+| C | wn_in 2, wp_stack 0.6 | not decided at ss_hot | 1.211 | 94.9 | 5.18 / 5.22 | 217 |
+| D | wn_in 2, wp_charge 0.6, wp_stack 0.6 | -0.53 | 1.180 | 95.1 | 5.41 / 5.45 | 217 |
+| E | wn_in 2, wp_inv 0.42, drivers 0.6 | -0.22 | 0.801 | 85.7 | 5.47 / 5.51 | 282 |
+| F | wp_inv 0.42 | -0.49 | 0.914 | 88.4 | 5.01 / 5.05 | 257 |
+| saff_rise | | -0.87 | 0.945 | 93.4 | 5.01 / 5.05 | 225 |
+| H | wn_in 1.8, wn_latch 1.2, wp_inv 0.6 | -0.26 | 1.432 | 87.2 | 5.16 / 5.20 | 242 |
+| I | wn_in 1.65 | -0.90 | 1.089 | 93.4 | 4.93 / 4.97 | 226 |
+| J | wp_stack 0.75 | -1.37 | 0.921 | 93.7 | 4.90 / 4.94 | 225 |
+| K | wn_in 1.65, wn_latch 1.6 | -1.11 | 1.092 | 94.6 | 4.93 / 4.98 | 225 |
+| L | wp_stack 0.8 | -1.11 | 0.936 | 93.5 | 4.96 / 5.00 | 225 |
+
+The first cell was a drawing of the rows form before its last clean-ups, the others are the form as
+committed. I, J and L are the three attempts on the pin rows: each brings both pins under 5 fF and
+breaks another row, the spread with the 1.65 um input pair and the hysteresis at ss_hot with a
+narrower stack pfet. The sigma of 30 samples is itself uncertain by about 13 %, and a change of the
+input width also changes each seed's draw, because the kit's models are binned by size: 1.65 and
+1.7 um give different sets of offsets (I and K against F, G, J and L), so the 0.945 ps of saff_rise
+lies within that uncertainty of the 1.0 ps row.
+
 ## Open items
 
 - The spread, the two decision rows and the energy are open in signoff/pending, one row each, with
@@ -733,3 +909,8 @@ from each input and not two.
   must then be run again with them.
 - The mean offset is held to 0.1 LSB at td = 10 ps, as the VTC pair's skew is. The tap buffer skew
   and the offset cell share the rest of the 0.5 LSB with them.
+- saff_rise misses its pin rows by 0.2 and 1 % at ff_hot, listed in signoff/pending with three
+  attempts. Its spread is met at 0.945 ps on the sign-off seeds, within the sampling uncertainty of the
+  row. Its extracted energy is 1.91 times the schematic against the 1.4 expected.
+- The line element of the saff_rise bench is the architecture's reference element, not the load-form
+  vdcell, which is not built yet. The figures must be run again on the line once it is.
