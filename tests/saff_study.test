@@ -133,7 +133,7 @@ test saffstudy-4.1 {the points are the earlier forms and the five size sets, eac
         }
     }
     list [lmap point [lrange [saffstudy::lean_points] 0 4] {lrange $point 0 2}] [llength [saffstudy::lean_points]] $sizes
-} -result [list {{present saff_present schematic} {{open x} saff_open_x schematic} {{own input} saff_own schematic} {{NAND arbiter} saff_nand schematic} {lean saff schematic}} 15 {small {wn_in 0.42 ln_in 0.15 wn_latch 0.42 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42 wp_inv 0.42 lp_inv 0.15 wn_drive 0.42 wp_drive 0.42 lp_drive 0.15 wn_keep 0.42 ln_keep 0.15 wp_keep 0.42 lp_keep 0.15} medium {wn_in 1 wn_latch 1} default {} wide {wn_in 3 wn_latch 2 wp_latch 0.6 wp_charge 0.6} {present sizes} {wn_in 4 wn_latch 2 wp_latch 0.6 wp_charge 0.84 wn_inv 0.42 wp_inv 0.84 wn_drive 0.6 wp_drive 0.6 wn_keep 0.42 ln_keep 0.3 wp_keep 0.42 lp_keep 0.15}}]
+} -result [list {{present saff_present schematic} {{open x} saff_open_x schematic} {{own input} saff_own schematic} {{NAND arbiter} saff_nand schematic} {lean saff schematic}} 15 {small {wn_in 0.42 ln_in 0.15 wn_latch 0.42 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42 wp_inv 0.42 lp_inv 0.15 wn_drive 0.42 wp_drive 0.42 lp_drive 0.15 wn_keep 0.42 ln_keep 0.15 wp_keep 0.42 lp_keep 0.15 wp_stack 0.42} medium {wn_in 1 wn_latch 1} default {} wide {wn_in 3 wn_latch 2 wp_latch 0.6 wp_charge 0.6} {present sizes} {wn_in 4 wn_latch 2 wp_latch 0.6 wp_charge 0.84 wn_inv 0.42 wp_inv 0.84 wn_drive 0.6 wp_drive 0.6 wn_keep 0.42 ln_keep 0.3 wp_keep 0.42 lp_keep 0.15}}]
 
 test saffstudy-4.2 {every size set passes the generator's check} -body {
     lmap point [saffstudy::lean_points] {
