@@ -774,8 +774,8 @@ tests/saff_bench.test runs both decks on the stub cells, with two more stubs tha
 
 ### Results
 
-From `signoff sim` of the saff_rise benches on the extracted cell, on a configuration of its own with
-the sizes and layout of commit c58092a.
+From `signoff run signoff/tdlib.toml` in a clean clone of commit 7bbffe0 (.ci/run on 8 cores), which
+gave the same figures as the attempt runs below.
 
 | figure | tt | ss_hot | ff_cold | ff_hot | row |
 |---|---|---|---|---|---|
