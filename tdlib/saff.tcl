@@ -12,11 +12,12 @@ proc tdlib::saff::defaults {} {
         wn_inv 0.6 wp_inv 1.2 lp_inv 0.15 \
         wn_drive 1.2 wp_drive 1.2 lp_drive 0.15 \
         wn_keep 0.42 ln_keep 0.15 wp_keep 0.42 lp_keep 0.15 \
-        wp_stack same guard both draw devices kit sky130A
+        wp_stack same guard both draw devices input nfet kit sky130A
 }
 
 proc tdlib::saff::rules {} {
     # draw rows: widths 0.42 to 10 um, lengths 0.15 to 2 um, guard both only
+    # input pfet: each key sizes the dual of the device it names (wn_in the input pfet)
     dict create \
         wn_in {width nfet} ln_in {length nfet} \
         wn_latch {width nfet} wp_latch {width pfet} wp_charge {width pfet} \
@@ -24,7 +25,13 @@ proc tdlib::saff::rules {} {
         wn_drive {width nfet} wp_drive {width pfet} lp_drive {length pfet} \
         wn_keep {width nfet} ln_keep {length nfet} wp_keep {width pfet} lp_keep {length pfet} \
         wp_stack {width pfet same} guard {choice {both none}} kit kit \
-        draw {choice {devices rows}}
+        draw {choice {devices rows}} input {choice {nfet pfet}}
+}
+
+proc tdlib::saff::devices_check {params} {
+    if {[dict get $params input] ne "nfet"} {
+        tdlib::fail saff "input [dict get $params input] is drawn with draw rows only"
+    }
 }
 
 # The stack pfet, gated by the other input, takes the precharge width unless
@@ -44,6 +51,7 @@ proc tdlib::saff::spice {cell params} {
         rows_check $params
         return [rows_spice $cell $params]
     }
+    devices_check $params
     dict with params {}
     set lines {}
 
@@ -383,6 +391,7 @@ proc tdlib::saff::layout {cell params} {
         rows_check $params
         return [rows_layout $cell $params]
     }
+    devices_check $params
     dict with params {}
     dict with tdlib::rings {}
     set gap 0.4

@@ -52,15 +52,41 @@ proc tdlib::saff::mirror_items {items} {
     return $out
 }
 
+# THE PFET FORM
+# The pfet form is the dual of the nfet form. Every nfet is a pfet and
+# every pfet an nfet, VPWR and VGND exchange their roles, and so do Q and
+# QB, so that Q still goes high when D's edge came first. Its rows are
+# planned and drawn in the names of the nfet form, so both forms share one
+# floorplan, and only the netlist, the supplies and the ports take the
+# dual names.
+proc tdlib::saff::dual {name} {
+    set fixed {VPWR VGND VGND VPWR Q QB QB Q nfet pfet pfet nfet}
+    if {[dict exists $fixed $name]} {
+        return [dict get $fixed $name]
+    }
+    if {[regexp {^([np])((?:input|latch|charge|stack|invert|drive|keep)_[dc])$} $name -> letter role]} {
+        return [expr {$letter eq "n" ? "p" : "n"}]$role
+    }
+    return $name
+}
+
+# A name of the nfet form as the given form has it
+proc tdlib::saff::named {input name} {
+    expr {$input eq "pfet" ? [dual $name] : $name}
+}
+
 # PLANS
 # The precharge stack row S (pfets) sits under the StrongARM nfet row N,
 # and the cross-coupled pfet row L over it. S and N share their top edges
 # and L its bottom edge, so the pads on the shared edges of N and L stand
 # at one height. Row N holds the latch nfets at its ends and row L the
 # latch pfets at its ends, each drawn for side d and mirrored for side c.
-# Side d items read from the centre line outwards for the end strips.
+# Side d items read from the centre line outwards for the end strips. In
+# the pfet form every row takes the other type.
 proc tdlib::saff::rows_plans {params} {
     dict with params {}
+    set nfet [named $input nfet]
+    set pfet [named $input pfet]
     set s_latch [clear_of_strap 0.15]
 
     # StrongARM nfets. A long input nfet takes its gate contact at the end
@@ -71,7 +97,7 @@ proc tdlib::saff::rows_plans {params} {
     set s_input [tdlib::rows::grid [expr {max(0.0, $ln_in / 2.0 - 0.135)}]]
     set x_gap 0
     foreach pass {first second} {
-        set n [tdlib::rows::plan saff nfet [list \
+        set n [tdlib::rows::plan saff $nfet [list \
             out_d [list nlatch_d out_c $wn_latch 0.15 top drain out_d shift $s_latch] \
             x_d [list ninput_d D $wn_in $ln_in bottom drain x_d gap $x_gap shift $s_input] \
             VGND [list ninput_c CLK $wn_in $ln_in bottom shift -$s_input] \
@@ -90,14 +116,14 @@ proc tdlib::saff::rows_plans {params} {
     set reach [dict get [tdlib::rows::gate $n nlatch_c] centre]
     set first [dict get [tdlib::rows::gate $n nlatch_d] centre]
     set gap [tdlib::rows::grid [expr {$reach - $first - 0.15}]]
-    set l [tdlib::rows::plan saff pfet [list \
+    set l [tdlib::rows::plan saff $pfet [list \
         out_d [list platch_d out_c $wp_latch 0.15 bottom drain out_d shift $s_latch] \
         VPWR [list platch_c out_d $wp_latch 0.15 bottom shift -$s_latch gap $gap] \
         out_c]]
 
     # Precharge stacks, the stack devices in the columns of the input nfets
     set inputs [expr {[dict get [tdlib::rows::gate $n ninput_c] centre] - [dict get [tdlib::rows::gate $n ninput_d] centre] - 2 * $s_input}]
-    set s [tdlib::rows::plan saff pfet [list \
+    set s [tdlib::rows::plan saff $pfet [list \
         out_d [list pcharge_d D $wp_charge 0.15 top drain out_d shift $s_latch] \
         stack_d [list pstack_d CLK [stack_width $params] 0.15 top drain stack_d] \
         VPWR [list pstack_c D [stack_width $params] 0.15 top gap [tdlib::rows::grid [expr {$inputs - 0.15}]]] \
@@ -117,16 +143,17 @@ proc tdlib::saff::rows_plans {params} {
         Q [list pkeep_d QB $wp_keep $lp_keep bottom drain Q shift [clear_of_strap $lp_keep]] \
         VPWR]
     dict create n $n l $l s $s \
-        n_d [tdlib::rows::plan saff nfet $n_end -align top] \
-        n_c [tdlib::rows::plan saff nfet [mirror_items $n_end] -align top] \
-        l_d [tdlib::rows::plan saff pfet $l_end] \
-        l_c [tdlib::rows::plan saff pfet [mirror_items $l_end]]
+        n_d [tdlib::rows::plan saff $nfet $n_end -align top] \
+        n_c [tdlib::rows::plan saff $nfet [mirror_items $n_end] -align top] \
+        l_d [tdlib::rows::plan saff $pfet $l_end] \
+        l_c [tdlib::rows::plan saff $pfet [mirror_items $l_end]]
 }
 
 # SPICE VIEW
 # The same devices as the devices form, in its order, each at the size of
-# its row.
+# its row. The pfet form lists the dual of each device in its place.
 proc tdlib::saff::rows_spice {cell params} {
+    set input [dict get $params input]
     set plans [rows_plans $params]
     set found [dict create]
     foreach row [dict values $plans] {
@@ -137,12 +164,12 @@ proc tdlib::saff::rows_spice {cell params} {
     set lines {}
     foreach side {d c} {
         foreach base {ninput nlatch platch pcharge pstack} {
-            lappend lines [rows_line [dict get $found ${base}_$side] [dict get $params kit]]
+            lappend lines [rows_line [dict get $found ${base}_$side] $input [dict get $params kit]]
         }
     }
     foreach side {d c} {
         foreach base {ninvert pinvert pdrive ndrive nkeep pkeep} {
-            lappend lines [rows_line [dict get $found ${base}_$side] [dict get $params kit]]
+            lappend lines [rows_line [dict get $found ${base}_$side] $input [dict get $params kit]]
         }
     }
     if {[llength $lines] != [dict size $found]} {
@@ -151,8 +178,10 @@ proc tdlib::saff::rows_spice {cell params} {
     tdlib::subckt $cell [ports $params] $lines
 }
 
-proc tdlib::saff::rows_line {device kit} {
+# The row gives the body of the device's own type.
+proc tdlib::saff::rows_line {device input kit} {
     lassign $device name drain gate source body type w l
+    lassign [lmap net [list $name $drain $gate $source] {named $input $net}] name drain gate source
     tdlib::mos $name $drain $gate $source $body $type $w $l $kit
 }
 
@@ -278,12 +307,54 @@ proc tdlib::saff::ring_reach {rows} {
     list $low $high $side
 }
 
+# Supplies of the pfet form. The rows carry the names of the nfet form, so
+# their VPWR contacts are VGND here and their VGND contacts VPWR. The nfet
+# rows S and L reach their p rings through li, S straight down from its
+# centre contact and L straight up from each of its contacts. VPWR must not
+# touch the n ring, so the contacts of N and its end strips each climb to
+# a metal4 bar across the rows. The bar runs 0.21 um under the shared
+# edge, where every contact of these rows stands whatever its width.
+# Returns the height of the bar.
+proc tdlib::saff::pfet_supplies {s n n_d n_c l l_d l_c ring_a ring_b} {
+    # VGND
+    lassign [contact_box $s VPWR] x1 y1 x2 y2
+    tdlib::rect li $x1 [lindex $ring_a 1] $x2 $y2
+    foreach row [list $l $l_d $l_c] {
+        foreach node [tdlib::rows::contacts $row VPWR] {
+            lassign [dict get $node li] x1 y1 x2 y2
+            tdlib::rect li $x1 $y1 $x2 [lindex $ring_b 3]
+        }
+    }
+
+    # VPWR
+    # The metal2 of each via2 stands upright, because a contact of the end
+    # strips keeps only 0.43 um from the via1 of won or QB beside it.
+    set y -0.21
+    set xs {}
+    foreach row [list $n $n_d $n_c] {
+        foreach node [tdlib::rows::contacts $row VGND] {
+            lassign [dict get $node contact] x1 - x2 -
+            set x [tdlib::snap [expr {($x1 + $x2) / 2.0}]]
+            mcon $x $y
+            via1 $x $y
+            tdlib::rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+            tdlib::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+            via3 $x $y
+            tdlib::rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+            lappend xs $x
+        }
+    }
+    wire metal4 0.165 [list [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y]
+    return $y
+}
+
 # LAYOUT
 # Rows from the bottom: S, the precharge stacks, in an n ring; N, the
 # StrongARM nfets with the latch nfets at its ends, in a p ring; L, the
 # cross-coupled pfets with the latch pfets at its ends, in an n ring. D and
 # CLK cross the centre line between S and N, the out nodes between N and
-# L, and Q and QB over L.
+# L, and Q and QB over L. The pfet form has the same rows in the other
+# types, each in a ring of the other type, and only its supplies differ.
 proc tdlib::saff::rows_layout {cell params} {
     dict with params {}
     dict with tdlib::rings {}
@@ -331,18 +402,23 @@ proc tdlib::saff::rows_layout {cell params} {
         lassign [tdlib::rows::extent $row] - - - top
         set l_top [expr {max($l_top, $top)}]
     }
-    set rail [tdlib::up [expr {$l_top + 0.3}]]
     set b_low [expr {$b_low + $y_l}]
-    set b_high [tdlib::up [expr {max($b_high + $y_l, $rail + 0.37)}]]
+    set b_high [tdlib::up [expr {$b_high + $y_l}]]
+    if {$input eq "nfet"} {
+        set rail [tdlib::up [expr {$l_top + 0.3}]]
+        set b_high [tdlib::up [expr {max($b_high, $rail + 0.37)}]]
+    }
 
     # RINGS
     set inner_x [tdlib::up [expr {max($p_side, $b_side, $s_side, $outer + 0.085 + 0.17)}]]
     set ring_a [list -$inner_x [tdlib::down $a_low] $inner_x $a_high]
     set ring_p [list -$inner_x [tdlib::down $p_low] $inner_x [tdlib::up $p_high]]
     set ring_b [list -$inner_x [tdlib::down $b_low] $inner_x $b_high]
-    tdlib::guard::draw n $ring_a $ring
-    tdlib::guard::draw p $ring_p $ring
-    tdlib::guard::draw n $ring_b $ring
+    set outer_type [expr {[dict get $s type] eq "pfet" ? "n" : "p"}]
+    set middle_type [expr {[dict get $n type] eq "pfet" ? "n" : "p"}]
+    tdlib::guard::draw $outer_type $ring_a $ring
+    tdlib::guard::draw $middle_type $ring_p $ring
+    tdlib::guard::draw $outer_type $ring_b $ring
 
     # DEVICES
     foreach row [list $s $n $n_d $n_c $l $l_d $l_c] {
@@ -350,44 +426,48 @@ proc tdlib::saff::rows_layout {cell params} {
     }
 
     # SUPPLIES
-    # Nfet sources reach the p ring through li, straight up from the centre
-    # contact of N and straight down from the end strips.
-    set vgnd [contact_box $n VGND]
-    tdlib::rect li [lindex $vgnd 0] [lindex $vgnd 1] [lindex $vgnd 2] [lindex $ring_p 3]
-    foreach row [list $n_d $n_c] {
-        foreach node [tdlib::rows::contacts $row VGND] {
-            lassign [dict get $node li] x1 y1 x2 y2
-            tdlib::rect li $x1 [lindex $ring_p 1] $x2 $y2
+    if {$input eq "nfet"} {
+        # Nfet sources reach the p ring through li, straight up from the centre
+        # contact of N and straight down from the end strips.
+        set vgnd [contact_box $n VGND]
+        tdlib::rect li [lindex $vgnd 0] [lindex $vgnd 1] [lindex $vgnd 2] [lindex $ring_p 3]
+        foreach row [list $n_d $n_c] {
+            foreach node [tdlib::rows::contacts $row VGND] {
+                lassign [dict get $node li] x1 y1 x2 y2
+                tdlib::rect li $x1 [lindex $ring_p 1] $x2 $y2
+            }
         }
-    }
-    # VPWR runs on a metal1 rail over L. The centre contact of S reaches it
-    # in metal4, on two risers in the gaps between the StrongARM strips and
-    # the latch strips, so that no supply runs over a crossing. The rail
-    # keeps its mcons 0.19 um from the VPB pad on the ring over it.
-    set rail_x -Inf
-    foreach row [list $l $l_d $l_c] {
-        foreach node [tdlib::rows::contacts $row VPWR] {
-            lassign [dict get $node li] x1 y1 x2 y2
-            tdlib::rect li $x1 $y1 $x2 [expr {$rail + 0.085}]
-            set x [tdlib::snap [expr {($x1 + $x2) / 2.0}]]
-            mcon $x $rail
-            set rail_x [expr {max($rail_x, abs($x))}]
+        # VPWR runs on a metal1 rail over L. The centre contact of S reaches it
+        # in metal4, on two risers in the gaps between the StrongARM strips and
+        # the latch strips, so that no supply runs over a crossing. The rail
+        # keeps its mcons 0.19 um from the VPB pad on the ring over it.
+        set rail_x -Inf
+        foreach row [list $l $l_d $l_c] {
+            foreach node [tdlib::rows::contacts $row VPWR] {
+                lassign [dict get $node li] x1 y1 x2 y2
+                tdlib::rect li $x1 $y1 $x2 [expr {$rail + 0.085}]
+                set x [tdlib::snap [expr {($x1 + $x2) / 2.0}]]
+                mcon $x $rail
+                set rail_x [expr {max($rail_x, abs($x))}]
+            }
         }
-    }
-    tdlib::rect metal1 [expr {-$rail_x - 0.115}] [expr {$rail - 0.145}] [expr {$rail_x + 0.115}] [expr {$rail + 0.145}]
-    lassign [contact_box $s VPWR] - sy1 - sy2
-    set stack_y [tdlib::snap [expr {($sy1 + $sy2) / 2.0}]]
-    set riser_x [tdlib::snap [expr {$half_n + 0.135}]]
-    foreach x [list 0 -$riser_x $riser_x] y [list $stack_y $rail $rail] {
-        if {$x == 0} {
-            mcon $x $y
+        tdlib::rect metal1 [expr {-$rail_x - 0.115}] [expr {$rail - 0.145}] [expr {$rail_x + 0.115}] [expr {$rail + 0.145}]
+        lassign [contact_box $s VPWR] - sy1 - sy2
+        set stack_y [tdlib::snap [expr {($sy1 + $sy2) / 2.0}]]
+        set riser_x [tdlib::snap [expr {$half_n + 0.135}]]
+        foreach x [list 0 -$riser_x $riser_x] y [list $stack_y $rail $rail] {
+            if {$x == 0} {
+                mcon $x $y
+            }
+            via1 $x $y
+            tdlib::via2 $x $y
+            via3 $x $y
+            tdlib::rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
         }
-        via1 $x $y
-        tdlib::via2 $x $y
-        via3 $x $y
-        tdlib::rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        wire metal4 0.165 [list -$riser_x $rail -$riser_x $stack_y $riser_x $stack_y $riser_x $rail]
+    } else {
+        set supply_y [pfet_supplies $s $n $n_d $n_c $l $l_d $l_c $ring_a $ring_b]
     }
-    wire metal4 0.165 [list -$riser_x $rail -$riser_x $stack_y $riser_x $stack_y $riser_x $rail]
 
     # D AND CLK
     # Side d is described and side c is its mirror image, apart from the
@@ -531,8 +611,8 @@ proc tdlib::saff::rows_layout {cell params} {
         tdlib::via {*}[lrange $dive 0 1]
     }
 
-    # VPB
-    # The two n rings meet on metal2 along their side bars.
+    # OUTER RINGS
+    # The rings of S and L meet on metal2 along their side bars.
     foreach x [list [expr {-$inner_x - $ring / 2.0}] [expr {$inner_x + $ring / 2.0}]] {
         set ya [tdlib::snap [expr {([lindex $ring_a 1] + [lindex $ring_a 3]) / 2.0}]]
         set yb [tdlib::snap [expr {([lindex $ring_b 1] + [lindex $ring_b 3]) / 2.0}]]
@@ -552,7 +632,8 @@ proc tdlib::saff::rows_layout {cell params} {
         set x [expr {$sign * -$out_n}]
         tdlib::box [expr {$x - 0.05}] [expr {$track - 0.05}] [expr {$x + 0.05}] [expr {$track + 0.05}]
         magic::label out_$side c metal2
-        foreach {row net layer cy} [list $n x_$side ndiffusion -0.1 $s stack_$side pdiffusion [expr {$y_s - 0.1}]] {
+        foreach {row net cy} [list $n x_$side -0.1 $s stack_$side [expr {$y_s - 0.1}]] {
+            set layer [dict get $tdlib::rows::layers [dict get $row type] diffusion]
             foreach node [dict get $row nodes] {
                 if {[dict get $node net] eq $net} {
                     set cx [expr {([dict get $node x1] + [dict get $node x2]) / 2.0}]
@@ -572,18 +653,22 @@ proc tdlib::saff::rows_layout {cell params} {
     dict set shapes CLK [list [expr {$a - 0.07}] [expr {$port_y - 0.07}] [expr {$a + 0.07}] [expr {$port_y + 0.07}]]
     foreach net {Q QB} {
         lassign [dict get $marks $net] x y
-        dict set shapes $net [list [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.07}] [expr {$y + 0.07}]]
+        dict set shapes [named $input $net] [list [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.07}] [expr {$y + 0.07}]]
     }
-    dict set shapes VPWR [list -0.07 [expr {$rail - 0.07}] 0.07 [expr {$rail + 0.07}]]
-    # The p ring takes its VGND pads on its side bars, clear of the
+    if {$input eq "nfet"} {
+        dict set shapes VPWR [list -0.07 [expr {$rail - 0.07}] 0.07 [expr {$rail + 0.07}]]
+    } else {
+        dict set shapes VPWR [list -0.07 [expr {$supply_y - 0.07}] 0.07 [expr {$supply_y + 0.07}]]
+    }
+    # The middle ring takes its pads on its side bars, clear of the
     # crossing of the out nodes.
     set ground_y [tdlib::snap [expr {([lindex $ring_p 1] + [lindex $ring_p 3]) / 2.0}]]
     foreach x [list [expr {$inner_x + $ring / 2.0}] [expr {-$inner_x - $ring / 2.0}]] {
         tdlib::rect viali [expr {$x - 0.085}] [expr {$ground_y - 0.085}] [expr {$x + 0.085}] [expr {$ground_y + 0.085}]
         tdlib::rect metal1 [expr {$x - 0.145}] [expr {$ground_y - 0.145}] [expr {$x + 0.145}] [expr {$ground_y + 0.145}]
     }
-    dict set shapes VGND [list [expr {$x - 0.145}] [expr {$ground_y - 0.145}] [expr {$x + 0.145}] [expr {$ground_y + 0.145}]]
-    dict set shapes VPB [tdlib::guard::pad $ring_b $ring top 0]
+    dict set shapes [tdlib::guard::supply $middle_type] [list [expr {$x - 0.145}] [expr {$ground_y - 0.145}] [expr {$x + 0.145}] [expr {$ground_y + 0.145}]]
+    dict set shapes [tdlib::guard::supply $outer_type] [tdlib::guard::pad $ring_b $ring top 0]
     set index 0
     foreach name [ports] {
         incr index
