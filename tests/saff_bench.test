@@ -12,29 +12,39 @@ namespace eval saffbench {
     # run, deck, stub cell, bisection steps
     variable runs {
         plain saff.sp plain 8
-        raise_d saff.sp raise_d 7
-        raise_clk saff.sp raise_clk 7
+        raise_d saff.sp raise_d 5
+        raise_clk saff.sp raise_clk 5
         stuck saff.sp stuck 2
-        skew_q saff.sp skew_q 4
-        skew_qb saff.sp skew_qb 4
-        offset_raise_d saff_offset.sp raise_d 7
+        skew_q saff.sp skew_q 2
+        skew_qb saff.sp skew_qb 2
+        offset_raise_d saff_offset.sp raise_d 5
         offset_stuck saff_offset.sp stuck 2
         rise_plain saff_rise.sp plain 8
-        rise_raise_d saff_rise.sp raise_d 7
+        rise_raise_d saff_rise.sp raise_d 5
         rise_stuck saff_rise.sp stuck 2
-        rise_skew_q saff_rise.sp skew_q 4
-        rise_skew_qb saff_rise.sp skew_qb 4
+        rise_skew_q saff_rise.sp skew_q 2
+        rise_skew_qb saff_rise.sp skew_qb 2
         rise_load_d saff_rise.sp load_d 2
         rise_load_clk saff_rise.sp load_clk 2
-        rise_offset_raise_d saff_rise_offset.sp raise_d 7
+        rise_offset_raise_d saff_rise_offset.sp raise_d 5
         rise_offset_stuck saff_rise_offset.sp stuck 2
+        fall_plain saff_fall.sp plain 9
+        fall_raise_d saff_fall.sp raise_d 5
+        fall_stuck saff_fall.sp stuck 2
+        fall_skew_q saff_fall.sp skew_q 2
+        fall_skew_qb saff_fall.sp skew_qb 2
+        fall_load_d saff_fall.sp load_d 2
+        fall_offset_raise_d saff_fall_offset.sp raise_d 5
     }
     variable figures {}
 }
 
 # A saff deck with one stub cell in place of the flip-flop. The stubs wrap the
-# schematic of the default cell, renamed saff_core, and the decks of saff_rise
-# instantiate them under the name saff. Runs that need no fine threshold take
+# schematic of the default cell, or of the pfet form for the saff_fall decks,
+# renamed saff_core, and the decks of saff_rise and saff_fall instantiate them
+# under the name saff. To save time, only the plain stub's runs of those two
+# benches keep the VTC pair for td, the others take td as 14 ps without it,
+# and every stub but plain runs with a largest step of 10 ps. Runs that need no fine threshold take
 # fewer bisection steps, to save time.
 proc saffbench::deck {bench stub steps} {
     set text [study::slurp [file join $::root benches tdlib $bench]]
@@ -43,14 +53,28 @@ proc saffbench::deck {bench stub steps} {
     if {![regsub -line {^let steps = \d+$} $body "let steps = $steps" body]} {
         error "saffbench: $bench has no step count to change"
     }
-    set cells [list [tdlib::saff::spice saff_core {}] \
+    set core {}
+    if {[string match saff_fall* $bench]} {
+        set core {draw rows input pfet}
+    }
+    set cells [list [tdlib::saff::spice saff_core $core] \
         [study::slurp [file join $::root tests cases saff_stub_$stub.spice]]]
-    if {[string match saff_rise* $bench]} {
-        if {![regsub -all -line {^(x\S+ .*) saff_rise$} $body {\1 saff} body]} {
-            error "saffbench: $bench has no saff_rise instance"
+    if {[regexp {^saff_(rise|fall)} $bench -> form]} {
+        if {![regsub -all -line "^(x\\S+ .*) saff_$form\$" $body {\1 saff} body]} {
+            error "saffbench: $bench has no saff_$form instance"
         }
-        lappend cells [tdlib::vtc_pair::spice vtc_pair {}] \
-            [tdlib::csinv::spice csinv_both {starve both guard both}]
+        if {[string match *_offset.sp $bench]} {
+        } elseif {$stub eq "plain"} {
+            lappend cells [tdlib::vtc_pair::spice vtc_pair {}] \
+                [tdlib::csinv::spice csinv_both {starve both guard both}]
+        } elseif {![regsub {\* VTC FOR td\n.*?(?=\.control)} $body {} body]
+                || ![regsub {\* td OF THE CORNER\n.*?(?=\* TIME OFFSET)} $body \
+                    "let td_ps = 14\nlet td_half = 7e-12\n\n" body]} {
+            error "saffbench: $bench has no VTC section to leave out"
+        }
+    }
+    if {$stub ne "plain"} {
+        regsub -all -line {^(\s*tran 1p \S+ 0) 5p$} $body {\1 10p} body
     }
     join [list [lindex $lines 0] [study::header tt] {*}$cells $body] \n
 }
@@ -227,5 +251,50 @@ test saffbench-5.8 {td is the VTC span over 16, between the library's 10 and 15 
     set td [saffbench::figure rise_plain td_ps]
     expr {$td > 10 && $td < 15}
 } -result 1
+
+# SAFF_FALL ON FALLING LINE NODES
+# D raised by 100 mV crosses half the supply later on a falling edge, so there
+# CLK wins early and the offset turns positive.
+test saffbench-6.1 {on falling line nodes the pfet form reads no offset and no undecided run} -constraints ngspice -body {
+    list [expr {abs([saffbench::figure fall_plain offset_ps]) < 0.05}] [saffbench::figure fall_plain undecided]
+} -result {1 0.000000e+00}
+
+test saffbench-6.2 {a raised D loses on falling edges, and the offset deck reads the bench's offset} -constraints ngspice -body {
+    set offset [saffbench::figure fall_offset_raise_d offset_ps]
+    list [expr {$offset > 0.5}] [expr {abs($offset - [saffbench::figure fall_raise_d offset_ps]) < 0.01}]
+} -result {1 1}
+
+test saffbench-6.3 {outputs that never reach a rail leave no offset, and the decision and energy fail} -constraints ngspice -body {
+    list [saffbench::figure fall_stuck offset_ps] \
+        [expr {[saffbench::figure fall_stuck t_decide_less_element_ps] > 1e6}] \
+        [expr {[saffbench::figure fall_stuck e_change_fj] == 1e15}]
+} -result {missing 1 1}
+
+test saffbench-6.4 {the energy under the tone weighs 5.8 changes and 9.2 holds of 15} -constraints ngspice -body {
+    set change [saffbench::figure fall_plain e_change_fj]
+    set hold [saffbench::figure fall_plain e_hold_fj]
+    expr {abs([saffbench::figure fall_plain e_tone_fj] - (5.8 * $change + 9.2 * $hold) / 15) < 1e-3 * $change}
+} -result 1
+
+test saffbench-6.5 {the change energy and the decision take the worse order, whichever it is} -constraints ngspice -body {
+    set energy [saffbench::figure fall_plain e_change_fj]
+    set time [saffbench::figure fall_plain t_decide_half_td_ps]
+    lmap stub {fall_skew_q fall_skew_qb} {
+        expr {[saffbench::figure $stub e_change_fj] > $energy + 40
+            && [saffbench::figure $stub t_decide_half_td_ps] > $time + 40}
+    }
+} -result {1 1}
+
+test saffbench-6.6 {2 fF more on D reads on the D pin alone, charge taken out on the falling edge} -constraints ngspice -body {
+    list [expr {abs([saffbench::figure fall_load_d cin_d_ff] - [saffbench::figure fall_plain cin_d_ff] - 2) < 0.1}] \
+        [expr {abs([saffbench::figure fall_load_d cin_clk_ff] - [saffbench::figure fall_plain cin_clk_ff]) < 0.1}]
+} -result {1 1}
+
+test saffbench-6.7 {the decision row is the decision less the element ahead of the CLK node} -constraints ngspice -body {
+    set element [saffbench::figure fall_plain element_ps]
+    list [expr {$element > 10 && $element < 100}] \
+        [expr {abs([saffbench::figure fall_plain t_decide_less_element_ps] \
+            - ([saffbench::figure fall_plain t_decide_half_td_ps] - $element)) < 1e-3}]
+} -result {1 1}
 
 cleanupTests

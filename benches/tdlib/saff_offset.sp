@@ -52,9 +52,10 @@ let offsets = vector(2)
 * bracket of 0.1 ps. The offset is read at the pins: the CLK pin's crossing
 * after the D pin's at the two ends of the last bracket. A step is decided by
 * the sign of Q - QB at the end of the run. Near the threshold the cell can
-* still be regenerating then, which is counted as metastable. It counts as
-* undecided only while the bracket is wider than 1 ps, or when the ends of the
-* first bracket do not decide apart.
+* still be regenerating then, which is counted as metastable. Such a step
+* counts as undecided when it lies more than 1 ps from the threshold that the
+* bisection ends at, and so does a first bracket whose ends do not decide
+* apart.
 let k = 0
 while const.k < 2
   if const.k eq 0
@@ -66,6 +67,8 @@ while const.k < 2
   let hi = const.reach
   let pin_lo = 0
   let pin_hi = 0
+  let stalls = vector(const.steps + 2)
+  let stalled = 0
   let n = -2
   while const.n < const.steps
     if const.n eq -2
@@ -84,9 +87,8 @@ while const.k < 2
     let split = (v(q)[length(v(q)) - 1] - v(qb)[length(v(qb)) - 1]) / v(vdd)[0]
     if abs(split) < 0.8
       let const.metastable = const.metastable + 1
-      if const.hi - const.lo > 1e-12
-        let const.undecided = const.undecided + 1
-      end
+      let const.stalls[const.stalled] = const.at
+      let const.stalled = const.stalled + 1
     end
     meas tran t_d when v(d)=$&half rise=1 td=2.2n
     meas tran t_clk when v(clk)=$&half rise=1 td=2.2n
@@ -113,6 +115,13 @@ while const.k < 2
       end
     end
     let const.n = const.n + 1
+  end
+  let j = 0
+  while const.j < const.stalled
+    if abs(const.stalls[const.j] - (const.lo + const.hi) / 2) > 1e-12
+      let const.undecided = const.undecided + 1
+    end
+    let const.j = const.j + 1
   end
   let const.offsets[const.k] = (const.pin_lo + const.pin_hi) / 2
   let const.k = const.k + 1
