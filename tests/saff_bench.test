@@ -37,6 +37,7 @@ namespace eval saffbench {
         fall_offset_raise_d saff_fall_offset.sp raise_d 5
     }
     variable figures {}
+    variable complaints {}
 }
 
 # A saff deck with one stub cell in place of the flip-flop. The stubs wrap the
@@ -92,6 +93,7 @@ proc saffbench::read_figures {log} {
 proc saffbench::run_all {} {
     variable runs
     variable figures
+    variable complaints
     set folder [makeDirectory saff_bench]
     foreach {run bench stub steps} $runs {
         set path [file join $folder $run]
@@ -110,7 +112,11 @@ proc saffbench::run_all {} {
             }
             after 100
         }
-        dict set figures $run [read_figures [study::slurp $path.log]]
+        set log [study::slurp $path.log]
+        dict set figures $run [read_figures $log]
+        foreach line [regexp -all -inline -line {^(?:Error|Warning from checkvalid).*$} $log] {
+            dict lappend complaints $run $line
+        }
     }
 }
 
@@ -125,6 +131,21 @@ proc saffbench::figure {run name} {
 if {[testConstraint ngspice]} {
     saffbench::run_all
 }
+
+# RUNS
+# Outputs that never reach a rail leave the measure of Q's crossing empty,
+# which the decks expect, so that complaint is allowed for the stuck stub.
+test saffbench-0.1 {no run reports an ngspice error or a vector it cannot find} -constraints ngspice -body {
+    set found {}
+    dict for {run lines} $saffbench::complaints {
+        foreach line $lines {
+            if {![string match *stuck $run] || ![string match "Error: measure*t_q*" $line]} {
+                lappend found $run $line
+            }
+        }
+    }
+    return $found
+} -result {}
 
 # TIME OFFSET
 test saffbench-1.1 {the schematic reads no offset and no undecided run} -constraints ngspice -body {

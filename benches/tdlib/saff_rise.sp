@@ -183,6 +183,7 @@ while const.k < 2
     end
     let const.n = const.n + 1
   end
+  setplot const
   let j = 0
   while const.j < const.stalled
     if abs(const.stalls[const.j] - (const.lo + const.hi) / 2) > 1e-12

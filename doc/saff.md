@@ -294,7 +294,7 @@ largest time step is 5 ps (Time step, below).
 | offset_ps | delay of the CLK pin's 50 % crossing after the D pin's at which Q changes. The source delay is bisected over +-6.4 ps in 8 steps (0.05 ps) once after Q = 0 and once after Q = 1, the offset is read at the pins at both ends of the last bracket, and the two bisections are averaged |
 | hysteresis_ps | half the offset after Q = 1 less the offset after Q = 0 |
 | metastable | bisection steps that ended with Q - QB under 80 % of the supply. Such a step is still decided by the sign of Q - QB |
-| undecided | metastable steps while the bracket was still wider than 1 ps, and first brackets whose ends did not decide apart. The offset is printed only when this is 0 |
+| undecided | metastable steps more than 1 ps from the threshold that the bisection ends at, and first brackets whose ends did not decide apart. The offset is printed only when this is 0. Until the saff_fall work a metastable step counted while the bracket was wider than 1 ps, which also caught a slow decision that happened to fall within a tenth of a ps of the threshold |
 | t_decide_1ps_ps | CLK pin to Q at 50 %, 1 ps on either side of the threshold found after the same Q, with Q changing, the slower of the two orders. A run that does not end with Q and QB at the rails the inputs ask for reads 1 s |
 | t_decide_10ps_ps | the same at 10 ps, from the runs that give the energy |
 | t_decide_5ps_tap_ps | the same at 5 ps, but timed from the 50 % crossing of clk_src, the STOP tap node ahead of the bench's CLK buffer, because the re-clocking rank takes its clock from that node |
