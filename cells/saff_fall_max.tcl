@@ -1,0 +1,1 @@
+tdlib::emit saff_fall_max saff {draw rows input pfet wn_in 10 ln_in 2 wn_latch 10 wp_latch 10 wp_charge 10 wn_inv 10 wp_inv 10 lp_inv 1.5 wn_drive 10 wp_drive 10 lp_drive 2 wn_keep 10 ln_keep 1 wp_keep 10 lp_keep 2}

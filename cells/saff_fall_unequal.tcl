@@ -1,0 +1,1 @@
+tdlib::emit saff_fall_unequal saff {draw rows input pfet wn_in 2.2 ln_in 0.3 wn_latch 0.7 wp_latch 1.2 wp_charge 0.5 wp_stack 1.3 wn_inv 0.6 wp_inv 1.6 lp_inv 0.22 wn_drive 1.4 wp_drive 0.5 lp_drive 0.35 wn_keep 0.8 ln_keep 0.25 wp_keep 0.45 lp_keep 0.6}
