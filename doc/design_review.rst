@@ -11,8 +11,8 @@ reference runs, are added with the vdcell work and name the runs of its benches.
 from the VTC study, and R23 and R24 from the saff bench and study, with the runs they name. R25 and
 R26 come from reading the extracted vtc_pair and saff figures against the budgets, and R27 and R28
 from a reading of the recounted plan with ngspice runs of a tap buffer into the flip-flop's pins.
-R34 and R38 come from the review of the re-planned line and are covered by the saff drawn from
-device rows. No limit was eased for any of them.
+R34, R38 and R39 come from the review of the re-planned line and are covered by the saff of both
+forms drawn from device rows. No limit was eased for any of them.
 
 A fault whose part is not built yet names the step of the plan that builds it, and its case stays on
 signoff/pending until that step lands.
@@ -348,3 +348,18 @@ signoff/pending until that step lands.
        devices take 119 fJ.
      - saff_rise_energy, saff_rise_pin_d and saff_rise_pin_clk in signoff/tdlib.toml, on the
        extracted cell; the comparison of rows, devices and schematic in the saff datasheet
+   * - R39
+     - the last tap was a falling tap with the slower pfet form
+     - With 15 inverting stages after the VTC, tap 15 falls, and it clocks the re-clocking rank. At
+       td/2 a pfet-input mirror of the lean saff decided in 146 ps at ss_hot and 181 ps at the slow,
+       cold crossing against 94 and 96 ps for the nfet form, about 330 ps once scaled to the extracted
+       cell, over the 0.28 ns re-clocking delay, so the previous sample's bit would be captured for
+       inputs within 0.9 td of tap 15's threshold.
+     - high
+     - The untapped offset stage adds an inversion, so the odd taps rise and tap 15 has the nfet form.
+       Each falling tap starts one element before the rising tap after it, and each form has a row for
+       its decision at td/2, the falling form's less one line element. Drawn from rows at the nfet
+       form's sizes, saff_fall decides td/2 in 347 ps at ss_hot from its CLK line node, 300 ps less the
+       46 ps element, against 250, while saff_rise decides in 225 ps.
+     - saff_rise_decision (met) and saff_fall_decision (open) in signoff/tdlib.toml on the saff_rise
+       and saff_fall benches at 4 corners; the line bench with both forms is not built yet

@@ -900,6 +900,89 @@ input width also changes each seed's draw, because the kit's models are binned b
 1.7 um give different sets of offsets (I and K against F, G, J and L), so the 0.945 ps of saff_rise
 lies within that uncertainty of the 1.0 ps row.
 
+## saff_fall, the pfet-input form
+
+saff_fall is the flip-flop of the line's falling taps. With `input pfet` the rows form draws the dual
+of the nfet form: every nfet becomes a pfet and every pfet an nfet, VPWR and VGND exchange their roles
+as source rails, and Q and QB exchange ports, so Q still goes high when D's edge came first. The out
+nodes are precharged low while D and CLK are both high, the first input to fall turns its input pfet
+on, and its out node rises. Each device keeps its role name with its first letter exchanged (pinput_d,
+ncharge_d, nstack_d), and each size key sizes the dual of the device it names, so wn_in is the input
+pfet and wn_latch the latch pfet above x. The floorplan is that of saff_rise with the row types
+exchanged, and the pfet form is drawn without the nfet form's VPWR rail over the latch row. Only the
+rows form draws `input pfet`.
+
+| cell | parameters |
+|---|---|
+| saff_fall | input pfet, wn_in 1.7, wn_latch 1.5, wp_latch 0.42, wp_charge 0.42, wp_stack 0.84, wn_inv 0.42, wp_inv 0.84, wn_drive 0.84, wp_drive 0.84 |
+| saff_fall_min | every width 0.42, every length 0.15 |
+| saff_fall_max | every width 10 um, lengths of 1 to 2 um |
+| saff_fall_unequal | unequal sizes on each side of a stack, stepping the other way from saff_rise_unequal |
+
+All four are clean in DRC, LVS and extraction and pass the guard check. saff_fall is 75.8 um2.
+
+benches/tdlib/saff_fall.sp is the saff_rise bench with both pins resting high and falling at a
+conversion. The bisection spans +-12.8 ps in 9 steps, because the pfet form spreads further under
+mismatch, and the pin charge is the charge taken out of the pin over its falling edge. A falling tap's
+edge leaves the line one element before the rising tap after it, so the deck also times the line
+element ahead of the CLK node (element_ps) and the decision row reads the decision less that element
+(t_decide_less_element_ps). benches/tdlib/saff_fall_offset.sp is the bisection alone, in 8 steps.
+
+### Both forms
+
+From `signoff run signoff/tdlib.toml` on the extracted cells, the sign-off seeds for the spread.
+
+| figure | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| offset, rise / fall (ps) | 0.00 / 0.02 | -0.04 / 0.01 | -0.01 / 0.00 | 0.04 / 0.03 |
+| hysteresis, rise / fall (ps) | 0.04 / 0.07 | -0.87 / 0.14 | -0.01 / 0.02 | 0.09 / -0.00 |
+| decision at td/2, rise (ps) | 164 | 225 | 126 | 134 |
+| decision at td/2, fall (ps) | 257 | 347 | 201 | 188 |
+| element ahead of the CLK node, fall (ps) | 35 | 46 | 27 | 33 |
+| decision less the element, fall (ps) | 221 | 300 | 174 | 155 |
+| energy under the tone, rise / fall (fJ) | 77.3 / 77.7 | 70.9 / 71.8 | 83.4 / 84.2 | 93.4 / 93.6 |
+| energy of a change, rise / fall (fJ) | 103.2 / 101.2 | 93.8 / 92.9 | 112.4 / 110.2 | 122.6 / 120.7 |
+| energy of a hold, rise / fall (fJ) | 61.0 / 62.9 | 56.4 / 58.5 | 65.2 / 67.8 | 75.1 / 76.4 |
+| D pin, rise / fall (fF) | 4.76 / 4.51 | 4.65 / 4.46 | 4.84 / 4.55 | 5.01 / 4.72 |
+| CLK pin, rise / fall (fF) | 4.80 / 4.56 | 4.69 / 4.51 | 4.88 / 4.59 | 5.05 / 4.77 |
+| power-down, rise / fall (nA) | 0.07 / 0.06 | 0.07 / 0.06 | 0.07 / 0.06 | 0.09 / 0.07 |
+
+| figure | saff_rise | saff_fall |
+|---|---|---|
+| offset sigma, 30 seeds at tt (ps) | 0.945 | 1.78 |
+| out_d / x_d wiring (fF) | 3.63 / 0.08 | 3.57 / 0.08 |
+| all wiring of the cell (fF) | 24.6 | 20.2 |
+| area (um2) | 80.4 | 75.8 |
+
+TAU_TABLE
+
+At the same sizes the two forms take the same energy within 1 %, since the dual exchanges the same
+areas of gate and diffusion, and the pfet form's pins read 0.3 fF less at ff_hot. What differs is the spread and the speed. The pfet form spreads by 1.9 times as much and
+decides td/2 in 1.5 times as long at ss_hot. Its input and latch devices are pfets, whose threshold
+mismatch and drive are both poorer at a given area, so the sizes that meet its rows would be about
+twice as wide as the nfet form's. The attempts below show what that costs: the 3 um input pfet brings
+the spread only to 1.53 ps while the pins reach 6.3 fF, and a 3 um latch pfet brings the decision to
+251 ps and the spread to 1.34 ps at 110 fJ. saff_fall is therefore kept at the nfet form's sizes,
+which hold the pin and energy rows of the tap budget, and its spread and decision rows stay open.
+
+### saff_fall attempts
+
+Each set was drawn, extracted and run with the saff_fall benches at the four corners and under the
+30 sign-off seeds at tt. Sizes not named are those of saff_fall.
+
+| attempt | sizes | sigma (ps) | energy (fJ) | D / CLK pin (fF) | decision less element (ps) |
+|---|---|---|---|---|---|
+| saff_fall | wn_in 1.7 | 1.78 | 93.5 | 4.72 / 4.77 | 300 |
+| 1 | wn_in 2.2 | 1.65 | 94.2 | 5.33 / 5.37 | 278 |
+| 2 | wn_in 3 | 1.53 | 96.1 | 6.29 / 6.34 | 257 |
+| 3 | wn_in 2.2, wn_latch 3 | 1.34 | 109.9 | 5.42 / 5.47 | 251 |
+
+An earlier run of the decks bisected over +-6.4 ps and counted a metastable step as undecided while
+the bracket was wider than 1 ps. Two of the 30 seeds of attempt 2 then printed no offset: in one of
+them a step 0.05 ps from the threshold had Q and QB 73 % apart at the end of the run, because the
+pfet form regenerates slowly. The decks now count such a step only when it lies more than 1 ps from
+the final threshold.
+
 ## Open items
 
 - The spread, the two decision rows and the energy are open in signoff/pending, one row each, with
@@ -912,5 +995,7 @@ lies within that uncertainty of the 1.0 ps row.
 - saff_rise misses its pin rows by 0.2 and 1 % at ff_hot, listed in signoff/pending with three
   attempts. Its spread is met at 0.945 ps on the sign-off seeds, within the sampling uncertainty of the
   row. Its extracted energy is 1.91 times the schematic against the 1.4 expected.
-- The line element of the saff_rise bench is the architecture's reference element, not the load-form
-  vdcell, which is not built yet. The figures must be run again on the line once it is.
+- saff_fall misses its spread (1.78 ps against 1.0) and its decision (300 ps less the element
+  against 250), listed in signoff/pending with three attempts.
+- The line element of the saff_rise and saff_fall benches is the architecture's reference element,
+  not the load-form vdcell, which is not built yet. The figures must be run again on the line once it is.
