@@ -954,11 +954,19 @@ From `signoff run signoff/tdlib.toml` on the extracted cells, the sign-off seeds
 | all wiring of the cell (fF) | 24.6 | 20.2 |
 | area (um2) | 80.4 | 75.8 |
 
-TAU_TABLE
+The regeneration time constant is the decision at 1 ps less that at 10 ps over ln 10, from copies of
+the two benches with those inputs in place of td/2 (`signoff sim` on the extracted cells, decisions
+from the CLK line node).
+
+| figure | saff_rise, tt | saff_rise, ss_hot | saff_fall, tt | saff_fall, ss_hot |
+|---|---|---|---|---|
+| decision at 1 ps (ps) | 242 | 341 | 372 | 513 |
+| decision at 10 ps (ps) | 155 | 208 | 237 | 318 |
+| tau (ps) | 37.8 | 57.6 | 58.8 | 84.6 |
 
 At the same sizes the two forms take the same energy within 1 %, since the dual exchanges the same
-areas of gate and diffusion, and the pfet form's pins read 0.3 fF less at ff_hot. What differs is the spread and the speed. The pfet form spreads by 1.9 times as much and
-decides td/2 in 1.5 times as long at ss_hot. Its input and latch devices are pfets, whose threshold
+areas of gate and diffusion, and the pfet form's pins read 0.3 fF less at ff_hot. What differs is the spread and the speed. The pfet form spreads by 1.9 times as much, decides td/2
+in 1.5 times as long at ss_hot and regenerates with a tau 1.5 times as long. Its input and latch devices are pfets, whose threshold
 mismatch and drive are both poorer at a given area, so the sizes that meet its rows would be about
 twice as wide as the nfet form's. The attempts below show what that costs: the 3 um input pfet brings
 the spread only to 1.53 ps while the pins reach 6.3 fF, and a 3 um latch pfet brings the decision to
