@@ -231,6 +231,59 @@ after them under the same seeds, so these are two different sets of 30 dies, and
 30-sample sigma is about 13 %. The td row is met at 0.669 ps against 0.7, a margin smaller than that
 uncertainty, and it may not hold on another set of seeds.
 
+## With the saff of both forms
+
+The rows forms saff_rise and saff_fall add 8 cells to DRC, LVS and extraction and 4 benches, each
+form a bench at the 4 corners and an offset deck at the 30 samples. From a clean clone of commit
+8b3ed90:
+
+| run | cores | wall time | CPU time |
+|---|---|---|---|
+| `.ci/run` | 8 | 711 s | 3647 s (60.8 min) |
+| `.ci/run` | 2 | TWO_WALL | TWO_CPU |
+
+| part (8-core run, CPU s) | CPU s |
+|---|---|
+| saff_rise and saff_rise_offset | 181 |
+| saff_fall and saff_fall_offset | 199 |
+| tdlib spec check without vdline | 729 |
+| tdlib without the line bench and its fault, DRC, LVS and extraction of the 46 cells (about 55 s) and the guard fault included | about 792 (13.2 min) |
+| vdline bench and vernier_starving_nfet fault | 2637 |
+| tcltest suites | 211 (3.5 min) |
+
+The tcltest suites were counted file by file as above, after the run. saff_bench.test takes 193 s of
+them with 32 runs of the five saff decks on stub cells. tdlib without the line bench stays within its
+20 minutes, but tdlib as a whole takes 57 CPU minutes against the 40 that the architecture gives it
+once the lean line replaces the line bench and its fault.
+
+Printed by `tclsh tools/run_times.tcl build/signoff/tdlib` after the 8-core run:
+
+| bench | runs | each run (s) | sum (s) |
+|---|---|---|---|
+| csinv_both | 4 | ff_cold 0.5, ff_hot 0.3, ss_hot 0.5, tt 0.4 | 1.7 |
+| csinv_n | 4 | ff_cold 0.8, ff_hot 0.9, ss_hot 0.8, tt 0.5 | 2.9 |
+| mirror | 34 | ff_cold 1.0, ff_hot 0.5, ss_hot 1.3, tt 0.3, tt_sample_1 0.5, tt_sample_2 0.6, tt_sample_3 0.6, tt_sample_4 0.6, tt_sample_5 0.9, tt_sample_6 0.6, tt_sample_7 0.3, tt_sample_8 0.6, tt_sample_9 0.6, tt_sample_10 1.1, tt_sample_11 0.5, tt_sample_12 0.3, tt_sample_13 0.5, tt_sample_14 0.5, tt_sample_15 0.3, tt_sample_16 0.5, tt_sample_17 0.5, tt_sample_18 0.5, tt_sample_19 0.5, tt_sample_20 0.6, tt_sample_21 0.5, tt_sample_22 0.5, tt_sample_23 0.5, tt_sample_24 0.4, tt_sample_25 0.5, tt_sample_26 0.6, tt_sample_27 0.6, tt_sample_28 0.3, tt_sample_29 0.5, tt_sample_30 0.3 | 18.9 |
+| mirror_settle | 4 | ff_cold 1.1, ff_hot 1.4, ss_hot 1.0, tt 1.0 | 4.5 |
+| saff | 4 | ff_cold 15.0, ff_hot 10.3, ss_hot 14.7, tt 9.6 | 49.6 |
+| saff_fall | 4 | ff_cold 19.1, ff_hot 17.2, ss_hot 16.9, tt 17.3 | 70.5 |
+| saff_fall_offset | 30 | tt_sample_1 4.2, tt_sample_2 4.1, tt_sample_3 4.1, tt_sample_4 4.1, tt_sample_5 4.2, tt_sample_6 4.2, tt_sample_7 4.2, tt_sample_8 4.3, tt_sample_9 4.2, tt_sample_10 4.2, tt_sample_11 4.2, tt_sample_12 4.2, tt_sample_13 4.3, tt_sample_14 4.4, tt_sample_15 4.4, tt_sample_16 4.2, tt_sample_17 4.3, tt_sample_18 4.4, tt_sample_19 4.4, tt_sample_20 4.4, tt_sample_21 4.3, tt_sample_22 4.2, tt_sample_23 4.4, tt_sample_24 4.4, tt_sample_25 4.2, tt_sample_26 4.3, tt_sample_27 4.4, tt_sample_28 4.4, tt_sample_29 4.4, tt_sample_30 4.4 | 128.8 |
+| saff_offset | 30 | tt_sample_1 3.5, tt_sample_2 3.8, tt_sample_3 3.7, tt_sample_4 3.7, tt_sample_5 3.5, tt_sample_6 3.5, tt_sample_7 3.6, tt_sample_8 4.3, tt_sample_9 3.5, tt_sample_10 3.5, tt_sample_11 3.5, tt_sample_12 3.5, tt_sample_13 3.5, tt_sample_14 3.5, tt_sample_15 3.5, tt_sample_16 3.5, tt_sample_17 3.5, tt_sample_18 3.9, tt_sample_19 3.5, tt_sample_20 3.5, tt_sample_21 3.6, tt_sample_22 3.8, tt_sample_23 3.6, tt_sample_24 3.6, tt_sample_25 3.7, tt_sample_26 3.5, tt_sample_27 3.5, tt_sample_28 3.6, tt_sample_29 3.6, tt_sample_30 3.5 | 107.9 |
+| saff_rise | 4 | ff_cold 17.8, ff_hot 16.2, ss_hot 16.5, tt 16.2 | 66.7 |
+| saff_rise_offset | 30 | tt_sample_1 3.9, tt_sample_2 3.9, tt_sample_3 3.8, tt_sample_4 3.9, tt_sample_5 3.9, tt_sample_6 3.8, tt_sample_7 3.9, tt_sample_8 3.9, tt_sample_9 3.8, tt_sample_10 3.9, tt_sample_11 3.8, tt_sample_12 3.8, tt_sample_13 3.8, tt_sample_14 3.8, tt_sample_15 3.8, tt_sample_16 3.8, tt_sample_17 3.7, tt_sample_18 3.8, tt_sample_19 3.8, tt_sample_20 3.9, tt_sample_21 3.8, tt_sample_22 3.8, tt_sample_23 3.9, tt_sample_24 3.7, tt_sample_25 3.8, tt_sample_26 3.8, tt_sample_27 3.8, tt_sample_28 3.8, tt_sample_29 3.8, tt_sample_30 3.8 | 114.5 |
+| vdcell | 4 | ff_cold 16.2, ff_hot 12.3, ss_hot 11.8, tt 11.7 | 52.0 |
+| vdcell_spread | 30 | tt_sample_1 2.0, tt_sample_2 2.0, tt_sample_3 2.0, tt_sample_4 2.1, tt_sample_5 2.0, tt_sample_6 2.0, tt_sample_7 2.0, tt_sample_8 2.0, tt_sample_9 2.0, tt_sample_10 2.2, tt_sample_11 2.1, tt_sample_12 2.0, tt_sample_13 2.0, tt_sample_14 2.1, tt_sample_15 2.0, tt_sample_16 1.9, tt_sample_17 2.0, tt_sample_18 2.1, tt_sample_19 2.1, tt_sample_20 2.0, tt_sample_21 2.1, tt_sample_22 2.0, tt_sample_23 2.1, tt_sample_24 2.0, tt_sample_25 1.9, tt_sample_26 2.0, tt_sample_27 2.0, tt_sample_28 2.1, tt_sample_29 2.0, tt_sample_30 2.0 | 61.0 |
+| vdline | 7 | ff_cold 281.5, ff_hot 241.0, ss_hot 238.9, tt 232.0, tt_sample_1 243.3, tt_sample_2 240.1, tt_sample_3 243.5 | 1720.2 |
+| vtc_pair | 4 | ff_cold 5.4, ff_hot 4.9, ss_hot 4.8, tt 4.7 | 19.8 |
+| vtc_skew | 30 | tt_sample_1 0.9, tt_sample_2 1.1, tt_sample_3 1.0, tt_sample_4 0.9, tt_sample_5 1.3, tt_sample_6 1.5, tt_sample_7 0.9, tt_sample_8 0.9, tt_sample_9 1.2, tt_sample_10 0.8, tt_sample_11 0.8, tt_sample_12 1.0, tt_sample_13 1.0, tt_sample_14 0.8, tt_sample_15 1.2, tt_sample_16 1.2, tt_sample_17 0.9, tt_sample_18 1.0, tt_sample_19 0.9, tt_sample_20 0.9, tt_sample_21 1.1, tt_sample_22 1.0, tt_sample_23 0.9, tt_sample_24 1.1, tt_sample_25 0.8, tt_sample_26 0.9, tt_sample_27 1.1, tt_sample_28 0.9, tt_sample_29 0.9, tt_sample_30 0.9 | 29.9 |
+| spec check | | | 2448.9 |
+
+| fault | steps (s) | sum (s) |
+|---|---|---|
+| guard_ring_removed | build 0.4, command 8.0 | 8.4 |
+| vernier_starving_nfet | build 0.5, benches 917.2 | 917.8 |
+| faults check | | 926.1 |
+
+
 ## Left as it is
 
 - The mirror's 30 samples still run the output window sweep and the idle operating point, because

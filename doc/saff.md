@@ -973,6 +973,28 @@ the spread only to 1.53 ps while the pins reach 6.3 fF, and a 3 um latch pfet br
 251 ps and the spread to 1.34 ps at 110 fJ. saff_fall is therefore kept at the nfet form's sizes,
 which hold the pin and energy rows of the tap budget, and its spread and decision rows stay open.
 
+### Crossings of the rows forms
+
+Both benches were run once, outside CI, with `signoff sim signoff/cross/saff_rows.toml saff_rise
+saff_fall --corner NAME` on the extracted cells. td is the VTC span over 16 at the same crossing.
+
+| figure | rise, ss -40 C 1.71 V | fall, ss -40 C 1.71 V | rise, ff 85 C 1.71 V | fall, ff 85 C 1.71 V |
+|---|---|---|---|---|
+| td (ps) | 21.3 | 21.3 | 10.7 | 10.7 |
+| offset (ps) | -0.09 | -0.05 | 0.02 | 0.04 |
+| hysteresis (ps) | -1.93 | -1.29 | 0.11 | 0.05 |
+| metastable steps | 5 | 11 | 0 | 0 |
+| decision at td/2 (ps) | 214 | 375 | 160 | 232 |
+| element ahead of CLK (ps) | | 39 | | 37 |
+| energy under the tone (fJ) | 66.5 | 65.2 | 74.1 | 75.4 |
+| D pin (fF) | 4.44 | 4.26 | 4.93 | 4.67 |
+
+At the slow, cold crossing both forms lose the hysteresis row. Their out and x nodes have not come
+back to the rail within the 1 ns low phase, as saff_rise's first cell showed at ss_hot, so the side
+that won starts the next decision ahead. saff_fall also decides td/2 in 335 ps less its element there.
+Both are listed under the crossings in signoff/pending and not mended, because a wider stack device
+would take the pins further over their rows.
+
 ### saff_fall attempts
 
 Each set was drawn, extracted and run with the saff_fall benches at the four corners and under the
