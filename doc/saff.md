@@ -989,9 +989,9 @@ saff_fall --corner NAME` on the extracted cells. td is the VTC span over 16 at t
 | energy under the tone (fJ) | 66.5 | 65.2 | 74.1 | 75.4 |
 | D pin (fF) | 4.44 | 4.26 | 4.93 | 4.67 |
 
-At the slow, cold crossing both forms lose the hysteresis row. Their out and x nodes have not come
-back to the rail within the 1 ns low phase, as saff_rise's first cell showed at ss_hot, so the side
-that won starts the next decision ahead. saff_fall also decides td/2 in 335 ps less its element there.
+At the slow, cold crossing both forms lose the hysteresis row. The likely cause is the precharge
+that saff_rise's first cell showed at ss_hot, out and x nodes that have not come back to the rail
+within the 1 ns low phase, but the nodes were not probed at this crossing. saff_fall also decides td/2 in 335 ps less its element there.
 Both are listed under the crossings in signoff/pending and not mended, because a wider stack device
 would take the pins further over their rows.
 
