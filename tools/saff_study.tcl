@@ -522,24 +522,22 @@ proc saffstudy::attempt_points {} {
 # the offset deck under seeds 1 to 30 at tt. A point is drawn and extracted
 # with the sign-off commands when its view is extracted.
 proc saffstudy::rise_points {} {
-    list \
-        {lean saff schematic {}} \
-        {"input 2" saff schematic {wn_in 2 wn_latch 1.5 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42
-            wp_inv 0.84 wn_drive 0.84 wp_drive 0.84}} \
-        {"input 1.5" saff schematic {wn_in 1.5 wn_latch 1 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42
-            wp_inv 0.84 wn_drive 0.84 wp_drive 0.84}} \
-        {"input 2, small latch" saff schematic {wn_in 2 wn_latch 1 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42
-            wp_inv 0.42 wn_drive 0.42 wp_drive 0.42}} \
-        {"input 2.5" saff schematic {wn_in 2.5 wn_latch 1.5 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42
-            wp_inv 0.84 wn_drive 0.84 wp_drive 0.84}} \
-        {"input 2, latch 2.5" saff schematic {wn_in 2 wn_latch 2.5 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42
-            wp_inv 0.84 wn_drive 0.84 wp_drive 0.84}} \
-        {"input 2, latch 3.5" saff schematic {wn_in 2 wn_latch 3.5 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42
-            wp_inv 0.84 wn_drive 0.84 wp_drive 0.84}} \
-        {"input 2.25, latch 3" saff schematic {wn_in 2.25 wn_latch 3 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42
-            wp_inv 0.84 wn_drive 0.84 wp_drive 0.84}} \
-        {"input 2.5, latch 3" saff schematic {wn_in 2.5 wn_latch 3 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42
-            wp_inv 0.84 wn_drive 0.84 wp_drive 0.84}}
+    set base {wn_in 2 wn_latch 1.5 wp_latch 0.42 wp_charge 0.42 wn_inv 0.42 wp_inv 0.84
+        wn_drive 0.84 wp_drive 0.84}
+    set points [list {lean saff schematic {}}]
+    foreach {label changes} {
+        "input 2" {}
+        "input 1.5" {wn_in 1.5 wn_latch 1}
+        "input 2, small latch" {wn_latch 1 wp_inv 0.42 wn_drive 0.42 wp_drive 0.42}
+        "input 2.5" {wn_in 2.5}
+        "input 2, latch 2.5" {wn_latch 2.5}
+        "input 2, latch 3.5" {wn_latch 3.5}
+        "input 2.25, latch 3" {wn_in 2.25 wn_latch 3}
+        "input 2.5, latch 3" {wn_in 2.5 wn_latch 3}
+    } {
+        lappend points [list $label saff schematic [dict merge $base $changes]]
+    }
+    return $points
 }
 
 proc saffstudy::rise_netlist {view folder params} {
