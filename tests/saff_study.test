@@ -342,4 +342,30 @@ test saffstudy-6.7 {a reset run that printed nothing fails the table} -body {
     }
 } -returnCodes error -result {saffstudy: the reset run printed no q_decided_v}
 
+# RISE TABLE
+proc saffstudytest::rise_figures {name offsets seeds} {
+    set figures [dict create]
+    foreach corner {tt ss_hot ff_cold ff_hot} offset $offsets {
+        dict set figures ${name}_$corner [dict create offset_ps $offset hysteresis_ps [expr {-$offset}] \
+            e_change_fj 100 e_hold_fj 60 e_tone_fj 75.47 cin_d_ff 4.5 cin_clk_ff 4.6 td_ps 13.8 \
+            t_decide_half_td_ps 225]
+    }
+    for {set seed 1} {$seed <= $seeds} {incr seed} {
+        dict set figures ${name}_seed$seed [dict create offset_ps [expr {$seed % 2}]]
+    }
+    return $figures
+}
+
+test saffstudy-5.1 {the rise table takes the largest offset by magnitude and the sigma of 30 seeds} -body {
+    saffstudytest::with_figures [saffstudytest::rise_figures rise_one_schematic {0.1 -0.3 0.2 0} 30] {
+        saffstudytest::row_of [saffstudy::rise_table {{one saff schematic {}}} 1]
+    }
+} -result {| one | schematic | 100.0 | 60.0 | 75.5 | 4.50 | 4.60 | 13.8 | 225 | -0.30 (ss_hot) | 0.30 (ss_hot) | 0.509 |}
+
+test saffstudy-5.2 {a seed without its offset leaves no sigma, the same offset the other way round stays the largest} -body {
+    saffstudytest::with_figures [saffstudytest::rise_figures rise_one_schematic {0.3 -0.1 0.2 0} 29] {
+        saffstudytest::row_of [saffstudy::rise_table {{one saff schematic {}}} 1]
+    }
+} -result {| one | schematic | 100.0 | 60.0 | 75.5 | 4.50 | 4.60 | 13.8 | 225 | 0.30 (tt) | -0.30 (tt) | none |}
+
 cleanupTests
