@@ -131,9 +131,10 @@ the group, and not the time of tclsh, is the one given.
 | vtc_transfer.test | 0.0 | 0.0 |
 | all files | 229.4 | 88.4 |
 
-saff_bench.test now runs eight decks on stub cells, six of the bench and two of the offset deck.
-The stubs whose offset is read bisect in 7 or 8 steps as before, and the slowed and stuck stubs, which
-only need a threshold near the true one, in 2 to 4.
+At the cut saff_bench.test ran eight decks on stub cells, six of the bench and two of the offset
+deck. The stubs whose offset is read bisected in 7 or 8 steps as before, and the slowed and stuck
+stubs, which only need a threshold near the true one, in 2 to 4. The saff of both forms later added
+24 runs of its four decks (With the saff of both forms, below).
 
 ## Figures before and after
 
