@@ -1,1 +1,1 @@
-tdlib::emit vtc_pair_max vtc_pair {wp_clk 20 lp_clk 5 wn_clk 20 ln_clk 5 wn_in 20 ln_in 5 wn_bias 20 ln_bias 5 wn_en 20 ln_en 5 wn_sharp 20 ln_sharp 5 wp_sharp 20 lp_sharp 5 wn_buf 20 wp_buf 20 wn_out 20 wp_out 20}
+tdlib::emit vtc_pair_max vtc_pair {wp_clk 20 lp_clk 5 wn_clk 20 ln_clk 5 wn_in 20 ln_in 5 wn_bias 20 ln_bias 5 wn_en 20 ln_en 5 wn_sharp 20 ln_sharp 5 wp_sharp 20 lp_sharp 5 wn_load 20 ln_load 5 wn_buf 20 wp_buf 20 wn_out 20 wp_out 20}

@@ -1,1 +1,1 @@
-tdlib::emit vtc_pair_min vtc_pair {wp_clk 0.42 lp_clk 0.15 wn_clk 0.42 ln_clk 0.15 wn_in 0.42 ln_in 0.15 wn_bias 0.42 ln_bias 0.15 wn_en 0.42 ln_en 0.15 wn_sharp 0.42 ln_sharp 0.15 wp_sharp 0.42 lp_sharp 0.15 wn_buf 0.42 wp_buf 0.42 wn_out 0.42 wp_out 0.42}
+tdlib::emit vtc_pair_min vtc_pair {wp_clk 0.42 lp_clk 0.15 wn_clk 0.42 ln_clk 0.15 wn_in 0.42 ln_in 0.15 wn_bias 0.42 ln_bias 0.15 wn_en 0.42 ln_en 0.15 wn_sharp 0.42 ln_sharp 0.15 wp_sharp 0.42 lp_sharp 0.15 wn_load 0.42 ln_load 0.15 wn_buf 0.42 wp_buf 0.42 wn_out 0.42 wp_out 0.42}

@@ -363,3 +363,9 @@ signoff/pending until that step lands.
        46 ps element, against 250, while saff_rise decides in 225 ps.
      - saff_rise_decision (met) and saff_fall_decision (open) in signoff/tdlib.toml on the saff_rise
        and saff_fall benches at 4 corners; the line bench with both forms is not built yet
+   * - R40
+     - sharp swung past both rails
+     - CLK-edge ramp steps put 2.41 to 2.53 V across buffer gates.
+     - high
+     - Load nfet carries the ramp capacitance, short sharpening nfet, slower precharge.
+     - vtc_pair_device_voltage, open at ff corners

@@ -4,9 +4,9 @@ namespace eval tdlib::vtc_pair {
 
 proc tdlib::vtc_pair::defaults {} {
     dict create \
-        wp_clk 4 lp_clk 0.15 wn_clk 8 ln_clk 0.15 \
-        wn_in 5.5 ln_in 1.5 wn_bias 0.6 ln_bias 2 wn_en 1 ln_en 0.15 \
-        wn_sharp 1 ln_sharp 2 wp_sharp 8 lp_sharp 0.5 \
+        wp_clk 1 lp_clk 0.15 wn_clk 4 ln_clk 0.15 \
+        wn_in 4.5 ln_in 1.5 wn_bias 0.6 ln_bias 2 wn_en 1 ln_en 0.15 \
+        wn_sharp 2 ln_sharp 0.15 wp_sharp 8 lp_sharp 0.5 wn_load 1 ln_load 2 \
         wn_buf 1 wp_buf 2 wn_out 1 wp_out 4 \
         guard both kit sky130A
 }
@@ -17,6 +17,7 @@ proc tdlib::vtc_pair::rules {} {
         wn_in {width nfet} ln_in {length nfet} wn_bias {width nfet} ln_bias {length nfet} \
         wn_en {width nfet} ln_en {length nfet} \
         wn_sharp {width nfet} ln_sharp {length nfet} wp_sharp {width pfet} lp_sharp {length pfet} \
+        wn_load {width nfet} ln_load {length nfet} \
         wn_buf {width nfet} wp_buf {width pfet} wn_out {width nfet} wp_out {width pfet} \
         guard {choice {both none}} kit kit
 }
@@ -48,6 +49,7 @@ proc tdlib::vtc_pair::spice {cell params} {
         # INVERTERS
         lappend lines [tdlib::mos nsharp_$half $sharp $ramp VGND VGND nfet $wn_sharp $ln_sharp $kit]
         lappend lines [tdlib::mos psharp_$half $sharp $ramp VPWR VPB pfet $wp_sharp $lp_sharp $kit]
+        lappend lines [tdlib::mos nload_$half VGND $ramp VGND VGND nfet $wn_load $ln_load $kit]
         lappend lines [tdlib::mos nbuffer_$half $mid $sharp VGND VGND nfet $wn_buf 0.15 $kit]
         lappend lines [tdlib::mos pbuffer_$half $mid $sharp VPWR VPB pfet $wp_buf 0.15 $kit]
         lappend lines [tdlib::mos noutput_$half $output $mid VGND VGND nfet $wn_out 0.15 $kit]
@@ -104,8 +106,16 @@ proc tdlib::vtc_pair::columns {kinds middle gap} {
     set u [dict create]
     set inner $middle
     set edges {}
-    foreach column {output buffer sharp clock} {
+    foreach column {output buffer sharp load clock} {
         set n [dict get $kinds n$column]
+        if {$column eq "load"} {
+            set body [half $n]
+            set at [implant [up [expr {$inner + $body}]] [lrange $edges 0 0] [list $body]]
+            dict set u load $at
+            set inner [expr {$at + $body + $gap}]
+            lset edges 0 [expr {$at + $body}]
+            continue
+        }
         set p [dict get $kinds p$column]
         set body [expr {max([half $n], [half $p])}]
         set gate [expr {max([gate_half $n], [gate_half $p])}]
@@ -160,7 +170,7 @@ proc tdlib::vtc_pair::layout {cell params} {
     # DEVICES
     set kinds [dict create]
     foreach {name type w l gate_on_top} [list \
-        nclock nfet $wn_clk $ln_clk 1 nsharp nfet $wn_sharp $ln_sharp 1 \
+        nclock nfet $wn_clk $ln_clk 1 nsharp nfet $wn_sharp $ln_sharp 1 nload nfet $wn_load $ln_load 1 \
         nbuffer nfet $wn_buf 0.15 1 noutput nfet $wn_out 0.15 1 \
         nbias nfet $wn_bias $ln_bias 0 nenable nfet $wn_en $ln_en 0 ninput nfet $wn_in $ln_in 0 \
         pclock pfet $wp_clk $lp_clk 0 psharp pfet $wp_sharp $lp_sharp 0 \
@@ -188,7 +198,7 @@ proc tdlib::vtc_pair::layout {cell params} {
     # pfet row stands on one diffusion bottom.
     set top -Inf
     set bottom Inf
-    foreach name {nclock nsharp nbuffer noutput nbias nenable} {
+    foreach name {nclock nsharp nload nbuffer noutput nbias nenable} {
         set device [dict get $kinds $name]
         set y [expr {-[lindex [dict get $device source] 3]}]
         dict set lift $name $y
@@ -236,7 +246,7 @@ proc tdlib::vtc_pair::layout {cell params} {
                     [expr {$side * [dict get $u $column]}] [dict get $lift $name]]
             }
         }
-        foreach name {bias enable} {
+        foreach name {load bias enable} {
             dict set placed n${name}_$half [tdlib::place n${name}_$half [dict get $kinds n$name] \
                 [expr {$side * [dict get $u $name]}] [dict get $lift n$name]]
         }
@@ -317,6 +327,18 @@ proc tdlib::vtc_pair::layout {cell params} {
                 [expr {max([lindex $out 2], [lindex $in 2])}] [expr {$band_y + 0.115}]
         }
         dict set pins [expr {$half eq "p" ? "START" : "STOP"}] [lindex [dict get $strips output] 1]
+
+        # The ramp load stands under the clock to sharp jumper. Its gate pad
+        # climbs to the jumper and both its contacts go down to the bar.
+        set load [dict get $placed nload_$half]
+        set pad [lindex [dict get $load gates] 0]
+        set x [expr {$side * [dict get $u load]}]
+        set in_half [expr {min(0.25, [gate_half $load])}]
+        tdlib::rect metal1 [expr {$x - $in_half}] [lindex $pad 1] [expr {$x + $in_half}] [expr {$band_y + 0.115}]
+        foreach facing {inner outer} {
+            lassign [contact $load $side $facing] sx1 sy1 sx2 sy2
+            tdlib::rect metal1 $sx1 $bar_top $sx2 $sy2
+        }
 
         # CLK leaves the clock column outwards, away from ramp, and climbs in
         # metal2 outside the rings to its rail above the supply.

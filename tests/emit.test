@@ -136,7 +136,7 @@ test emit-devices-1 {the vtc_pair layout draws every device of its SPICE view} -
         [regexp -all -line {^X.*nfet_01v8} $spice] [regexp -all -line {^X.*pfet_01v8} $spice]
 } -cleanup {
     removeDirectory emit_vtc_pair
-} -result {0 {nfet 20 pfet 10} 20 10}
+} -result {0 {nfet 22 pfet 10} 22 10}
 
 test emit-ports-3 {every saff port is labelled exactly once, as in the SPICE view} -constraints magic -body {
     lassign [emit_case emit_saff] code log folder

@@ -293,15 +293,15 @@ test params-vtc-9 {every kind of vtc_pair refusal carries the TDLIB code and wri
     lsort -unique $results
 } -result {{1 {TDLIB vtc_pair} {}}}
 
-test params-vtc-spice-1 {the vtc_pair view has its ten ports in order and 30 devices} -body {
+test params-vtc-spice-1 {the vtc_pair view has its ten ports in order and 32 devices} -body {
     set text [tdlib::vtc_pair::spice vtc_pair {}]
     list [lindex [split $text \n] 0] [regexp -all -line {^X} $text] [regexp {\sm=} $text]
-} -result {{.subckt vtc_pair VINP VINN VBIAS CLK EN START STOP VPWR VGND VPB} 30 0}
+} -result {{.subckt vtc_pair VINP VINN VBIAS CLK EN START STOP VPWR VGND VPB} 32 0}
 
 test params-vtc-spice-2 {every vtc_pair device has a name of its own} -body {
     set names [regexp -all -inline -line {^X\S+} [tdlib::vtc_pair::spice vtc_pair {}]]
     list [llength $names] [llength [lsort -unique $names]]
-} -result {30 30}
+} -result {32 32}
 
 test params-vtc-spice-3 {nfet bodies are VGND and pfet bodies VPB} -body {
     set bodies {}
@@ -326,6 +326,15 @@ test params-vtc-spice-6 {a bad parameter stops the vtc_pair SPICE view too} -bod
     catch {tdlib::vtc_pair::spice cell {lp_sharp 0.1}} message
     set message
 } -result {tdlib: vtc_pair: lp_sharp 0.1 is under the pfet minimum of 0.15 um}
+
+test params-vtc-spice-7 {each ramp load nfet has its gate on its ramp and the rest on VGND} -body {
+    regexp -all -inline -line {^Xnload_\S+ .*} [tdlib::vtc_pair::spice vtc_pair {wn_load 2.5 ln_load 0.7}]
+} -result {{Xnload_p VGND ramp_p VGND VGND sky130_fd_pr__nfet_01v8 w=2.5 l=0.7} {Xnload_n VGND ramp_n VGND VGND sky130_fd_pr__nfet_01v8 w=2.5 l=0.7}}
+
+test params-vtc-spice-8 {a ramp load under the minimum length is refused} -body {
+    catch {tdlib::vtc_pair::spice cell {ln_load 0.14}} message
+    set message
+} -result {tdlib: vtc_pair: ln_load 0.14 is under the nfet minimum of 0.15 um}
 
 # IMPLANT GAP
 test params-vtc-implant-1 {a diffusion 0.625 um from its neighbour moves out by 5 nm} -body {

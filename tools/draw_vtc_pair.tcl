@@ -16,8 +16,8 @@ proc pick {low high mode} {
     format %.2f [expr {max($low, min($high, round($value * 100) / 100.0))}]
 }
 
-set widths {wp_clk wn_clk wn_in wn_bias wn_en wn_sharp wp_sharp wn_buf wp_buf wn_out wp_out}
-set lengths {lp_clk ln_clk ln_in ln_bias ln_en ln_sharp lp_sharp}
+set widths {wp_clk wn_clk wn_in wn_bias wn_en wn_sharp wp_sharp wn_buf wp_buf wn_out wp_out wn_load}
+set lengths {lp_clk ln_clk ln_in ln_bias ln_en ln_sharp lp_sharp ln_load}
 file mkdir $folder
 for {set i 1} {$i <= $count} {incr i} {
     set params {}

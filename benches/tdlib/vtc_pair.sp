@@ -1,4 +1,4 @@
-* vtc_pair transfer, linearity, skew, latency, energy and idle current
+* vtc_pair transfer, linearity, skew, latency, energy, idle current and device voltages
 
 * SUPPLIES
 * Input common mode of the VTC study.
@@ -47,7 +47,15 @@ let i_idle = -1e9 * i(vpwr_idle)
 * run are kept in the const plot, and benches/post/vtc_transfer.tcl reads the
 * edge times.
 echo "vdiff_v t_start_s t_stop_s" > vtc_transfer.txt
+* DEVICE VOLTAGES
+* The largest voltage across two terminals of one device of the pair, taken
+* over every terminal pair of every device of both halves and over every run.
+* The bench ties VPB to VPWR. The dummies see VPWR against VGND.
+define across(a, b) vecmax(abs(a - b))
+define larger(a, b) (a + b + abs(a - b)) / 2
+
 setplot const
+let v_device_max_v = 0
 let vcm = @vinp[dc]
 let vmax = 0.1
 let points = 11
@@ -69,6 +77,50 @@ while const.k < const.points
   meas tran t_start trig v(clk) val=$&half rise=2 targ v(start) val=$&half rise=2
   meas tran t_stop trig v(clk) val=$&half rise=2 targ v(stop) val=$&half rise=2
   echo "$&vdiff $&t_start $&t_stop" >> vtc_transfer.txt
+  let input_p = v(inp)
+  let input_n = v(inn)
+  let output_p = v(start)
+  let output_n = v(stop)
+  let worst = across(v(pwr), 0)
+  foreach half p n
+    let vramp = v(xdut.ramp_$half)
+    let vtail = v(xdut.tail_$half)
+    let vfoot = v(xdut.foot_$half)
+    let vsharp = v(xdut.sharp_$half)
+    let vmid = v(xdut.mid_$half)
+    let vinput = input_$half
+    let voutput = output_$half
+    * clock pfet and nfet
+    let worst = larger(worst, across(vramp, v(clk)))
+    let worst = larger(worst, across(vramp, v(pwr)))
+    let worst = larger(worst, across(v(clk), v(pwr)))
+    let worst = larger(worst, across(vramp, vtail))
+    let worst = larger(worst, across(v(clk), vtail))
+    let worst = larger(worst, across(vramp, 0))
+    let worst = larger(worst, across(v(clk), 0))
+    let worst = larger(worst, across(vtail, 0))
+    * input fingers, bias and enable nfets
+    let worst = larger(worst, across(vtail, vinput))
+    let worst = larger(worst, across(vinput, 0))
+    let worst = larger(worst, across(vtail, v(bias)))
+    let worst = larger(worst, across(vtail, vfoot))
+    let worst = larger(worst, across(v(bias), vfoot))
+    let worst = larger(worst, across(v(bias), 0))
+    let worst = larger(worst, across(vfoot, 0))
+    let worst = larger(worst, across(vfoot, v(en)))
+    let worst = larger(worst, across(v(en), 0))
+    * sharpening, buffer and output inverters
+    let worst = larger(worst, across(vsharp, vramp))
+    let worst = larger(worst, across(vsharp, 0))
+    let worst = larger(worst, across(vsharp, v(pwr)))
+    let worst = larger(worst, across(vmid, vsharp))
+    let worst = larger(worst, across(vmid, 0))
+    let worst = larger(worst, across(vmid, v(pwr)))
+    let worst = larger(worst, across(voutput, vmid))
+    let worst = larger(worst, across(voutput, 0))
+    let worst = larger(worst, across(voutput, v(pwr)))
+  end
+  let const.v_device_max_v = larger(const.v_device_max_v, worst)
   if const.k eq (const.points - 1) / 2
     meas tran charge integ i(vpwr) from=2.4n to=4.4n
     let const.e_conv_pj = -1e12 * charge * v(vdd)[0]
@@ -77,6 +129,6 @@ while const.k < const.points
 end
 
 setplot const
-print e_conv_pj i_idle_na
+print e_conv_pj i_idle_na v_device_max_v
 .endc
 .end

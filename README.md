@@ -10,7 +10,7 @@ a 4-bit 500 MS/s time-based ADC built only from tdlib cells.
 |---|---|
 | csinv, current-starved inverter (starved on both sides or one) | built, signed off with a sweep of 9 more sizes |
 | guard, closed p+ or n+ tap ring with contacts and li strap | built, judged through the csinv, vtc_pair, saff and mirror rings |
-| vtc_pair, matched voltage-to-time converter pair | built and signed off with a sweep of 7 more sizes and its bench at 4 corners; the skew under mismatch is open (three sigma 1.0 LSB against 0.5) |
+| vtc_pair, matched voltage-to-time converter pair | built with a sweep of 7 more sizes, DRC and LVS clean, its bench at 4 corners; span, linearity, skew, energy and idle are met after extraction, the skew under mismatch (mean plus three sigma 0.58 LSB against 0.5) and the device voltages at ff_cold and ff_hot (2.01 V against 1.95) are open |
 | saff, sense-amplifier decision flip-flop, symmetric in time, lean form without a tail | built with a sweep of 6 more sizes, DRC and LVS clean, its bench at 4 corners; spread, both decision times and energy are open after extraction |
 | saff rows form (saff_rise, for the line's rising taps), drawn from device rows | built with a sweep of 3 more sizes, DRC and LVS clean, its bench on line nodes at 4 corners; offset, spread, decision at td/2, energy and idle are met after extraction, the two pin rows are open at 5.01 and 5.05 fF against 5 |
 | saff pfet-input rows form (saff_fall, for the falling taps) | built with a sweep of 3 more sizes, DRC and LVS clean, its bench on falling line nodes at 4 corners; offset, hysteresis, energy, pins and idle are met, the spread (1.78 ps against 1.0) and the decision (300 ps against 250) are open |

@@ -68,30 +68,31 @@ stretch row (20,000 um2), because each of its nine slices is as tall as the 13.4
 
 ## Results
 
-Figures of the extracted defaults from `signoff run signoff/tdlib.toml` in a clean clone (.ci/run on
-6 cores) at the commit that added the bisection study. The td, trim step and full scale rows come from
-the former bench, with one cell ahead of the cell under test. The reach with two cells ahead, as the
-bench now has it, is from the clean-clone run of commit 90228bd (CI time, Finding). Two cells ahead
+Figures of the extracted defaults from `signoff run signoff/tdlib.toml`. The td, trim step and full
+scale rows and the reach of the former bench, with one cell ahead of the cell under test, come from a
+clean clone (.ci/run on 6 cores) at the commit that added the bisection study. The target td, the
+reach with two cells ahead, as the bench now has it, and the line rows come from the run on the tree
+of the commit that gave vtc_pair its ramp load nfet, whose span sets the target. Two cells ahead
 read the reach at the low end up to 11 % higher, so a cell in a line has less room under that row
 than the former bench showed.
 
 | figure | tt | ss_hot | ff_cold | ff_hot | row |
 |---|---|---|---|---|---|
-| target td, VTC span / 16 (ps) | 14.34 | 13.79 | 14.00 | 10.30 | |
+| target td, VTC span / 16 (ps) | 14.17 | 14.23 | 13.37 | 10.43 | |
 | td at code 0, rise / fall (ps) | 45.8 / 46.4 | 58.8 / 64.3 | 34.1 / 30.8 | 35.4 / 44.4 | |
 | td at code 15, rise / fall (ps) | 6.6 / 6.5 | 9.3 / 9.8 | 4.5 / 4.1 | 4.7 / 5.5 | |
 | reach, high / low, former bench | 3.20 / 0.46 | 4.27 / 0.71 | 2.20 / 0.32 | 3.44 / 0.54 | |
-| reach, high / low, two cells ahead | 3.05 / 0.51 | 4.36 / 0.73 | 2.08 / 0.36 | 3.45 / 0.54 | at least 1 / at most 1 |
+| reach, high / low, two cells ahead | 3.09 / 0.51 | 4.22 / 0.70 | 2.18 / 0.38 | 3.41 / 0.53 | at least 1 / at most 1 |
 | trim step at the target, rise / fall (% of td) | 14.3 / 14.3 | 11.2 / 11.8 | 15.7 / 18.1 | 14.8 / 13.2 | |
 | full scale after the trim search (mVppd) | 220 | 209 | 210 | 218 | |
 | idle current (nA) | 0.24 | 0.34 | 0.25 | 0.34 | at most 5 |
-| line codes, nfet / pfet | 6 / 9 | 10 / 12 | 3 / 6 | 8 / 9 | |
-| line LSB (ps) | 15.1 | 14.6 | 15.0 | 10.7 | |
-| line DNL (LSB) | 0.032 | 0.032 | 0.082 | 0.045 | at most 0.5 |
-| line INL (LSB) | 0.032 | 0.028 | 0.086 | 0.066 | |
-| line offset (LSB) | -0.10 | -0.15 | -0.04 | -0.05 | within 0.25 |
-| odd and even (LSB) | 0.017 | 0.025 | 0.032 | 0.008 | |
-| latency (ps) | 1391 | 1723 | 1119 | 1136 | at most 950 |
+| line codes, nfet / pfet | 6 / 9 | 10 / 12 | 4 / 6 | 8 / 9 | |
+| line LSB (ps) | 15.1 | 14.6 | 13.9 | 10.7 | |
+| line DNL (LSB) | 0.032 | 0.032 | 0.129 | 0.045 | at most 0.5 |
+| line INL (LSB) | 0.032 | 0.028 | 0.119 | 0.066 | |
+| line offset (LSB) | -0.10 | -0.15 | -0.01 | -0.05 | within 0.25 |
+| odd and even (LSB) | 0.017 | 0.025 | 0.132 | 0.008 | |
+| latency (ps) | 1391 | 1723 | 1102 | 1136 | at most 950 |
 | energy a tap, full scale near Nyquist (fJ) | 581 | 528 | 633 | 675 | at most 227 |
 | energy a tap, DC (fJ) | 534 | 486 | 579 | 625 | |
 
@@ -99,7 +100,7 @@ than the former bench showed.
 |---|---|---|
 | sigma of td at code 8 | 0.67 ps | at most 0.7 |
 | sigma of the buffer skew | 2.5 ps | at most 0.7 |
-| line DNL, 3 seeds | 0.19 to 0.34 LSB (rms over the 14 codes 0.12 to 0.17) | at most 0.5 each |
+| line DNL, 3 seeds | 0.19 to 0.35 LSB (rms over the 14 codes 0.12 to 0.18) | at most 0.5 each |
 
 The latency, energy and buffer skew spread rows are open in signoff/pending with their attempts.
 Without the flip-flops' offsets the line thresholds leave out a shift common to all taps, 0.01 to
@@ -109,8 +110,9 @@ Without the flip-flops' offsets the line thresholds leave out a shift common to 
 
 vernier_starving_nfet (tests/faults/vernier_starving_nfet.patch) replaces the seventh cell of the
 line by vdcell_odd_slip, whose starving nfets are 4 um long instead of 0.4 um in both views. The
-[[fault]] entry runs the line DNL row at every corner. The patched line reads 0.48, 0.32, 0.62 and
-0.28 LSB at tt, ss_hot, ff_cold and ff_hot, so the fault is caught at ff_cold alone. A first form of
+[[fault]] entry runs the line DNL row at every corner. The patched line reads 0.502, 0.35, 0.57 and
+0.28 LSB at tt, ss_hot, ff_cold and ff_hot, so the fault is caught at tt, by 2 mLSB, and at ff_cold
+(run on the tree of the commit that gave vtc_pair its ramp load nfet). A first form of
 the patch drew only the base nfet one unit wide and read 0.36 to 0.68 LSB, also over the row at
 ff_cold alone. The trim search takes part of the slip back, because it sets the codes on the mean
 of the seven falling cells. A fault caught at every corner is still to be found.

@@ -20,10 +20,13 @@ Every table below is printed by `tclsh tools/vtc_study.tcl TABLE`, with `-extrac
 over the corners. Each parameter set is drawn by the generator and extracted with Magic as the
 sign-off does, and benches/tdlib/vtc_pair.sp is simulated on it. The ramp table alone runs the
 schematic netlist. The LSB is the span over 16, the energy is drawn from VPWR and VPB in one period
-at zero input, and parameters not named are the generator's defaults. The sign-off figures of the
-chosen design are in the vtc_pair datasheet, Results. They differ slightly from the study's (span
-within 1 ps, latest edge within 5 ps, energy within 0.02 pJ), because the sign-off also extracts the
-csinv_both loads.
+at zero input, and parameters not named are the generator's defaults. The tables were run with the
+former sharpening stage as defaults: a 1/2 um sharpening nfet and no load nfet, a 4 um clock pfet,
+an 8 um clock nfet and 5.5/1.5 um fingers. Run again, the tool takes the present defaults for the
+parameters a table does not name, so it does not print these tables. The section Sharpening stage
+gives the present design, and its sign-off figures are in the vtc_pair datasheet, Results. The
+study's figures differ slightly from the sign-off's (span within 1 ps, latest edge within 5 ps,
+energy within 0.02 pJ), because the sign-off also extracts the csinv_both loads.
 
 ## Input common mode
 
@@ -99,8 +102,8 @@ well beyond the full scale.
 
 ## Mismatch
 
-Under device mismatch the zero-input skew of the chosen design spreads by 3.4 to 4.6 ps, and most
-of it comes from the sharpening inverter, not from the input pair. Its pfet turns on once the ramp
+Under device mismatch the zero-input skew of the former stage spread by 3.4 to 4.6 ps, and most
+of it came from the sharpening inverter, not from the input pair. Its pfet turns on once the ramp
 has fallen by its threshold, and the sharpened node then charges while the ramp keeps falling, so a
 shift of its threshold moves the edge by a good part of what the same shift at an input finger
 does, and its threshold spread is larger.
@@ -123,7 +126,7 @@ oxide thickness, but it shows where the spread comes from.
 |---|---|---|---|---|
 | first sizing (clock pfet 2, clock nfet 16, input 7.6/1.5, sharpening 0.5/1 and 10/0.8, buffer 2/4) | 250.0 | 0.282 | 0.847 | 4.41 |
 | larger sharpening nfet (1/2) and clock pfet (4), clock nfet 16, input 7.6/1.5, sharpening pfet 10/0.8, buffer 2/4 | 314.9 | 0.176 | 0.528 | 3.46 |
-| chosen design | 229.9 | 0.236 | 0.708 | 3.39 |
+| former stage, chosen before the device voltage row | 229.9 | 0.236 | 0.708 | 3.39 |
 | common mode 0.90 V, input 8/1.5, sharpening pfet 6/0.5 | 204.5 | 0.268 | 0.803 | 3.42 |
 
 (table mismatch, seeds 1 to 30 at tt for every design). The spread in ps hardly moves between the
@@ -132,18 +135,22 @@ span is 236 to 314 ps at the four corners and its energy 1.05 pJ at ff_hot (tabl
 breaks the span and energy rows to miss the mismatch row by less. The first design gave no second
 STOP edge at ss_hot (table attempts). In an earlier run of the same sizes both outputs were still
 high at the end of the 1 ns CLK low phase there, because its 2 um clock pfet did not finish the
-precharge, so the chosen design has a 4 um one.
+precharge, so the former stage had a 4 um one.
 
-The sign-off run of the chosen design gives 1.02 LSB at three sigma with its 30 seeds. Three blocks
+The sign-off run of the former stage gave 1.02 LSB at three sigma with its 30 seeds. Three blocks
 of 30 seeds on the study's netlist give 0.236, 0.282 and 0.321 LSB of spread (table seeds), so 30
 samples fix the spread only to about 15 %, and the spread of the design is near 0.28 LSB. Either way the row (three sigma within 0.5 LSB) is not met. Cutting
 the spread needs a larger ramp capacitance or a larger sharpening inverter, and both cost energy at
 the rate of the second design, so the row stays open in signoff/pending.
 
+The present stage (section Sharpening stage) spreads by 0.21 LSB (3.0 ps) on the sign-off's 30
+seeds, three sigma 0.63 LSB, and the row's figure, the mean plus three sigma, is 0.58 LSB. The
+sensitivity table was not run on it, so which device's share fell is not known.
+
 ## Energy
 
-The chosen design takes 0.56 to 0.74 pJ a conversion over the four corners in the sign-off run, the
-most at ff_hot, against the 0.8 pJ row. The ramp swings from rail to rail every conversion, and its
+The former stage took 0.56 to 0.74 pJ a conversion over the four corners in its sign-off run, and
+the present one takes 0.52 to 0.67 pJ, the most at ff_hot, against the 0.8 pJ row. The ramp swings from rail to rail every conversion, and its
 capacitance is mostly the sharpening pfet's gate, the clock devices' drains and the tail that shares
 its charge at the CLK edge. The energy follows those devices: the first sizing, with a 16 um clock
 nfet and a 10/0.8 um sharpening pfet, takes 0.95 pJ at ff_hot, and the design with the larger
@@ -151,14 +158,18 @@ sharpening nfet 1.05 pJ (table attempts).
 
 ## Latency
 
-The latest output edge comes 601 ps after CLK at ss_hot and 705 ps at ss, -40 C, 1.71 V in the
-sign-off and crossing runs, against the 0.45 ns that the chain latency budget gives the VTC. No
+The latest output edge comes 612 ps after CLK at ss_hot and 680 ps at ss, -40 C, 1.71 V in the
+sign-off and crossing runs of the present stage, against the 0.45 ns that the chain latency budget gives the VTC. No
 sizing of this structure that keeps the span window met stays under 0.45 ns at ss_hot (tables cm,
 size and bias). The chain then needs
 about 2.45 ns instead of 2.3 ns, and the enable time about 4.85 ns of its 5 ns. This is R20 in the
 design review.
 
 ## Span against a hand calculation
+
+This section was worked on the former stage. The present one has the same 11.8 fF on the ramp in
+the gate of its load nfet, which has the sharpening nfet's former size, in place of the sharpening
+nfet's gate.
 
 The ramp of one half discharges from VDD to the sharpening inverter's threshold in t = C dV / I.
 benches/tdlib/study/vtc_current.sp, run with ngspice at tt, gives the discharge current of one half
@@ -182,11 +193,26 @@ The bench runs with a 5 ps maximum time step. The sign-off deck of tt
 (build/signoff/tdlib/spec/vtc_pair/tt/run.sp), run again by ngspice with `tran 0.2p 4.5n 0 1p`, gave a
 span of 229.816 ps against 229.815 ps, an INL of 0.0607 against 0.0612 LSB, a skew of -0.0071
 against -0.0073 LSB and a latest edge of 558.3 against 558.5 ps, all well under 1 ps, in about four
-times the run time.
+times the run time. That was the former stage. On the present one, the crossing deck of ff, -40 C,
+1.89 V with RC high, which gives the ff_cold figures, run the same way gave a largest device voltage
+of 2.01194 V against 2.01188 V and a span of 214.117 ps against 214.064 ps.
+
+## Sharpening stage
+
+The ramp steps at both CLK edges, by about 1 V when the clock nfet shares its charge with the tail
+and by the full swing when the clock pfet precharges it. With a 1/2 um sharpening nfet those steps
+pushed sharp through the gate capacitance of the sharpening devices to 0.6 V above VPWR and 0.5 V
+below VGND, where the junctions clamped it, so the buffer devices had up to 2.53 V across their
+gates (2.41 V at tt) against the kit's 1.95 V. The present stage keeps the ramp capacitance in a
+load nfet on VGND, drives sharp from a 2/0.15 um sharpening nfet, and precharges through a 1 um
+clock pfet, with a 4 um clock nfet and 4.5 um fingers to put the span back inside its window. The
+largest voltage across a device is 1.93 V at tt and 1.83 V at ss_hot, and 2.01 and 2.00 V at
+ff_cold and ff_hot, where the bench's clock buffer alone takes CLK to 1.99 V. The vtc_pair
+datasheet, Device voltages, gives the attempts.
 
 ## Crossings
 
 The crossings are in the vtc_pair datasheet, Crossings. The pair works at each of them, but at ss,
--40 C, 1.71 V its span is 341 ps, so the Vernier trim must reach 21 ps there. Every extracted
+-40 C, 1.71 V its span is 326 ps, so the Vernier trim must reach 20.4 ps there. Every extracted
 capacitance scaled by 0.8 and 1.2 (table wiring) moves the span by at most 2.5 % and the energy at
 ff_hot to 0.744 pJ, which stands in for the RC crossings that the corners' RC settings leave out.
