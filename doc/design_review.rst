@@ -369,3 +369,9 @@ signoff/pending until that step lands.
      - high
      - Load nfet carries the ramp capacitance, short sharpening nfet, slower precharge.
      - vtc_pair_device_voltage, open at ff corners
+   * - R41
+     - pfet mirror with cascode self could not carry its reference
+     - Two pfet diodes need more than 1.71 V; 1 uA read 0.8 to 64.7 %.
+     - medium
+     - The generator refuses that combination before drawing.
+     - mirror_pfet_reference, mirror_cascode_reference

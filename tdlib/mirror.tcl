@@ -26,6 +26,15 @@ proc tdlib::mirror::rules {} {
         guard {choice {both none}} kit kit
 }
 
+# Two stacked pfet diodes need two thresholds, about 2 V at ss and -40 C,
+# above the 1.71 V of the lowest supply, so the pfet reference with cascode
+# self cannot carry its current.
+proc tdlib::mirror::refuse {params} {
+    if {[dict get $params type] eq "pfet" && [dict get $params cascode] eq "self"} {
+        tdlib::fail mirror "a pfet mirror takes no cascode self, whose two pfet diodes need more than the supply"
+    }
+}
+
 proc tdlib::mirror::ports {{params {}}} {
     list IREF IOUT EN VPWR VGND VPB
 }

@@ -45,4 +45,12 @@ test draw-3 {without choices only sizes are drawn, and a seed gives the same set
     removeDirectory draws
 } -result {1 0}
 
+test draw-4 {a refused combination is drawn again, so no pfet mirror takes cascode self} -body {
+    set sets [drawSets mirror 2718 40 FOLDER choices]
+    set pairs [lsort -unique [lmap set $sets {list [dict get $set type] [dict get $set cascode]}]]
+    list [llength $sets] $pairs
+} -cleanup {
+    removeDirectory draws
+} -result {40 {{nfet none} {nfet self} {pfet none}}}
+
 cleanupTests

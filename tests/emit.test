@@ -198,4 +198,12 @@ test emit-bad-1 {a width under the minimum stops Magic with no view written} -co
     removeDirectory emit_bad_width
 } -result {1 1 {}}
 
+test emit-bad-2 {a pfet mirror with cascode self stops Magic with no view written} -constraints magic -body {
+    lassign [emit_case emit_pfet_cascode] code log folder
+    list $code [regexp {tdlib: mirror: a pfet mirror takes no cascode self} $log] \
+        [glob -nocomplain -directory $folder -tails build/gds/* build/spice/*]
+} -cleanup {
+    removeDirectory emit_pfet_cascode
+} -result {1 1 {}}
+
 cleanupTests

@@ -410,8 +410,16 @@ test params-mirror-1 {the ratio takes 1 to 8 whole units and nothing else} -body
 } -result {accepted accepted {tdlib: mirror: ratio 9 is over the most of 8} {tdlib: mirror: ratio 2.5 is not a positive whole number}}
 
 test params-mirror-2 {the mirror's type and cascode are choices} -body {
-    list [reason mirror {type pfet cascode self}] [reason mirror {type nmos}] [reason mirror {cascode yes}]
-} -result {accepted {tdlib: mirror: type must be one of nfet, pfet, not nmos} {tdlib: mirror: cascode must be one of none, self, not yes}}
+    list [reason mirror {type pfet cascode none}] [reason mirror {type nfet cascode self}] \
+        [reason mirror {type nmos}] [reason mirror {cascode yes}]
+} -result {accepted accepted {tdlib: mirror: type must be one of nfet, pfet, not nmos} {tdlib: mirror: cascode must be one of none, self, not yes}}
+
+test params-mirror-5 {a pfet mirror with cascode self is refused, with the TDLIB error code, in both views} -body {
+    list [reason mirror {type pfet cascode self}] \
+        [catch {tdlib::mirror::spice m {type pfet cascode self}} message options] \
+        [dict get $options -errorcode] \
+        [catch {tdlib::mirror::layout m {cascode self type pfet w 1 l 0.5}} message] $message
+} -result {{tdlib: mirror: a pfet mirror takes no cascode self, whose two pfet diodes need more than the supply} 1 {TDLIB mirror} 1 {tdlib: mirror: a pfet mirror takes no cascode self, whose two pfet diodes need more than the supply}}
 
 test params-mirror-3 {a mirror repeats its units and never uses m=} -body {
     set text [tdlib::mirror::spice m {ratio 8 cascode self}]

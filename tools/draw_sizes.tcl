@@ -37,13 +37,26 @@ for {set i 1} {$i <= $count} {incr i} {
                 [dict get $limits $device ${bound}max] $mode]
         }
     }
+    # A combination that the generator refuses is drawn again, choices only,
+    # up to 100 times.
     if {"choices" in $flags} {
-        dict for {key rule} [tdlib::${generator}::rules] {
-            lassign $rule kind values
-            if {$kind eq "choice" && $key ne "guard"} {
-                lappend params $key [lindex $values [expr {int(rand() * [llength $values])}]]
-            } elseif {$kind eq "count"} {
-                lappend params $key [expr {1 + int(rand() * $values)}]
+        set sizes $params
+        for {set tries 1} {1} {incr tries} {
+            set params $sizes
+            dict for {key rule} [tdlib::${generator}::rules] {
+                lassign $rule kind values
+                if {$kind eq "choice" && $key ne "guard"} {
+                    lappend params $key [lindex $values [expr {int(rand() * [llength $values])}]]
+                } elseif {$kind eq "count"} {
+                    lappend params $key [expr {1 + int(rand() * $values)}]
+                }
+            }
+            if {![catch {tdlib::check $generator $params}]} {
+                break
+            }
+            if {$tries == 100} {
+                puts stderr "draw_sizes: instance $i is refused with every choice drawn: [lindex [list [catch {tdlib::check $generator $params} message] $message] 1]"
+                exit 1
             }
         }
     }

@@ -15,7 +15,7 @@ a 4-bit 500 MS/s time-based ADC built only from tdlib cells.
 | saff rows form (saff_rise, for the line's rising taps), drawn from device rows | built with a sweep of 3 more sizes, DRC and LVS clean, its bench on line nodes at 4 corners; offset, spread, decision at td/2, energy and idle are met after extraction, the two pin rows are open at 5.01 and 5.05 fF against 5 |
 | saff pfet-input rows form (saff_fall, for the falling taps) | built with a sweep of 3 more sizes, DRC and LVS clean, its bench on falling line nodes at 4 corners; offset, hysteresis, energy, pins and idle are met, the spread (1.78 ps against 1.0) and the decision (300 ps against 250) are open |
 | device rows, diffusion strips with shared sources and drains (tdlib/rows.tcl) | built, judged through the saff rows form |
-| mirror, interdigitated current mirror, ratio 1 to 8, nfet or pfet, optional cascode, with enable | built with a sweep of 5 more instances, DRC and LVS clean, its bench at 4 corners; ratio, mismatch, window and idle are met, the wake-up within 0.3 ns is open (64 to 75 ns) |
+| mirror, interdigitated current mirror, ratio 1 to 8, nfet or pfet, optional cascode on the nfet form, with enable | built with a sweep of 4 more instances, DRC and LVS clean, its benches at 4 corners; ratio, mismatch, window, idle and the reference current of the pfet and cascode forms are met, the wake-up within 0.3 ns is open (64 to 75 ns) |
 | vdcell, Vernier delay cell with a 4-bit trim on each edge, its offset cell and tap buffers | built with a sweep of 3 more instances, DRC and LVS clean; trim reach, td spread, idle, line DNL and offset are met after extraction, the buffer skew spread, the line latency and the tap energy are open |
 | logic | not built yet |
 | adc4 | not built yet, every row open |

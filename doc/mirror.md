@@ -3,10 +3,12 @@
 mirror copies the current into IREF onto IOUT at a whole-number ratio from 1 to 8. A reference unit
 and the output units are devices of one size, each drawn once (no m=), so the ratio is the count of
 output units. The units stand in one row with the reference in the middle and a dummy at each end.
-An nfet mirror sinks IOUT to VGND, a pfet mirror sources it from VPWR. With cascode self, each unit
-has a cascode unit stacked on it, biased by the reference's own stack of two diodes, which widens
-the output window upwards (nfet) or downwards (pfet) at the cost of one more gate-source voltage of
-headroom.
+An nfet mirror sinks IOUT to VGND, a pfet mirror sources it from VPWR. With cascode self, which
+only an nfet mirror takes, each unit has a cascode unit stacked on it, biased by the reference's own
+stack of two diodes, which widens the output window upwards at the cost of one more gate-source
+voltage of headroom. A pfet reference of two diodes would need two pfet thresholds and the
+transmission gate's drop below the supply, and one 1/0.5 um pfet diode alone takes about 1.0 V at
+1 uA, so the generator refuses a pfet mirror with cascode self before it draws anything.
 
 EN high runs the mirror. EN low opens a transmission gate between IREF and the reference, and pulls
 every gate net of the mirror to its rail (VGND for nfets, VPWR for pfets), so no unit conducts and
@@ -33,7 +35,7 @@ pair where a block wants a current on VBIAS instead of the supply.
 | type | nfet | nfet or pfet | type of the mirror units |
 | ratio | 2 | 1 to 8 | output units per reference unit |
 | w, l | 15, 5 um | W 0.42 to 20 um, L 0.15 to 5 um | size of every unit, reference, output, cascode and dummy |
-| cascode | none | none or self | a self-biased cascode unit on each unit |
+| cascode | none | none, or self with type nfet | a self-biased cascode unit on each unit |
 | wn_en, wp_en | 1, 2 um | W 0.42 to 20 um, L 0.15 um | enable nfets and pfets |
 | guard | both | both or none | both rings, or none where the enclosing block draws them |
 
@@ -88,7 +90,6 @@ them as kind mirror.
 | mirror_max | pfet, 1:8, 20/5 um, the largest unit | 73.48 x 25.68 | 1887.0 |
 | mirror_cascode | 1:4, cascode self | 49.56 x 38.02 | 1884.3 |
 | mirror_pfet | pfet | 37.60 x 20.68 | 777.6 |
-| mirror_pfet_cascode | pfet, 1:1, 1/0.5 um, cascode self | 13.62 x 9.06 | 123.5 |
 
 The size is the bounding box of build/gds/CELL.gds after `make`, as `tclsh tools/cell_size.tcl
 build/gds/mirror*.gds` prints it.
@@ -101,7 +102,8 @@ version of the layout failed 9 of them: six in DRC (five in metal3 spacing at th
 two in latch-up reach with two rows of 20 um units in one ring, one cell both), and three pfet
 cascodes in LVS, where a gate net merged with another net. The drops as now drawn and the tap strip between the rows were the
 fixes, and after them all 24 were clean in DRC and LVS. They were not extracted or run through the
-guard check.
+guard check. The draw tool now draws the choices of a set again when the generator refuses them, so
+the same seeds give other sets today, and those were not built.
 
 ## Bench
 
@@ -109,13 +111,18 @@ benches/tdlib/mirror.sp feeds IREF from a 15 uA source that runs out of headroom
 of VDD, as a pfet source does, so IREF rests near VDD while the transmission gate is off. It measures
 the default instance, an nfet mirror of ratio 2, with operating points and one DC sweep, which is all
 that each of the 30 mismatch samples runs. benches/tdlib/mirror_settle.sp holds the same circuit and
-runs the wake-up transient at the four corners only.
+runs the wake-up transient at the four corners only. benches/tdlib/mirror_reference.sp runs the two
+cells with the tallest reference stacks, mirror_pfet and mirror_cascode, on a 1 uA reference, sunk
+from the pfet mirror's IREF by a source that runs out within about 0.1 V of VGND and sourced into the
+nfet cascode's by one that runs out within about 0.1 V of VDD, with IOUT at the reference's top
+gate voltage.
 
 | figure | how it is found |
 |---|---|
 | ratio_err_pct | 100 (I(IOUT) / I(IREF) / 2 - 1), with IOUT held at v(gate), the reference's drain voltage, read from a first operating point |
 | compliance_v | width of the IOUT window, in a DC sweep of 5 mV steps from 0 V to VDD, over which the ratio stays within 1 % of its value at the matching point, with its ends v_low_v and v_high_v |
 | i_off_na | current from VPWR and VPB and into IOUT with EN low and IOUT at VDD/2. The leakage into IREF is printed apart as i_off_iref_na |
+| i_ref_pfet_pct, i_ref_cascode_pct (mirror_reference) | current through IREF over the 1 uA of the source, in percent, with v_iref_pfet_v and v_iref_cascode_v, the voltage at IREF |
 | t_settle_ns (mirror_settle) | EN at half the supply to the last time the output current leaves the 1 % band around its enabled value, in a 200 ns transient with a largest step of 10 ps. A run that ends outside the band reads 1 s |
 
 ## Results
@@ -128,6 +135,13 @@ seeds at tt.
 | ratio error (%) | -0.000001 | -0.000008 | 0.0000003 | -0.00008 |
 | matching point, v(gate) (V) | 0.732 | 0.731 | 0.739 | 0.700 |
 | output window (V) | 0.460 to 1.060 | 0.450 to 1.105 | 0.495 to 1.010 | 0.435 to 1.065 |
+| reference carried at 1 uA, mirror_pfet and mirror_cascode (%) | 100 and 100 | 100 and 100 | 100 and 100 | 100 and 100 |
+| IREF at 1 uA, mirror_pfet (V) | 0.685 | 0.673 | 0.684 | 0.878 |
+| IREF at 1 uA, mirror_cascode (V) | 1.234 | 1.183 | 1.305 | 1.115 |
+
+The reference rows come from `signoff sim signoff/tdlib.toml mirror_reference` on the extracted
+cells. Before the refusal, mirror_pfet_cascode (pfet, 1:1, 1/0.5 um units) carried 4.6, 11.1, 0.8
+and 64.7 % of the 1 uA on the same bench, with IREF within 23 mV of VGND.
 | window width (V) | 0.600 | 0.655 | 0.515 | 0.630 |
 | EN low, supplies and IOUT (nA) | 0.008 | 0.044 | 0.008 | 0.111 |
 | EN low, into IREF (nA) | 0.42 | 1.06 | 0.08 | 79.4 |
@@ -212,6 +226,7 @@ and at 2 ps the default reads 73.12 and 73.13 ns, and the bench runs at 10 ps.
 ## Open items
 
 - mirror_settle is open in signoff/pending with its figures and attempts.
-- The bench measures the default instance only, an nfet mirror. The pfet and cascode instances are
+- The ratio, window, idle and wake-up rows run the default instance only, an nfet mirror.
+  mirror_pfet and mirror_cascode have the reference rows besides, and mirror_min and mirror_max are
   judged by DRC, LVS, extraction and the guard check, not by a bench.
 - The transmission gate's pfet leaks 79 nA into IREF at ff_hot while the reference source is alive.
