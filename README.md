@@ -16,7 +16,7 @@ a 4-bit 500 MS/s time-based ADC built only from tdlib cells.
 | saff pfet-input rows form (saff_fall, for the falling taps) | built with a sweep of 3 more sizes, DRC and LVS clean, its bench on falling line nodes at 4 corners; offset, hysteresis, energy, pins and idle are met, the spread (1.78 ps against 1.0) and the decision (300 ps against 250) are open |
 | device rows, diffusion strips with shared sources and drains (tdlib/rows.tcl) | built, judged through the saff rows form |
 | mirror, interdigitated current mirror, ratio 1 to 8, nfet or pfet, optional cascode on the nfet form, with enable | built with a sweep of 4 more instances, DRC and LVS clean, its benches at 4 corners; ratio, mismatch, window, idle and the reference current of the pfet and cascode forms are met, the wake-up within 0.3 ns is open (64 to 75 ns) |
-| vdcell, Vernier delay cell with a 4-bit trim on each edge, its offset cell and tap buffers | built with a sweep of 3 more instances, DRC and LVS clean; trim reach, td spread, idle, line DNL and offset are met after extraction, the buffer skew spread, the line latency and the tap energy are open |
+| vdcell, Vernier delay cell with a 4-bit trim on each edge, its offset cell and tap buffers | built with a sweep of 3 more instances, DRC and LVS clean; trim reach, td spread, idle and offset are met after extraction and the line DNL at the four corners without mismatch (under mismatch some trimmed samples go over 0.5 LSB), the buffer skew spread, the line latency and the tap energy are open |
 | logic | not built yet |
 | adc4 | not built yet, every row open |
 

@@ -5,8 +5,10 @@ and the output units are devices of one size, each drawn once (no m=), so the ra
 output units. The units stand in one row with the reference in the middle and a dummy at each end.
 An nfet mirror sinks IOUT to VGND, a pfet mirror sources it from VPWR. With cascode self, which
 only an nfet mirror takes, each unit has a cascode unit stacked on it, biased by the reference's own
-stack of two diodes, which widens the output window upwards at the cost of one more gate-source
-voltage of headroom. A pfet reference of two diodes would need two pfet thresholds and the
+stack of two diodes, which widens the output window upwards. The cascode reference needs two
+gate-source voltages and the transmission gate's drop below the supply, which bounds its current.
+With the default 15/5 um unit the nfet form carries 1 uA at the four corners (Results) but fails to
+carry 15 uA at ss, -40 C, 1.71 V. A pfet reference of two diodes would need two pfet thresholds and the
 transmission gate's drop below the supply, and one 1/0.5 um pfet diode alone takes about 1.0 V at
 1 uA, so the generator refuses a pfet mirror with cascode self before it draws anything.
 

@@ -753,11 +753,17 @@ that lists them, and `tclsh tools/guardcheck.tcl`).
 
 ### Bench on line nodes
 
-benches/tdlib/saff_rise.sp puts each pin on a line node, as adc4 does. The node is driven by a line
+benches/tdlib/saff_rise.sp puts each pin on a line node. Both nodes are driven alike, each by a line
 element, a current-starved inverter of 1.26/2.52 um switches whose starving devices are five times as
 wide with their gates at the rails (the reference element of the architecture's line budget), and
 carries the next element's input and 2 fF of wiring. The deck first converts the VTC pair at
 +-100 mV and takes td as its span over 16, so the decision row uses the td of the corner it runs at.
+
+Because both pins see equal elements, D and CLK have edges of the same shape, and the offset and
+hysteresis figures below hold for such equal edges only. In a line the pins sit on a vdcell's
+START_OUT and STOP_OUT at the corner's trim codes, where the trimmed START element can give D the
+slower edge. A slower D edge moves the offset of both forms past +-1 ps at every corner, so those
+rows do not hold for a tap as the line drives it.
 
 | figure | how it is found |
 |---|---|
@@ -790,7 +796,8 @@ gave the same figures as the attempt runs below.
 | CLK pin (fF) | 4.80 | 4.69 | 4.88 | 5.05 | at most 5 |
 | power-down (nA) | 0.07 | 0.07 | 0.07 | 0.09 | at most 5 |
 
-Under mismatch (30 seeds at tt) the offset spreads by 0.945 ps against the 1.0 ps row. The D and CLK
+The offset and hysteresis rows hold for equal edges on D and CLK (Bench on line nodes). Under
+mismatch (30 seeds at tt) the offset spreads by 0.945 ps against the 1.0 ps row. The D and CLK
 pins miss by 0.2 and 1 % at ff_hot, and both rows are open in signoff/pending with the attempts
 below. The area is 80.4 um2 against 238.8 um2 for saff.
 
@@ -930,7 +937,9 @@ element ahead of the CLK node (element_ps) and the decision row reads the decisi
 
 ### Both forms
 
-From `signoff run signoff/tdlib.toml` on the extracted cells, the sign-off seeds for the spread.
+From `signoff run signoff/tdlib.toml` on the extracted cells, the sign-off seeds for the spread. The
+offsets are those of equal edges on D and CLK, and a slower D edge, as a trimmed START element gives
+it, moves either form's offset past +-1 ps.
 
 | figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|

@@ -75,7 +75,8 @@ and 1.0 ps. A sensitivity run with 10 mV on single gates moved the skew by 0.8 p
 buffer's first nfet and by 0.3 to 0.5 ps for the others, and under 0.1 ps for any bank device. The spread
 falls about as the inverse root of the buffer area, so 0.7 ps would need about 13 times the area of
 the defaults on every tap node, against a line node that carries about 27 fF now. We kept 1.26/2.52
-um, with which the line's DNL under mismatch passes (0.19 to 0.34 LSB on 3 seeds).
+um, with which the line's DNL holds 0.5 LSB on the 3 sign-off seeds (0.19 to 0.35 LSB) but not on every
+mismatch sample (vdcell datasheet, Results).
 
 ## Offset cell
 
@@ -104,13 +105,15 @@ current is still rising while its output crosses the middle, which the hand figu
 
 ## DNL from the spreads
 
-At tt under mismatch the sign-off run gave 0.67 ps for td, 2.5 ps for the buffer skew, and the saff
+At tt under mismatch the sign-off run gave 0.67 ps for the mean of a cell's rising and falling td (a single edge spreads more), 2.5 ps for the buffer skew, and the saff
 datasheet 0.77 ps for the flip-flop. A code width carries one td and the difference of two taps'
 buffer skews and flip-flop offsets, so its spread is sqrt(0.67^2 + 2 (2.5^2 + 0.77^2)) = 3.8 ps,
 0.25 LSB at tt's 15.1 ps and 0.35 LSB at ff_hot's 10.7 ps if the spreads in ps hold there. The
 largest of 14 such widths would reach about 0.5 LSB at tt. The line bench under mismatch reads 0.19
-to 0.34 LSB on its 3 seeds, with an rms over the 14 codes of 0.12 to 0.17 LSB against the 0.25 LSB
-of the estimate, so the estimate is pessimistic by about a third, or the 3 seeds are few.
+to 0.35 LSB on its 3 seeds, with an rms over the 14 codes of 0.12 to 0.18 LSB against the 0.25 LSB
+of the estimate, but other trimmed samples of the same line go over 0.5 LSB, so the 3 seeds are few
+rather than the estimate pessimistic. The buffer skew spread also misleads the trim search, which
+reads td from the tap skews.
 The mismatch runs are at tt only. The ff_hot case is not run.
 
 ## Line

@@ -86,7 +86,7 @@ than the former bench showed.
 | trim step at the target, rise / fall (% of td) | 14.3 / 14.3 | 11.2 / 11.8 | 15.7 / 18.1 | 14.8 / 13.2 | |
 | full scale after the trim search (mVppd) | 220 | 209 | 210 | 218 | |
 | idle current (nA) | 0.24 | 0.34 | 0.25 | 0.34 | at most 5 |
-| line codes, nfet / pfet | 6 / 9 | 10 / 12 | 4 / 6 | 8 / 9 | |
+| line codes, nfet / pfet, searched at the corner | 6 / 9 | 10 / 12 | 4 / 6 | 8 / 9 | |
 | line LSB (ps) | 15.1 | 14.6 | 13.9 | 10.7 | |
 | line DNL (LSB) | 0.032 | 0.032 | 0.129 | 0.045 | at most 0.5 |
 | line INL (LSB) | 0.032 | 0.028 | 0.119 | 0.066 | |
@@ -96,11 +96,28 @@ than the former bench showed.
 | energy a tap, full scale near Nyquist (fJ) | 581 | 528 | 633 | 675 | at most 227 |
 | energy a tap, DC (fJ) | 534 | 486 | 579 | 625 | |
 
+The line codes differ by corner, and each pair holds only at the temperature and supply of its
+search. Codes searched at 27 C and 1.8 V and then held make the line LSB much shorter than the VTC
+span over 16 at -40 C and much longer at 85 C, so the full scale falls well under adc4's 200 mV input
+range when cold. The trim search must therefore run again whenever the temperature or the supply
+moves, not once at test.
+
 | figure under mismatch, 30 seeds at tt | value | row |
 |---|---|---|
-| sigma of td at code 8 | 0.67 ps | at most 0.7 |
+| sigma of the mean of the rising and falling td, code 8 | 0.67 ps | at most 0.7 |
 | sigma of the buffer skew | 2.5 ps | at most 0.7 |
 | line DNL, 3 seeds | 0.19 to 0.35 LSB (rms over the 14 codes 0.12 to 0.18) | at most 0.5 each |
+
+The td row takes the mean of one vdcell's rising and falling td. A tap uses one edge of each cell,
+and a single edge spreads more than the mean: vdcell's rising td and vdcell_odd's falling td, the
+edge its taps use, each spread by more than the 0.67 ps, and the falling one by more than 0.7 ps.
+
+The line holds its DNL row on the 3 sign-off seeds, but not on every mismatch sample: other samples
+of the same extracted line, each trimmed by the project's own search, go over 0.5 LSB. The tap
+buffers' skew spread (2.5 ps against 0.7, open) adds to every threshold, and it also misleads the trim
+search, which reads td from the tap skews, so a sample can be trimmed to codes well away from its
+best. The line DNL is therefore met at the four corners without mismatch, and adc4's DNL row stays
+listed as not built.
 
 The latency, energy and buffer skew spread rows are open in signoff/pending with their attempts.
 Without the flip-flops' offsets the line thresholds leave out a shift common to all taps, 0.01 to
