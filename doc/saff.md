@@ -937,8 +937,9 @@ element ahead of the CLK node (element_ps) and the decision row reads the decisi
 
 ### Both forms
 
-From `signoff run signoff/tdlib.toml` on the extracted cells, the sign-off seeds for the spread. The
-offsets are those of equal edges on D and CLK, and a slower D edge, as a trimmed START element gives
+From `signoff run signoff/tdlib.toml` on the extracted cells, the sign-off seeds for the spread, run
+before the VTC pair's ramp load nfet moved td at each corner. On the run with it, the decisions at
+td/2 stay within 2 ps of these (saff_fall 298 ps less its element at ss_hot). The offsets are those of equal edges on D and CLK, and a slower D edge, as a trimmed START element gives
 it, moves either form's offset past +-1 ps.
 
 | figure | tt | ss_hot | ff_cold | ff_hot |
