@@ -241,7 +241,18 @@ form a bench at the 4 corners and an offset deck at the 30 samples. From a clean
 | run | cores | wall time | CPU time |
 |---|---|---|---|
 | `.ci/run` | 8 | 711 s | 3647 s (60.8 min) |
-| `.ci/run` | 2 | TWO_WALL | TWO_CPU |
+
+No 2-core run was taken of that commit. With the vtc_pair device voltage row, the ramp load nfet and
+the mirror reference bench (commit fea2628), two clean clones ran side by side on disjoint cores,
+each with an empty HOME, timed by the shell's `time` over `taskset` and .ci/run:
+
+| run | cores | wall time | CPU time |
+|---|---|---|---|
+| `.ci/run` | 6 (taskset 2-7) | 1202 s | 4142 s (69.0 min) |
+| `.ci/run` | 2 (taskset 0,1) | 2578 s (43.0 min) | 3916 s (65.3 min) |
+
+The 2-core run ends 2 minutes inside the 45 minutes that CI is held to. Its faults check alone took
+1001 s, most of it the vernier_starving_nfet fault's line bench at the four corners.
 
 | part (8-core run, CPU s) | CPU s |
 |---|---|
