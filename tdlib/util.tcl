@@ -48,8 +48,8 @@ proc tdlib::kit_limits {kit} {
 # dimension MIN MAX, choice {VALUES}, count MAX, pair MAX or kit. A width
 # rule of width DEVICE same also takes the word same, which the generator
 # reads as another width of its own. A default without a rule is an error of
-# ours. A generator may also have a refuse proc, which
-# sees the merged parameters and fails on a combination it cannot build.
+# ours. A generator may also have a refuse proc, which sees the merged
+# parameters and fails on a combination it cannot build.
 proc tdlib::check {name params} {
     variable kits
     if {[namespace which -command ${name}::defaults] eq ""} {

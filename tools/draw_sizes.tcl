@@ -51,11 +51,11 @@ for {set i 1} {$i <= $count} {incr i} {
                     lappend params $key [expr {1 + int(rand() * $values)}]
                 }
             }
-            if {![catch {tdlib::check $generator $params}]} {
+            if {![catch {tdlib::check $generator $params} message]} {
                 break
             }
             if {$tries == 100} {
-                puts stderr "draw_sizes: instance $i is refused with every choice drawn: [lindex [list [catch {tdlib::check $generator $params} message] $message] 1]"
+                puts stderr "draw_sizes: instance $i is refused with every choice drawn: $message"
                 exit 1
             }
         }

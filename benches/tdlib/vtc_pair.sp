@@ -39,6 +39,13 @@ set num_threads=1
 op
 let i_idle = -1e9 * i(vpwr_idle)
 
+* DEVICE VOLTAGES
+* The largest voltage across two terminals of one device of the pair, taken
+* over every terminal pair of every device of both halves and over every run.
+* The bench ties VPB to VPWR. The dummies see VPWR against VGND.
+define across(a, b) vecmax(abs(a - b))
+define larger(a, b) (a + b + abs(a - b)) / 2
+
 * TRANSFER
 * Eleven conversions from -100 mV to +100 mV differential. The second CLK
 * edge is measured, so the precharge of the first low phase is part of the
@@ -47,13 +54,6 @@ let i_idle = -1e9 * i(vpwr_idle)
 * run are kept in the const plot, and benches/post/vtc_transfer.tcl reads the
 * edge times.
 echo "vdiff_v t_start_s t_stop_s" > vtc_transfer.txt
-* DEVICE VOLTAGES
-* The largest voltage across two terminals of one device of the pair, taken
-* over every terminal pair of every device of both halves and over every run.
-* The bench ties VPB to VPWR. The dummies see VPWR against VGND.
-define across(a, b) vecmax(abs(a - b))
-define larger(a, b) (a + b + abs(a - b)) / 2
-
 setplot const
 let v_device_max_v = 0
 let vcm = @vinp[dc]
